@@ -1,0 +1,70 @@
+* ------------------------------------------------------------------------------
+* wr_ota.spice -- two-stage Miller error amplifier, range sections
+* ------------------------------------------------------------------------------
+
+.subckt wr_ota VDD VSS VREF FB VG NB TLREF THREF ON ONB HV HVB
+
+* ------------------------------------------------------------------------------
+* Light input section
+* ------------------------------------------------------------------------------
+
+* Tail
+XTLD TLREF TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1:1 tail mirror
+XTL  TAILL TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 0.35 uA
+XTLO TLREF ON    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off with EN low
+
+* Input pair
+XP1L D1L   VREF  TAILL VDD sg13_lv_pmos w=20u l=2u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; 40 um2 for offset
+XP2L D2L   FB    TAILL VDD sg13_lv_pmos w=20u l=2u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; 40 um2 for offset
+
+* Mirrors, ratio 1/4 to the output
+XN3L D1L   D1L   VSS  VSS sg13_lv_nmos w=8u  l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; four output units
+XN6L X     D1L   VSS  VSS sg13_lv_nmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
+XN4L D2L   D2L   VSS  VSS sg13_lv_nmos w=8u  l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; four output units
+XN5L D5L   D2L   VSS  VSS sg13_lv_nmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
+XP7L D5L   D5L   VDD  VDD sg13_lv_pmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
+XP8L X     D5L   VDD  VDD sg13_lv_pmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
+
+* ------------------------------------------------------------------------------
+* Heavy input section
+* ------------------------------------------------------------------------------
+
+* Tail
+XTHD THREF THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 1:1 tail mirror
+XTH  TAILH THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 7 uA
+XTHO THREF HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the light range
+
+* Input pair
+XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm 60 uS sets the heavy crossover
+XP2H D2H   FB    TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm 60 uS sets the heavy crossover
+
+* Mirrors, ratio 1
+XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
+XN6H X     D1H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
+XN4H D2H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
+XN5H D5H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
+XP7H D5H   D5H   VDD  VDD sg13_lv_pmos w=16u l=4u  ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u   ; V_SG of the driver, so D5H sits at X
+XP8H X     D5H   VDD  VDD sg13_lv_pmos w=16u l=4u  ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u   ; 64 um2 for offset
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+
+* Driver
+XPD  VG    X     VDD  VDD sg13_lv_pmos w=40u l=0.3u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u     ; 1 mS at 80 uA for the VG pole
+
+* Sink
+XNSL VG    NB    VSS  VSS sg13_lv_nmos w=3.2u  l=4u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u   ; 8 uA, long for r_o
+XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=28.8u l=4u ng=4 ad=5.47p as=7.63p pd=30.3u ps=45.3u   ; 72 uA more in the heavy range
+XNHN NBH   HV    NB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
+XNHP NBH   HVB   NB   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
+XNHO NBH   HVB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the heavy sink off
+
+* Compensation
+XRZ  VG    ZC    VSS  rppd w=1u l=6u b=0                                                       ; 1.8 kohm puts the zero near the heavy output pole
+XCCH ZC    X     cap_cmim w=115u l=115u                                                       ; 20 pF in both ranges
+XCCL CL    X     cap_cmim w=81u  l=81u                                                        ; 10 pF more in the light range
+XCSN CL    HVB   ZC   VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; light Cc switch
+XCSP CL    HV    ZC   VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; light Cc switch
+
+.ends wr_ota
