@@ -14,7 +14,8 @@ set num_threads=1
 
 * Light end of the heavy range
 op
-let vlow = v(vout)
+let vo = v(vout)
+set vlow = "$&vo"
 
 * Full load
 alterparam iload = 20m
@@ -22,8 +23,8 @@ reset
 op
 let vhigh = v(vout)
 
-let delta = abs(vhigh - vlow)*1000
-echo "vout_2m5 = $&vlow"
+let delta = abs(vhigh - $vlow)*1000
+echo "vout_2m5 = $vlow"
 echo "vout_20m = $&vhigh"
 echo "delta_mv = $&delta"
 .endc

@@ -22,7 +22,7 @@
 * Supply and pins
 VSRC  src  0   {vdd + 0.2*idrop}
 XSUP  src  vdd 0 wr_supply
-XPINS 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={level}
+XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={level}
 
 * ------------------------------------------------------------------------------
 * Regulator with the loop broken at FB
@@ -30,8 +30,8 @@ XPINS 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={level}
 
 XCTRL en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
 +     selb0 selb1 selb2 selb3 selb4 vdd 0 wr_ctrl
-XBIAS vdd 0 ibias nb tlref thref on onb hv hvb wr_bias
-XCORE vdd 0 vref fbo vout nb tlref thref on onb hv hvb wr_core
+XBIAS vdd 0 ibias tlref thref on onb hv hvb wr_bias
+XCORE vdd 0 vref fbo vout ibias tlref thref on onb hv hvb wr_core
 XDIV  vout fbd sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vdd 0 wr_divider
 XCOUT vout 0 wr_cout
 XLOAD vout 0 wr_sink iload={iload}

@@ -2,19 +2,20 @@
 * wr_bias.spice -- bench-current mirror with range legs
 * ------------------------------------------------------------------------------
 
-.subckt wr_bias VDD VSS IBIAS NB TLREF THREF ON ONB HV HVB
+.subckt wr_bias VDD VSS IBIAS TLREF THREF ON ONB HV HVB
 
 * Reference diode
-XMEN IBIAS ON   NB   VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; few mV in series with the diode
-XMD  NB    NB   VSS  VSS sg13_lv_nmos w=4u   l=4u    ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u  ; W/L of 1 is the unit for every leg
-XMPD NB    ONB  VSS  VSS sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  ; stops every leg with EN low
+* The diode sits on the pin with no switch in series, so the pin never rises
+* above one V_GS during a supply ramp. With EN low the pin is shorted instead.
+XMD  IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u   l=4u    ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u  ; W/L of 1 is the unit for every leg
+XMPD IBIAS ONB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; sinks the bench current with EN low
 
 * Light tail leg
-XML  TLREF NB   SL   VSS sg13_lv_nmos w=0.5u l=14u   ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  ; 0.35 uA, 1/28 of the unit
+XML  TLREF IBIAS SL    VSS sg13_lv_nmos w=0.5u l=14u   ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  ; 0.35 uA, 1/28 of the unit
 XMLS SL    HVB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg off in the heavy range
 
 * Heavy tail leg
-XMH  THREF NB   SH   VSS sg13_lv_nmos w=2.8u l=4u    ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u  ; 7 uA, 0.7 of the unit
+XMH  THREF IBIAS SH    VSS sg13_lv_nmos w=2.8u l=4u    ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u  ; 7 uA, 0.7 of the unit
 XMHS SH    HV   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg on in the heavy range only
 
 .ends wr_bias

@@ -17,7 +17,7 @@ VSRC  src  0   {vdd + 0.2*idrop}
 XSUP  src  vdd 0 wr_supply
 
 * Pins and regulator
-XPINS 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={level}
+XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={level}
 XDUT  vdd vss vout vref ibias en rng l0 l1 l2 wavrail
 VGND  vss  0   0
 
