@@ -1,0 +1,48 @@
+* wavrail system: current-mode driver at 500 Mb/s under clk100m ripple
+* ------------------------------------------------------------------------------
+* system.sp -- output deviation while powering the serial driver
+* ------------------------------------------------------------------------------
+
+.include ../spice/wavrail.spice
+.include ../spice/wr_core.spice
+.include ../spice/wr_pass.spice
+.include lib/wr_pins.spice
+.include lib/wr_agg.spice
+.include lib/wr_txdrv.spice
+.include lib/wr_prbs.spice
+
+.param heavy = 0
+.param level = 0
+.param idrop = 6m
+
+* Supply shared with the aggressor, which draws about 3 mA
+VSRC  src  0   {vdd + 0.2*idrop}
+XSUP  src  vdd 0 wr_supply
+
+* Pins and regulator
+XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins heavy={heavy} level={level}
+XDUT  vdd 0 vout vref ibias en rng l0 l1 l2 wavrail
+
+* Serial driver on the regulator output, PRBS7 data from seed 1
+XPAT  data 0 wr_prbs
+XTX   vout vdd 0 data wr_txdrv
+
+* clk100m aggressor on the same supply node, 50 ps edges through 100 ohm
+VCLK  clks 0   PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
+RCLK  clks clk 100
+XAGG  vdd 0 clk wr_agg_clk100m
+
+.control
+set num_threads=1
+save v(vout) v(vdd)
+tran 1n 2u
+meas tran vmin min v(vout)
+meas tran vmax max v(vout)
+meas tran vavg avg v(vout)
+meas tran vddmin min v(vdd)
+meas tran vddmax max v(vdd)
+let setting = 0.4
+let dev = 100*max(setting - vmin, vmax - setting)/setting
+echo "deviation_pct = $&dev"
+.endc
+.end
