@@ -1,11 +1,9 @@
-wr_divider tap ratio run
+* wavrail divider: tap ratios and current
 * ------------------------------------------------------------------------------
 * divider.sp -- divider tap ratios and current
 * ------------------------------------------------------------------------------
 
-* corner.inc holds the kit's .lib lines, .temp and the vdd parameter
-.include corner.inc
-.include wr_divider.spice
+* VTOP stands for the regulated output, which is stiff.
 
 * ------------------------------------------------------------------------------
 * Sources and load
@@ -79,12 +77,12 @@ foreach level 0 1 2 3 4
   end
 end
 
-echo "divider.tap0_error_pct = $tap0"
-echo "divider.tap1_error_pct = $tap1"
-echo "divider.tap2_error_pct = $tap2"
-echo "divider.tap3_error_pct = $tap3"
-echo "divider.tap4_error_pct = $tap4"
-echo "divider.current_ua = $current"
+echo "tap0_error_pct = $tap0"
+echo "tap1_error_pct = $tap1"
+echo "tap2_error_pct = $tap2"
+echo "tap3_error_pct = $tap3"
+echo "tap4_error_pct = $tap4"
+echo "current_ua = $current"
 .endc
 
 .end

@@ -44,16 +44,18 @@ IPRB  0    fbo dc 0 ac 0
 set num_threads=1
 set units=degrees
 
-* Cases
-let nrun = 8
-compose rng_set   values 0    0    0      0      1      1      1    1
-compose load_set  values 0    0    2.5e-3 2.5e-3 2.5e-3 2.5e-3 20e-3 20e-3
-compose lvl_set   values 0    4    0      4      0      4      0    4
+* Cases: the last two are the heavy range with no external load, recorded
+* beside the rows
+let nrun = 10
+compose rng_set   values 0    0    0      0      1      1      1     1     1    1
+compose load_set  values 0    0    2.5e-3 2.5e-3 2.5e-3 2.5e-3 20e-3 20e-3 0    0
+compose lvl_set   values 0    4    0      4      0      4      0     4     0    4
 set lost = 0
 set pm0 = 1000
 set pm1 = 1000
 set pm2 = 1000
 set pm3 = 1000
+set pm4 = 1000
 let k = 0
 while k < nrun
   let rv = rng_set[k]
@@ -107,6 +109,11 @@ while k < nrun
       set pm3 = "$&pm"
     end
   end
+  if g = 4
+    if pm < $pm4
+      set pm4 = "$&pm"
+    end
+  end
   let k = k + 1
 end
 * a crossover not found leaves every figure unprinted
@@ -115,6 +122,7 @@ if $lost = 0
   echo "pm_light_full_deg = $pm1"
   echo "pm_heavy_min_deg = $pm2"
   echo "pm_heavy_full_deg = $pm3"
+  echo "pm_heavy_noload_deg = $pm4"
 else
   echo "stability: no unity-gain crossover in at least one run"
 end

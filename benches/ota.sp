@@ -1,0 +1,78 @@
+* wavrail ota: error amplifier DC gain and supply sensitivity
+* ------------------------------------------------------------------------------
+* ota.sp -- amplifier block run, both ranges
+* ------------------------------------------------------------------------------
+
+* The amplifier drives the pass array with VOUT held by a source. FB is set by
+* a DC search so that VG sits where the regulator puts it, then two AC runs at
+* 1 Hz give the gain from FB and the gain from VDD.
+
+.include ../spice/wr_pass.spice
+.include lib/wr_agg.spice
+
+.param heavy = 1
+.param vgap = 0.55
+.csparam vddc = {vdd}
+
+* Supply
+VSRC  src  0   {vdd}
+XSUP  src  vdd 0 wr_supply
+
+* Bench reference, current and controls
+VREFS refs 0   0.2
+RREF  refs vref 10k
+IBS   0    ibias 10u
+RIBS  ibias 0  10meg
+VFB   fb   0   dc 0.2
+VON   on   0   {vdd}
+VONB  onb  0   0
+VHV   hv   0   {heavy*vdd}
+VHVB  hvb  0   {(1-heavy)*vdd}
+
+* Bias, amplifier and its next stage
+XBIAS vdd 0 ibias tlref thref on onb hv hvb wr_bias
+XOTA  vdd 0 vref fb vg ibias tlref thref on onb hv hvb wr_ota
+XPASS vdd 0 vg vout on onb hv hvb wr_pass
+VOUT  vout 0   0.5
+
+.control
+set num_threads=1
+
+foreach h 1 0
+  if $h = 1
+    alter VHV dc = vddc
+    alter VHVB dc = 0
+    let vgset = vddc - 0.55
+  else
+    alter VHV dc = 0
+    alter VHVB dc = vddc
+    let vgset = vddc - 0.42
+  end
+
+  * FB that puts VG at its operating point
+  dc VFB 0.17 0.23 50u
+  meas dc fbset when v(vg)=vgset
+  alter VFB dc = fbset
+
+  * Gain from FB
+  alter VFB ac = 1
+  alter VSRC ac = 0
+  ac lin 1 1 1
+  let again = db(v(vg)/v(fb))
+  set gdb = "$&again"
+
+  * Gain from VDD, referred to the input
+  alter VFB ac = 0
+  alter VSRC ac = 1
+  ac lin 1 1 1
+  let sdb = db(v(vg)/v(vdd)) - $gdb
+  if $h = 1
+    echo "gain_heavy_db = $gdb"
+    echo "supply_heavy_db = $&sdb"
+  else
+    echo "gain_light_db = $gdb"
+    echo "supply_light_db = $&sdb"
+  end
+end
+.endc
+.end

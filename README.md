@@ -1,0 +1,49 @@
+# wavrail
+
+wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
+
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes near 20 kHz below the output pole of the unloaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, a 190 ohm bleed joins the output, and the loop closes near 2 MHz for supply rejection at 100 kHz.
+
+```
+ VDD ──────────┬────────────────────────┬────────────────────────────┐
+               │                        │                            │
+ IBIAS ─► wr_bias ─ tail refs ─► wr_ota ─ VG ─► wr_pass (16 slices, bleed) ─► VOUT ─┬─ wr_cout 100 pF
+               ▲                 ▲   ▲  Cc+Rz                ▲                       │
+ EN, RANGE,    │                 │   └── FB ◄── tap mux ◄────┴── wr_divider ◄────────┘
+ LEVEL[2:0] ► wr_ctrl ─ on, hv, sel ─────────────────────────────────────────────────
+ VREF ───────────────────────────┘        wr_core = wr_ota + wr_pass
+```
+
+## 1 Results
+
+The figures below are schematic figures (no block is drawn yet) from `signoff run signoff/wavrail.toml`, the run that CI makes, at the worst of the three corners unless a corner is named. The accuracy row includes the 30-sample mismatch run at each corner.
+
+RESULTS_TABLE
+
+Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+
+## 2 Use
+
+Two commands do all set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make typ` | the whole regulator on transistors at tt_1v20_27, five levels in both ranges at both ends of each range |
+| `make typ LEVEL=3 RANGE=heavy ILOAD=10m` | one operating point: output, error, ground current and supply current |
+| `make test` | what CI runs: the decoder's synthesis, then `signoff run` on signoff/wavrail.toml |
+
+`make corners` runs every bench at the three corners, and `make mc` runs the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set).
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+## 3 Layout of the sources
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the top level wavrail.spice |
+| rtl/ | the control decoder wr_ctrl in SystemVerilog |
+| scripts/ | synthesis of the decoder and its conversion to a SPICE netlist, the data pattern generator |
+| benches/ | plain ngspice decks, one a bench, and the bench circuits in benches/lib/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | planted faults in tests/faults/ |
+| doc/ | design review table and design failures |

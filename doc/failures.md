@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a failure met while the first transistor cut was built, with its cause and the fix that is now in the sources. Figures are from schematic runs at tt_1v20_27 unless stated.
+
+## 1 Heavy tail held off in the heavy range
+
+The first operating point of the whole regulator at 400 mV and 10 mA put VOUT at 1.175 V with VG at 20 mV. The PMOS that turns the heavy input section off took HVB on its gate, so it conducted exactly when the heavy range was selected and held the tail reference at VDD. The loop had no first stage and the driver pulled VG to ground. The gate now takes HV, and VOUT came to 400.2 mV.
+
+## 2 Systematic offset from the PMOS mirror of the heavy section
+
+With the tail fixed, the heavy range read FB 2 mV below VREF (VOUT 396 mV). The PMOS mirror at the top of the first stage was a small strong-inversion pair (2/4 um) with V_SG near 0.74 V, while the driver it feeds sits near 0.49 V. Its diode node therefore sat 0.25 V below X, so the two NMOS mirror outputs saw different drain voltages and the first stage balanced only with an input error. The mirror is now 16/4 um, whose V_SG matches the driver's at 3.5 uA, and the diode node sits within 15 mV of X. The offset fell to 0.06 mV (VOUT 400.02 mV).
+
+## 3 Compensation capacitors above the kit's largest MIM cell
+
+The 20 pF and 10 pF compensation capacitors were first drawn as single cap_cmim devices of 115 um and 81 um. The kit's cell draws no MIM larger than about 8 pF (73 um), so neither could be laid out. Both are now 5 pF units, four always connected and two switched in the light range.
+
+## 4 Bias pin blocked during a supply ramp
+
+The reference diode first sat behind an NMOS switch gated by ON. During a supply ramp from zero the switch stays off until the decoder has power, and the bench current then drives the IBIAS pin far above the rail through its source resistance. The diode now sits on the pin itself, so the pin never rises above one V_GS, and an NMOS shorts the pin to ground with EN low.
+
+## 5 Range change at 2.5 mA collapses or lifts VOUT (open)
+
+The rangestep bench switches RANGE from heavy to light and back at 2.5 mA and 500 mV. The output fell to about 1 mV after the change to light and rose to between 1.10 V and 1.26 V after the change back to heavy, an excursion of 499 to 762 mV over the three corners against the 40 mV stretch limit. Going light, the two slices that stay on carry a sixteenth of the current at the old gate voltage, and the light loop, which closes near 20 kHz, needs tens of microseconds to lower VG. Going heavy, fourteen slices join at the light gate voltage at once. The decoder has a single hv line, so it cannot order the amplifier and the slices, and a chain of cells would add only nanoseconds. The fix needs the slice gates of the heavy group to be ramped over microseconds while the heavy amplifier still runs. It is not built, and the row stays on the pending list.
