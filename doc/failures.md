@@ -21,3 +21,7 @@ The reference diode first sat behind an NMOS switch gated by ON. During a supply
 ## 5 Range change at 2.5 mA collapses or lifts VOUT (open)
 
 The rangestep bench switches RANGE from heavy to light and back at 2.5 mA and 500 mV. The output fell to about 1 mV after the change to light and rose to between 1.10 V and 1.26 V after the change back to heavy, an excursion of 499 to 762 mV over the three corners against the 40 mV stretch limit. Going light, the two slices that stay on carry a sixteenth of the current at the old gate voltage, and the light loop, which closes near 20 kHz, needs tens of microseconds to lower VG. Going heavy, fourteen slices join at the light gate voltage at once. The decoder has a single hv line, so it cannot order the amplifier and the slices, and a chain of cells would add only nanoseconds. The fix needs the slice gates of the heavy group to be ramped over microseconds while the heavy amplifier still runs. It is not built, and the row stays on the pending list.
+
+## 6 Heavy-range operating point found only by the transient fallback
+
+The first full sign-off run noted that every bench with a heavy-range case reached its operating point only through ngspice's transient fallback, after gmin and source stepping had failed. In the heavy range the switch of the light compensation capacitor is open, and the capacitor's plate on that side was left with no DC path. An NMOS now ties that plate to X in the heavy range, so the node is defined and the capacitor joins the light range with little charge to move. The heavy operating point then converges by gmin stepping.
