@@ -12,6 +12,8 @@
 XTLD TLREF TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1:1 tail mirror
 XTL  TAILL TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 0.35 uA
 XTLO TLREF ON    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off with EN low
+XTLH TLREF HVB   VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the heavy range
+XTLG TAILL HV    VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
 
 * Input pair
 XP1L D1L   VREF  TAILL VDD sg13_lv_pmos w=20u l=2u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; 40 um2 for offset
@@ -33,6 +35,7 @@ XP8L X     D5L   VDD  VDD sg13_lv_pmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.6
 XTHD THREF THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 1:1 tail mirror
 XTH  TAILH THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 7 uA
 XTHO THREF HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the light range
+XTHG TAILH HVB   VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
 
 * Input pair
 XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm 60 uS sets the heavy crossover

@@ -25,3 +25,7 @@ The rangestep bench switches RANGE from heavy to light and back at 2.5 mA and 50
 ## 6 Heavy-range operating point found only by the transient fallback
 
 The first full sign-off run noted that every bench with a heavy-range case reached its operating point only through ngspice's transient fallback, after gmin and source stepping had failed. In the heavy range the switch of the light compensation capacitor is open, and the capacitor's plate on that side was left with no DC path. An NMOS now ties that plate to X in the heavy range, so the node is defined and the capacitor joins the light range with little charge to move. The heavy operating point then converges by gmin stepping.
+
+## 7 Unused input section disturbs the light range and the operating point
+
+The first CI run failed the accuracy row at ss_1v08_m40, mismatch sample 5, with VOUT at 1.7 mV in the light range at 2.5 mA and 450 mV. That operating point, and most heavy-range points of the same sample, had failed gmin and source stepping and were taken from ngspice's transient fallback, which had not settled the slow light loop. The section that is switched off had only its tail reference pulled to VDD, so its tail node floated and its pair leaked a few nanoamperes into both mirror paths. In the light range that leakage lands on X beside an output current of only 88 nA, and any mismatch between the two paths becomes an input offset. Each tail node is now pulled to ground when its section is off, and the light tail reference is also pulled to VDD in the heavy range. Every operating point of that sample then converged by gmin stepping.
