@@ -11,7 +11,7 @@ BENCHES := accuracy loadreg psrr stability iq rangestep startup system ota divid
 SAMPLES ?= 30
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl typ corners mc test clean
+.PHONY: all ctrl typ corners mc review test clean
 
 all: ctrl
 
@@ -49,6 +49,12 @@ corners: ctrl
 # The fixed-seed mismatch run of the accuracy row; SEED picks another draw.
 mc: ctrl
 	signoff sim $(CONFIG) accuracy --samples $(SAMPLES) $(if $(SEED),--seed $(SEED))
+
+# Block runs of the design review: amplifier gain and supply sensitivity, and
+# the divider's tap ratios at each corner and over 30 mismatch samples.
+review: ctrl
+	signoff sim $(CONFIG) ota divider --samples 0
+	signoff sim $(CONFIG) divider --corner $(TYP) --samples 30
 
 # ------------------------------------------------------------------------------
 # Sign-off

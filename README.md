@@ -16,9 +16,23 @@ Range selection sets the design apart. In the light range (0 to 2.5 mA) two slic
 
 ## 1 Results
 
-The figures below are schematic figures (no block is drawn yet) from `signoff run signoff/wavrail.toml`, the run that CI makes, at the worst of the three corners unless a corner is named. The accuracy row includes the 30-sample mismatch run at each corner.
+The table below gives schematic figures (no block is drawn yet) from `signoff run signoff/wavrail.toml`, the run that `make test` and CI make, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. The design review table in doc/design_review.rst gives the block runs behind the plan's budgets.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Output error before trim, 30 mismatch samples | at most 3 % | 1.57 % | ss_1v08_m40 | accuracy |
+| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.08 mV | ff_1v32_85 | loadreg |
+| PSRR at DC, heavy, 10 mA | at least 45 dB | 59.9 dB | ss_1v08_m40 | psrr |
+| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 28.4 dB | ss_1v08_m40 | psrr |
+| Phase margin, light, no load | at least 45 deg | 66.0 deg | ss_1v08_m40 | stability |
+| Phase margin, light, 2.5 mA | at least 45 deg | 71.8 deg | ff_1v32_85 | stability |
+| Phase margin, heavy, 2.5 mA | at least 45 deg | 60.7 deg | ss_1v08_m40 | stability |
+| Phase margin, heavy, 20 mA | at least 45 deg | 55.3 deg | ff_1v32_85 | stability |
+| Ground current, light, no load, 600 mV | at most 70 uA | 43.0 uA | tt_1v20_27 | iq |
+| Start-up from a 10 us supply ramp | at most 2000 us | 33.5 us | ff_1v32_85 | startup |
+| Deviation while powering the driver under clk100m ripple | at most 3 % | 0.99 % | tt_1v20_27 | system |
+| PSRR at 1 MHz (stretch, unmet) | at least 15 dB | 8.9 dB | ss_1v08_m40 | psrr |
+| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 767 mV | ff_1v32_85 | rangestep |
 
 Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
