@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first transistor cut was built, with its cause and the fix that is now in the sources. Figures are from schematic runs at tt_1v20_27 unless stated.
+Each entry is a failure met while the first transistor cut was built, with its cause and the fix that is now in the sources. All figures are schematic figures. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
 
 ## 1 Heavy tail held off in the heavy range
 
@@ -20,7 +20,7 @@ The reference diode first sat behind an NMOS switch gated by ON. During a supply
 
 ## 5 Range change at 2.5 mA collapses or lifts VOUT (open)
 
-The rangestep bench switches RANGE from heavy to light and back at 2.5 mA and 500 mV. The output fell to about 1 mV after the change to light and rose to between 1.10 V and 1.26 V after the change back to heavy, an excursion of 499 to 762 mV over the three corners against the 40 mV stretch limit. Going light, the two slices that stay on carry a sixteenth of the current at the old gate voltage, and the light loop, which closes near 20 kHz, needs tens of microseconds to lower VG. Going heavy, fourteen slices join at the light gate voltage at once. The decoder has a single hv line, so it cannot order the amplifier and the slices, and a chain of cells would add only nanoseconds. The fix needs the slice gates of the heavy group to be ramped over microseconds while the heavy amplifier still runs. It is not built, and the row stays on the pending list.
+The rangestep bench switches RANGE from heavy to light and back at 2.5 mA and 500 mV. The output fell to a few millivolts after the change to light and rose by 484 to 767 mV after the change back to heavy, an excursion of 500 to 767 mV over the three corners in the CI run, against the 40 mV stretch limit. Going light, the two slices that stay on carry a sixteenth of the current at the old gate voltage, and the light loop, which closes near 20 kHz, needs tens of microseconds to lower VG. Going heavy, fourteen slices join at the light gate voltage at once. The decoder has a single hv line, so it cannot order the amplifier and the slices, and a chain of cells would add only nanoseconds. The fix needs the slice gates of the heavy group to be ramped over microseconds while the heavy amplifier still runs. It is not built, and the row stays on the pending list.
 
 ## 6 Heavy-range operating point found only by the transient fallback
 
