@@ -11,8 +11,13 @@
 .include lib/wr_agg.spice
 
 .param heavy = 1
-.param vgap = 0.55
 .csparam vddc = {vdd}
+
+* V_SG of the pass array where each range is set: 0.55 V is heavy at 10 mA and
+* 0.42 V light at about 0.2 mA, both read from the whole regulator's operating
+* point at tt_1v20_27 (schematic)
+.csparam vsg_heavy = 0.55
+.csparam vsg_light = 0.42
 
 * Supply
 VSRC  src  0   {vdd}
@@ -42,11 +47,11 @@ foreach h 1 0
   if $h = 1
     alter VHV dc = vddc
     alter VHVB dc = 0
-    let vgset = vddc - 0.55
+    let vgset = vddc - vsg_heavy
   else
     alter VHV dc = 0
     alter VHVB dc = vddc
-    let vgset = vddc - 0.42
+    let vgset = vddc - vsg_light
   end
 
   * FB that puts VG at its operating point
