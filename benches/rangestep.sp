@@ -3,12 +3,7 @@
 * rangestep.sp -- output excursion on range changes
 * ------------------------------------------------------------------------------
 
-.include ../spice/wavrail.spice
-.include ../spice/wr_core.spice
-.include ../spice/wr_pass.spice
-.include lib/wr_pins.spice
-.include lib/wr_sink.spice
-.include lib/wr_agg.spice
+.include lib/wr_parts.spice
 
 .param level = 2
 .param iload = 2.5m

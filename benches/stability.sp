@@ -8,11 +8,7 @@
 * and the injection source carry no DC and are the only ideal elements inside
 * the loop.
 
-.include ../spice/wr_pass.spice
-.include ../spice/wr_core.spice
-.include lib/wr_pins.spice
-.include lib/wr_sink.spice
-.include lib/wr_agg.spice
+.include lib/wr_parts.spice
 
 .param heavy = 0
 .param level = 0

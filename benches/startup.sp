@@ -3,12 +3,7 @@
 * startup.sp -- settling from a 10 us supply ramp
 * ------------------------------------------------------------------------------
 
-.include ../spice/wavrail.spice
-.include ../spice/wr_core.spice
-.include ../spice/wr_pass.spice
-.include lib/wr_pins.spice
-.include lib/wr_sink.spice
-.include lib/wr_agg.spice
+.include lib/wr_parts.spice
 
 .param heavy = 0
 .param level = 4

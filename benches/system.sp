@@ -3,11 +3,7 @@
 * system.sp -- output deviation while powering the serial driver
 * ------------------------------------------------------------------------------
 
-.include ../spice/wavrail.spice
-.include ../spice/wr_core.spice
-.include ../spice/wr_pass.spice
-.include lib/wr_pins.spice
-.include lib/wr_agg.spice
+.include lib/wr_parts.spice
 .include lib/wr_txdrv.spice
 .include lib/wr_prbs.spice
 

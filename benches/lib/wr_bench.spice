@@ -5,12 +5,7 @@
 * The deck defines heavy, level, iload and idrop. The source sits above the
 * corner's vdd by the drop of idrop across the package, so the pin is at vdd.
 
-.include ../../spice/wavrail.spice
-.include ../../spice/wr_core.spice
-.include ../../spice/wr_pass.spice
-.include wr_pins.spice
-.include wr_sink.spice
-.include wr_agg.spice
+.include wr_parts.spice
 
 * Supply
 VSRC  src  0   {vdd + 0.2*idrop}
