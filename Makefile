@@ -11,7 +11,7 @@ BENCHES := accuracy loadreg psrr stability iq rangestep startup system ota divid
 SAMPLES ?= 30
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl typ corners mc review test clean
+.PHONY: all ctrl typ corners mc review crossings margins operating-points test clean
 
 all: ctrl
 
@@ -55,6 +55,50 @@ mc: ctrl
 review: ctrl
 	signoff sim $(CONFIG) ota divider --samples 0
 	signoff sim $(CONFIG) divider --corner $(TYP) --samples 30
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench runs once at each crossing of crossings/wavrail.toml,
+# two ngspice at a time, with the start-up transient last because it is the
+# longest. margins runs psrr and stability at the three sign-off corners.
+CROSSINGS        := crossings/wavrail.toml
+CROSSING_BENCHES := ota divider loadreg accuracy psrr stability startup
+MARGIN_BENCHES   := psrr stability
+RUNS             := build/signoff/crossings
+
+crossings: ctrl
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --samples 0 -j 2 --out $(RUNS)/$$bench; \
+	done
+	@$(MAKE) --no-print-directory operating-points BENCHES_RUN="$(CROSSING_BENCHES)" FOLDER=$(RUNS)
+
+margins: ctrl
+	@set -e; for bench in $(MARGIN_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --samples 0 -j 2 --out $(RUNS)/signoff_$$bench; \
+	done
+	@$(MAKE) --no-print-directory operating-points BENCHES_RUN="$(addprefix signoff_,$(MARGIN_BENCHES))" FOLDER=$(RUNS)
+
+# A failed operating point falls back to a transient one without an error, so
+# every log is searched for the fallback. A deck started with uic has no
+# operating point. Seconds run from the deck's writing to the log's last line.
+FALLBACK := source stepping failed|transient op|transient operating point
+
+operating-points:
+	@for bench in $(BENCHES_RUN); do \
+	  for run in $(FOLDER)/$$bench/spec/*/*/; do \
+	    corner=$$(basename $$run); \
+	    seconds=$$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )); \
+	    gmin=$$(grep -c 'Starting dynamic gmin' $$run/run.log || true); \
+	    fallback=$$(grep -c 'Transient op started' $$run/run.log || true); \
+	    if grep -Eiq '$(FALLBACK)' $$run/run.log; then state=fallback; \
+	    elif grep -q "skipped by 'uic'" $$run/run.log; then state=uic; \
+	    else state=converged; fi; \
+	    printf '%-18s %-16s %5s s  operating points %-9s  gmin stepping %2s  transient fallback %s\n' \
+	      $$bench $$corner $$seconds $$state $$gmin $$fallback; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sign-off
