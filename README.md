@@ -46,7 +46,7 @@ Two commands do all set-up on a fresh machine.
 | `make typ LEVEL=3 RANGE=heavy ILOAD=10m` | one operating point: output, error, ground current and supply current |
 | `make test` | what CI runs: the decoder's synthesis, then `signoff run` on signoff/wavrail.toml |
 
-`make corners` runs every bench at the three corners, and `make mc` runs the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set).
+`make corners` runs every bench at the three corners, and `make mc` runs the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set). `make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. doc/crossings.rst gives their figures.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -59,5 +59,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | scripts/ | synthesis of the decoder and its conversion to a SPICE netlist, the data pattern generator |
 | benches/ | plain ngspice decks, one a bench, and the bench circuits in benches/lib/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, run outside CI |
 | tests/ | planted faults in tests/faults/ |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and the crossings |
