@@ -3,9 +3,10 @@
 * ota.sp -- amplifier block run, both ranges
 * ------------------------------------------------------------------------------
 
-* The amplifier drives the pass array with VOUT held by a source. FB is set by
-* a DC search so that VG sits where the regulator puts it, then two AC runs at
-* 1 Hz give the gain from FB and the gain from VDD.
+* The amplifier drives the pass array with VOUT held by a source. A slow servo
+* sets FB so that VG sits where the regulator puts it, then two AC runs at 1 Hz
+* give the gain from FB and the gain from VDD. The servo's 1 GH choke opens it
+* at 1 Hz, and the 1 F coupling lets the AC test source reach FB.
 
 .include ../spice/wr_pass.spice
 .include lib/wr_agg.spice
@@ -18,6 +19,7 @@
 * point at tt_1v20_27 (schematic)
 .csparam vsg_heavy = 0.55
 .csparam vsg_light = 0.42
+.param vsgset = 0.55
 
 * Supply
 VSRC  src  0   {vdd}
@@ -28,7 +30,10 @@ VREFS refs 0   0.2
 RREF  refs vref 10k
 IBS   0    ibias 10u
 RIBS  ibias 0  10meg
-VFB   fb   0   dc 0.2
+BSV   fbs  0   v = 0.2 - (v(vg) - (v(vdd) - vsgset))
+LSV   fbs  fb  1e9
+CIN   fbin fb  1
+VFB   fbin 0   dc 0 ac 0
 VON   on   0   {vdd}
 VONB  onb  0   0
 VHV   hv   0   {heavy*vdd}
@@ -45,19 +50,19 @@ set num_threads=1
 
 foreach h 1 0
   if $h = 1
+    alterparam vsgset = 0.55
+  else
+    alterparam vsgset = 0.42
+  end
+  reset
+  if $h = 1
     alter VHV dc = vddc
     alter VHVB dc = 0
-    let vgset = vddc - vsg_heavy
   else
     alter VHV dc = 0
     alter VHVB dc = vddc
-    let vgset = vddc - vsg_light
   end
-
-  * FB that puts VG at its operating point
-  dc VFB 0.17 0.23 50u
-  meas dc fbset when v(vg)=vgset
-  alter VFB dc = fbset
+  op
 
   * Gain from FB
   alter VFB ac = 1
