@@ -54,11 +54,11 @@ XP8H X     D5H   VDD  VDD sg13_lv_pmos w=16u l=4u  ng=2 ad=3.04p as=5.44p pd=16.
 * ------------------------------------------------------------------------------
 
 * Driver
-XPD  VG    X     VDD  VDD sg13_lv_pmos w=40u l=0.3u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u     ; 1 mS at 80 uA for the VG pole
+XPD  VG    X     VDD  VDD sg13_lv_pmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.1u ps=96.7u ; near weak inversion, so VG follows VDD
 
 * Sink
 XNSL VG    NB    VSS  VSS sg13_lv_nmos w=3.2u  l=4u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u   ; 8 uA, long for r_o
-XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=28.8u l=4u ng=4 ad=5.47p as=7.63p pd=30.3u ps=45.3u   ; 72 uA more in the heavy range
+XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=40u   l=8u ng=4 ad=7.6p  as=10.6p pd=41.5u ps=62.1u   ; 72 uA more in the heavy range, 8 um for r_o
 XNHN NBH   HV    NB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
 XNHP NBH   HVB   NB   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
 XNHO NBH   HVB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the heavy sink off
