@@ -65,12 +65,12 @@ XNHO NBH   HVB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd
 
 * Compensation
 XRZ  VG    ZC    VSS  rppd w=1u l=6u b=0                                                       ; 1.8 kohm puts the zero near the heavy output pole
-XCH1 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCH2 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCH3 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCH4 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCL1 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 10 pF more in the light range
-XCL2 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 10 pF more in the light range
+XCH1 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
+XCH2 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
+XCH3 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
+XCL0 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF more in the light range
+XCL1 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF more in the light range
+XCL2 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF more in the light range
 XCSN CL    HVB   ZC   VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; light Cc switch
 XCSP CL    HV    ZC   VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; light Cc switch
 XCLX CL    HV    X    VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the open plate at X, so it joins with little charge
