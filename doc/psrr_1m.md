@@ -115,4 +115,4 @@ With all three changes the row reads 16.8 dB at ss_1v08_m40, 18.4 dB at tt_1v20_
 | \|1 + T\| (psrr_open) | 5.94 dB | 6.84 dB | 5.10 dB |
 | Rejection (psrr bench) | 18.43 dB | 16.81 dB | 19.65 dB |
 
-The margin at ss_1v08_m40 is 1.8 dB. The extracted core will add capacitance on VG and at the pass gates, which raises ε at 1 MHz, so the row must be read again once the core is drawn. The ground current row (iq bench, 43.0 µA at tt_1v20_27 and 46.4 µA at worst) and the startup row (startup bench, 22.6 µs at worst) were also run at the three corners with the changes and stay met.
+The margin at ss_1v08_m40 is 1.8 dB. The extracted core will add capacitance on VG and at the pass gates, which raises ε at 1 MHz, so the row must be read again once the core is drawn. The ground current row (iq bench, 43.0 µA at tt_1v20_27 and 46.4 µA at worst) and the startup row (startup bench, 22.6 µs at worst) were also run at the three corners with the changes and stay met. So do the function rows (system bench, 0.85 % at worst, tt_1v20_27), and the accuracy row over its 30 mismatch samples at ss_1v08_m40 reads 1.13 % at worst (`signoff sim signoff/wavrail.toml accuracy -j 1 --corner ss_1v08_m40 --samples 30`). The accuracy row's mismatch run was not made at the other two corners.
