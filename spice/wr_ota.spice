@@ -54,23 +54,23 @@ XP8H X     D5H   VDD  VDD sg13_lv_pmos w=16u l=4u  ng=2 ad=3.04p as=5.44p pd=16.
 * ------------------------------------------------------------------------------
 
 * Driver
-XPD  VG    X     VDD  VDD sg13_lv_pmos w=40u l=0.3u ng=8 ad=7.6p as=9.1p pd=43u ps=53.6u     ; 1 mS at 80 uA for the VG pole
+XPD  VG    X     VDD  VDD sg13_lv_pmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.1u ps=96.7u ; near weak inversion, so VG follows VDD
 
 * Sink
 XNSL VG    NB    VSS  VSS sg13_lv_nmos w=3.2u  l=4u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u   ; 8 uA, long for r_o
-XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=28.8u l=4u ng=4 ad=5.47p as=7.63p pd=30.3u ps=45.3u   ; 72 uA more in the heavy range
+XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=40u   l=8u ng=4 ad=7.6p  as=10.6p pd=41.5u ps=62.1u   ; 72 uA more in the heavy range, 8 um for r_o
 XNHN NBH   HV    NB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
 XNHP NBH   HVB   NB   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
 XNHO NBH   HVB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the heavy sink off
 
 * Compensation
 XRZ  VG    ZC    VSS  rppd w=1u l=6u b=0                                                       ; 1.8 kohm puts the zero near the heavy output pole
-XCH1 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCH2 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCH3 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCH4 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 20 pF in both ranges
-XCL1 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 10 pF more in the light range
-XCL2 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 10 pF more in the light range
+XCH1 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
+XCH2 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
+XCH3 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
+XCL0 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF more in the light range
+XCL1 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF more in the light range
+XCL2 CL    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF more in the light range
 XCSN CL    HVB   ZC   VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; light Cc switch
 XCSP CL    HV    ZC   VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  ; light Cc switch
 XCLX CL    HV    X    VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; holds the open plate at X, so it joins with little charge
