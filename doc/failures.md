@@ -29,3 +29,17 @@ The first full sign-off run noted that every bench with a heavy-range case reach
 ## 7 Unused input section disturbs the light range and the operating point
 
 The first CI run failed the accuracy row at ss_1v08_m40, mismatch sample 5, with VOUT at 1.7 mV in the light range at 2.5 mA and 450 mV. That operating point, and most heavy-range points of the same sample, had failed gmin and source stepping and were taken from ngspice's transient fallback, which had not settled the slow light loop. The section that is switched off had only its tail reference pulled to VDD, so its tail node floated and its pair leaked a few nanoamperes into both mirror paths. In the light range that leakage lands on X beside an output current of only 88 nA, and any mismatch between the two paths becomes an input offset. Each tail node is now pulled to ground when its section is off, and the light tail reference is also pulled to VDD in the heavy range. Every operating point of that sample then converged by gmin stepping.
+
+## 8 Amplifier bench fell back to the transient operating point
+
+The crossing runs (`make crossings`) showed the ota bench taking its operating point from ngspice's transient fallback at ss_1v08_m40, ss_1v32_m40 and ss_1v08_m40_bcs. The bench held FB with a source and searched for the FB that puts VG at its working point, so the operating point was that of an open amplifier with more than 70 dB of gain, where 50 uV at FB moves VG by about 0.25 V. The bench now sets FB through a slow servo (a 1 GH choke, open at the 1 Hz of the AC runs) and couples the AC test source through 1 F. Every operating point of the bench then converged directly, and the figures at ss_1v08_m40 are unchanged (71.94 dB gain and -64.36 dB heavy supply sensitivity, schematic).
+
+## 9 Paced range handover, first attempt (open)
+
+The first attempt at a paced handover (kept on the branch handover-attempt1, not merged) ordered 23 units in a thermometer register of wr_ctrl: the amplifier, one idle step, then each of seven bleed legs ahead of two slices. A bias-starved ring oscillator in wr_bias clocked the register, each slice had a weak long-channel gate switch and tie beside its strong ones, with a one-clock lag for break-before-make, the driver was split 1:9 with its sink, and a 4 pF ramp paced by 50 nA forced the register to the range of the rail it sat at, so that a static RANGE left no free state. Three faults ended the attempt:
+
+- The synthesised sequencer was 297 kit cells with 48 flops. Every operating point of the whole regulator then failed dynamic and true gmin stepping and needed source stepping, 103 s per point at tt_1v20_27 against 1.2 s with the sequencer replaced by fixed levels (a scratch run), and still 17 s with the ramp's rail detectors replaced by fixed levels. The accuracy bench alone would have taken hours in CI.
+- The rangestep bench at tt_1v20_27 aborted at 30.2 us with "timestep too small" at the package node, at the moment the slow edge of the top-rail detector released the resets of all 48 flops at once. That detector tripped at a ramp of 0.78 V instead of near 0.96 V, so no unit had moved by then and VOUT still sat at 500 mV. No rangestep figure exists for the attempt at any corner.
+- A node named VDD that stood at the end of the 105-pin card of the sequencer was lost without a message, because signoff sets a parameter vdd. Every ctrl output sat near 0.1 V. The generator now puts VDD and VSS first.
+
+The stability bench, run on frozen handover states of the first-cut blocks in edited copies (heavy amplifier, 2.5 mA, phase margin at 400 and 600 mV), showed that the heavy amplifier needs part of the bleed from its first moment. With no bleed it read 18 and 29 degrees with sixteen slices and 33 and 46 degrees with two at ss_1v08_m40, and 9 and 20 degrees with sixteen slices at ff_1v32_85. One seventh of the bleed with two slices gave 49 and 63 degrees at ss_1v08_m40 and 42 and 54 degrees at ff_1v32_85. So the next attempt must be small in devices, free of undetermined state in an operating point, and keep the heavy amplifier and the first part of the bleed together.
