@@ -40,6 +40,6 @@ The first attempt at a paced handover (kept on the branch handover-attempt1, not
 
 - The synthesised sequencer was 297 kit cells with 48 flops. Every operating point of the whole regulator then failed dynamic and true gmin stepping and needed source stepping, 103 s per point at tt_1v20_27 against 1.2 s with the sequencer replaced by fixed levels (a scratch run), and still 17 s with the ramp's rail detectors replaced by fixed levels. The accuracy bench alone would have taken hours in CI.
 - The rangestep bench at tt_1v20_27 aborted at 30.2 us with "timestep too small" at the package node, at the moment the slow edge of the top-rail detector released the resets of all 48 flops at once. That detector tripped at a ramp of 0.78 V instead of near 0.96 V, so no unit had moved by then and VOUT still sat at 500 mV. No rangestep figure exists for the attempt at any corner.
-- A node named VDD that stood at the end of the 105-pin card of the sequencer was lost without a message, because signoff sets a parameter vdd. Every ctrl output sat near 0.1 V. The generator now puts VDD and VSS first.
+- A node named VDD that stood at the end of the 105-pin card of the sequencer was lost without a message, because signoff sets a parameter vdd. Every ctrl output sat near 0.1 V. The generator on that branch puts VDD and VSS first.
 
 The stability bench, run on frozen handover states of the first-cut blocks in edited copies (heavy amplifier, 2.5 mA, phase margin at 400 and 600 mV), showed that the heavy amplifier needs part of the bleed from its first moment. With no bleed it read 18 and 29 degrees with sixteen slices and 33 and 46 degrees with two at ss_1v08_m40, and 9 and 20 degrees with sixteen slices at ff_1v32_85. One seventh of the bleed with two slices gave 49 and 63 degrees at ss_1v08_m40 and 42 and 54 degrees at ff_1v32_85. So the next attempt must be small in devices, free of undetermined state in an operating point, and keep the heavy amplifier and the first part of the bleed together.
