@@ -11,7 +11,7 @@ XMD  IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u   l=4u    ng=1 ad=1.36p  as=1.36p  pd
 XMPD IBIAS ONB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; sinks the bench current with EN low
 
 * Light tail leg
-XML  TLREF IBIAS SL    VSS sg13_lv_nmos w=0.5u l=14u   ng=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  ; 0.35 uA, 1/28 of the unit
+XML  TLREF IBIAS SL    VSS sg13_lv_nmos w=0.3u l=14u   ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; 0.2 uA, 1/47 of the unit, light crossover below 30 kHz cold
 XMLS SL    HVB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg off in the heavy range
 
 * Heavy tail leg
