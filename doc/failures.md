@@ -43,3 +43,7 @@ The first attempt at a paced handover (kept on the branch handover-attempt1, not
 - A node named VDD that stood at the end of the 105-pin card of the sequencer was lost without a message, because signoff sets a parameter vdd. Every ctrl output sat near 0.1 V. The generator on that branch puts VDD and VSS first.
 
 The stability bench, run on frozen handover states of the first-cut blocks in edited copies (heavy amplifier, 2.5 mA, phase margin at 400 and 600 mV), showed that the heavy amplifier needs part of the bleed from its first moment. With no bleed it read 18 and 29 degrees with sixteen slices and 33 and 46 degrees with two at ss_1v08_m40, and 9 and 20 degrees with sixteen slices at ff_1v32_85. One seventh of the bleed with two slices gave 49 and 63 degrees at ss_1v08_m40 and 42 and 54 degrees at ff_1v32_85. So the next attempt must be small in devices, free of undetermined state in an operating point, and keep the heavy amplifier and the first part of the bleed together.
+
+## 10 Light range at no load lost its margin cold with the longer pass channel
+
+After the pass channel was lengthened for the 1 MHz rejection, `make crossings` read pm_light_noload at 47.4 degrees at ff_1v32_m40, which is met but leaves less than the 5 degrees that the drawn core needs in hand. The light loop crossed at 44 kHz there, because the longer channel raises the slices' r_o and so the light pass stage gain, and the light input pair runs in weak inversion, where its gm grows as the die cools. The light tail leg of wr_bias was cut from 0.35 to 0.2 uA. The same run then read 56.6 degrees with the crossover at 30 kHz, and the three sign-off corners read 67.8 degrees or more (stability bench, schematic). Accuracy without mismatch stayed at 0.28 % or less and start-up at 27.6 us or less.
