@@ -11,7 +11,7 @@ BENCHES := accuracy loadreg psrr stability iq rangestep startup system ota divid
 SAMPLES ?= 30
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl typ corners mc review test clean
+.PHONY: all ctrl typ corners mc review test clean core drc lvs pex rules layout-png
 
 all: ctrl
 
@@ -55,6 +55,62 @@ mc: ctrl
 review: ctrl
 	signoff sim $(CONFIG) ota divider --samples 0
 	signoff sim $(CONFIG) divider --corner $(TYP) --samples 30
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+DRC_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+NETGEN_SET := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+CORE_GDS   := build/layout/wr_core.gds
+CORE_SPICE := spice/wr_core.spice spice/wr_ota.spice spice/wr_pass.spice spice/wr_slice.spice
+
+core: $(CORE_GDS) doc/wr_core_layout.png
+
+# Magic writes the cells (.mag) and the GDS into build/layout/magic.
+$(CORE_GDS): layout/wr_core.tcl scripts/extblock.py
+	rm -rf build/layout && mkdir -p build/layout/magic
+	cd build/layout/magic && PYTHON_EXE=$(PYTHON_EXE) $(MAGIC) ../../../layout/wr_core.tcl > magic.log 2>&1
+	grep "wr_core size" build/layout/magic/magic.log
+	cp build/layout/magic/wr_core.gds $@
+
+# The kit's deck on one thread, without the density rules of a full chip.
+drc: $(CORE_GDS)
+	rm -rf build/drc
+	python3 $(DRC_DECK) --path=$(CORE_GDS) --topcell=wr_core --run_dir=build/drc \
+	  --mp=1 --no_density > build/drc.log 2>&1 || true
+	@report=$$(ls build/drc/*_full.lyrdb) && count=$$(grep -c "<item>" $$report || true) && \
+	  echo "drc: $$count errors ($$report)" && test "$$count" -eq 0
+
+# Wire estimates (CW...) and inline comments leave the schematic copy, and
+# shorted dummies (drain, gate and source on one net) the layout's.
+lvs: $(CORE_GDS)
+	rm -rf build/lvs && mkdir -p build/lvs
+	sed -e 's/;.*//' -e '/^CW/d' $(CORE_SPICE) > build/lvs/schematic.spice
+	$(PYTHON_EXE) scripts/flatten.py $(CORE_GDS) build/lvs/flat.gds
+	cd build/lvs && $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
+	awk '!(/^X/ && $$2 == $$3 && $$3 == $$4)' build/lvs/wr_core.spice > build/lvs/layout.spice
+	cd build/lvs && netgen -batch lvs "layout.spice wr_core" "schematic.spice wr_core" \
+	  $(NETGEN_SET) lvs.report > netgen.log 2>&1
+	@grep -q "Final result: Circuits match uniquely" build/lvs/lvs.report && echo "lvs: match" || \
+	  { grep -i "final result\|mismatch" build/lvs/lvs.report | head; echo "lvs: no match"; exit 1; }
+
+pex: $(CORE_GDS)
+	rm -rf build/pex && mkdir -p build/pex
+	$(PYTHON_EXE) scripts/flatten.py $(CORE_GDS) build/pex/flat.gds
+	cd build/pex && PEX=1 $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
+	grep -c "^C" build/pex/wr_core.spice
+
+rules: $(CORE_GDS)
+	$(PYTHON_EXE) scripts/rules.py $(CORE_GDS)
+
+layout-png: doc/wr_core_layout.png
+
+doc/wr_core_layout.png: $(CORE_GDS) scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$(CORE_GDS) -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -1,0 +1,629 @@
+# ------------------------------------------------------------------------------
+# wr_core.tcl -- drawn core: amplifier, pass row and Miller array
+# ------------------------------------------------------------------------------
+
+# Run from build/layout with the kit's magicrc. Devices come from the kit's
+# generators; every wire below is drawn by hand on a fixed layer plan: Metal1
+# fingers, Metal2 device straps, Metal3 drops from rows below a channel,
+# Metal5 drops from rows above it, Metal4 channel tracks, Metal5 and
+# TopMetal1 for the Miller array.
+
+set out_dir  [pwd]
+set repo_dir [file dirname [file dirname [file normalize [info script]]]]
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc at {x1 y1 x2 y2} {
+    box values [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
+               [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+}
+
+# Via stack from Metal(from) to Metal(to) at one point. The Metal1 landing is
+# the device's own (a finger, a gate bar or a ring pad); metals above it get
+# square pads large enough for the minimum area rule.
+proc stack {from to x y {along vert} {padx 0.2}} {
+    for {set k $from} {$k < $to} {incr k} {
+        at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        paint via$k
+        if {$k == 1} {
+            if {$along eq "vert"} {
+                rect m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+            } else {
+                rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+            }
+        }
+        set upper [expr {$k + 1}]
+        set px [expr {$k == 1 ? $padx : 0.2}]
+        rect m$upper [expr {$x - $px}] [expr {$y - 0.2}] [expr {$x + $px}] [expr {$y + 0.2}]
+        if {$k > 1} {
+            rect m$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+proc label_port {name layer x y} {
+    at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# One generated device, centred at (x, y). A row "up" has its channel above
+# and uses the top gate bar and Metal3 drops; a row "down" the reverse with
+# Metal5 drops. The record keeps what the wiring procs need.
+proc device {name type w l nf x y side {anchor centre}} {
+    global dev
+    at 0 0 0 0
+    if {$type eq "nmos" || $type eq "pmos"} {
+        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 \
+            conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    } else {
+        getcell [resistor_cell $name $w $l]
+        identify $name
+    }
+    select cell $name
+    set bb [box values]
+    set hw [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    if {$anchor eq "left"} { set x [expr {$x + $hw}] }
+    move to [format %.3fum [expr {$x - $hw}]] [format %.3fum [expr {$y - $hh}]]
+    select clear
+
+    dict set dev $name [dict create type $type w $w l $l nf $nf x $x y $y side $side \
+        hw $hw hh $hh]
+}
+
+# Magic writes rppd without EXTBlock (111/0). The generated resistor goes out
+# to GDS, gets the layer added, and comes back as a read-only cell, which
+# Magic then writes out unchanged.
+proc resistor_cell {name w l} {
+    global out_dir repo_dir
+    set parent [cellname list self]
+    set cell wr_core_resistor_$name
+    load scratch_$name
+    at 0 0 0 0
+    magic::gencell sg13g2::rppd generated w $w l $l bar 0 guard 0 full_metal 1
+    load [instance list celldef generated]
+    gds write $out_dir/${cell}_raw.gds
+    exec $::env(PYTHON_EXE) $repo_dir/scripts/extblock.py $out_dir/${cell}_raw.gds $out_dir/$cell.gds $cell
+    gds readonly true
+    gds read $out_dir/$cell.gds
+    gds readonly false
+    load $parent
+    at 0 0 0 0
+    return $cell
+}
+
+proc d {name key} {
+    global dev
+    return [dict get $dev $name $key]
+}
+
+proc sidesign {name} {
+    return [expr {[d $name side] eq "up" ? 1 : -1}]
+}
+
+proc droplayer {name} {
+    return [expr {[d $name side] eq "up" ? 3 : 5}]
+}
+
+# Where a terminal leaves its device: x, y of the drop start.
+proc terminal {name term {barwidth 0.3}} {
+    set x  [d $name x]
+    set y  [d $name y]
+    set w  [d $name w]
+    set l  [d $name l]
+    set nf [d $name nf]
+    set s  [sidesign $name]
+    set top [droplayer $name]
+    set pitch [expr {$l + 0.38}]
+
+    # The generator already puts Metal2 on both heads.
+    if {[d $name type] eq "rppd"} {
+        set ry [expr {[d $name hh] - 0.33}]
+        if {$term eq "R1"} {
+            set py [expr {$y + $s * $ry}]
+            stack 2 $top $x $py
+            return [list $x $py]
+        }
+        set py [expr {$y - $s * $ry}]
+        set xo [expr {$x - [d $name hw] - 0.6}]
+        hwire m2 $x $xo $py 0.3
+        stack 2 $top $xo $py
+        return [list $xo $py]
+    }
+
+    if {$term eq "G"} {
+        set gy [expr {$y + $s * ($w / 2.0 + 0.22)}]
+        stack 1 $top $x $gy horz
+        return [list $x $gy]
+    }
+
+    if {$term eq "B"} {
+        set ring [expr {$w / 2.0 + 0.67}]
+        set by [expr {$y + $s * ($ring + 0.15)}]
+        set bx [expr {$x - 0.7}]
+        rect m1 [expr {$bx - 0.2}] [expr {$y + $s * ($ring - 0.1)}] [expr {$bx + 0.2}] [expr {$y + $s * ($ring + 0.35)}]
+        stack 1 $top $bx $by
+        return [list $bx $by]
+    }
+
+    # D on even fingers, S on odd ones
+    set parity [expr {$term eq "D" ? 0 : 1}]
+    if {$nf == 1} {
+        set by $y
+    } else {
+        set by [expr {$y + ($term eq "D" ? 1 : -1) * $w / 4.0}]
+    }
+    set xs {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        lappend xs $fx
+        stack 1 2 $fx $by vert 0.13
+    }
+    if {$term eq "D"} {
+        set xo [expr {$x - [d $name hw] - 0.6}]
+        set xe [lindex $xs end]
+    } else {
+        set xo [expr {$x + [d $name hw] + 0.6}]
+        set xe [lindex $xs 0]
+    }
+    hwire m2 $xo $xe $by $barwidth
+    stack 2 $top $xo $by
+    return [list $xo $by]
+}
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+# A channel is a list of nets, one Metal4 track each, from the bottom up.
+proc channel {cname base nets {pitch 0.8}} {
+    global chan
+    set i 0
+    foreach net $nets {
+        dict set chan $cname $net y [expr {$base + $i * $pitch}]
+        dict set chan $cname $net xs {}
+        incr i
+    }
+}
+
+proc track_y {cname net} {
+    global chan
+    return [dict get $chan $cname $net y]
+}
+
+# Drop from a device terminal to its net's track.
+proc connect {cname name term net {barwidth 0.3}} {
+    global chan
+    lassign [terminal $name $term $barwidth] x y
+    set ty [track_y $cname $net]
+    set layer [droplayer $name]
+    vwire m$layer $x $y $ty 0.3
+    if {$layer == 3} {
+        stack 3 4 $x $ty
+    } else {
+        at [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        paint via4
+        rect m4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        rect m5 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+    }
+    dict with chan $cname $net { lappend xs $x }
+}
+
+# A device with its terminals on nets, in D G S B order (R1 R2 for rppd).
+proc wire_device {cname name nets {barwidth 0.3}} {
+    if {[d $name type] eq "rppd"} {
+        foreach term {R1 R2} net $nets { connect $cname $name $term $net }
+        return
+    }
+
+    # Short gate pads are under the Metal1 minimum area (M1.d), so both are
+    # widened, the unused one included.
+    set x [d $name x]
+    foreach s {1 -1} {
+        set gy [expr {[d $name y] + $s * ([d $name w] / 2.0 + 0.22)}]
+        rect m1 [expr {$x - 0.3}] [expr {$gy - 0.08}] [expr {$x + 0.3}] [expr {$gy + 0.08}]
+    }
+    foreach term {D G S B} net $nets { connect $cname $name $term $net $barwidth }
+}
+
+# Draw every track of a channel over its drops, stretched to reach xmin/xmax
+# when given (a track that leaves the block).
+proc draw_tracks {cname {reach {}} {width 0.3}} {
+    global chan
+    dict for {net info} [dict get $chan $cname] {
+        set xs [dict get $info xs]
+        set y  [dict get $info y]
+        if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+        if {[llength $xs] == 0} continue
+        hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y $width
+    }
+}
+
+# Place devices left to right from x0 with a fixed gap, at row height y.
+proc row {x0 y side gap specs} {
+    set x $x0
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        device $name $type $w $l $nf $x $y $side left
+        set x [expr {$x + 2 * [d $name hw] + $gap}]
+    }
+    return $x
+}
+
+proc lift {names dy} {
+    global dev
+    foreach name $names {
+        select cell $name
+        move n [format %.3fum $dy]
+        select clear
+        dict set dev $name y [expr {[d $name y] + $dy}]
+    }
+}
+
+proc row_top {names} {
+    set top -1e9
+    foreach name $names { set top [expr {max($top, [d $name y] + [d $name hh])}] }
+    return $top
+}
+
+proc row_bottom {names} {
+    set bottom 1e9
+    foreach name $names { set bottom [expr {min($bottom, [d $name y] - [d $name hh])}] }
+    return $bottom
+}
+
+proc row_right {names} {
+    set right -1e9
+    foreach name $names { set right [expr {max($right, [d $name x] + [d $name hw])}] }
+    return $right
+}
+
+# ------------------------------------------------------------------------------
+# Amplifier
+# ------------------------------------------------------------------------------
+
+# Pairs and mirrors are split in halves and placed A B B A between dummies.
+proc ota {} {
+    global dev ota_nets
+
+    set nrow {
+        {DNL1 nmos 4 20 1} {N3La nmos 4 20 1} {N6La nmos 1 20 1} {N4La nmos 4 20 1} {N5La nmos 1 20 1}
+        {N5Lb nmos 1 20 1} {N4Lb nmos 4 20 1} {N6Lb nmos 1 20 1} {N3Lb nmos 4 20 1} {DNL2 nmos 4 20 1}
+        {DNH1 nmos 1 8 1}  {N3Ha nmos 1 8 1}  {N6Ha nmos 1 8 1}  {N4Ha nmos 1 8 1}  {N5Ha nmos 1 8 1}
+        {N5Hb nmos 1 8 1}  {N4Hb nmos 1 8 1}  {N6Hb nmos 1 8 1}  {N3Hb nmos 1 8 1}  {DNH2 nmos 1 8 1}
+        {NSL nmos 3.2 4 1} {NSH nmos 7.2 4 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
+        {TLG nmos 1 0.13 1} {THG nmos 1 0.13 1} {CSN nmos 2 0.13 2} {CLX nmos 1 0.13 1}
+        {RZ rppd 1 6 1} {RB rppd 10 7 1} {MB nmos 10 0.13 8}
+    }
+    set prow {
+        {TLD pmos 2 4 1} {TL pmos 2 4 1} {TLO pmos 1 0.13 1} {TLH pmos 1 0.13 1}
+        {THD pmos 8 2 1} {TH pmos 8 2 1} {THO pmos 1 0.13 1}
+        {DPL1 pmos 10 2 1} {P1La pmos 10 2 1} {P2La pmos 10 2 1} {P2Lb pmos 10 2 1} {P1Lb pmos 10 2 1} {DPL2 pmos 10 2 1}
+        {DPH1 pmos 10 1 1} {P1Ha pmos 10 1 1} {P2Ha pmos 10 1 1} {P2Hb pmos 10 1 1} {P1Hb pmos 10 1 1} {DPH2 pmos 10 1 1}
+        {DPM1 pmos 1 20 1} {P7La pmos 1 20 1} {P8La pmos 1 20 1} {P8Lb pmos 1 20 1} {P7Lb pmos 1 20 1} {DPM2 pmos 1 20 1}
+        {DPN1 pmos 8 4 1}  {P7Ha pmos 8 4 1}  {P8Ha pmos 8 4 1}  {P8Hb pmos 8 4 1}  {P7Hb pmos 8 4 1}  {DPN2 pmos 8 4 1}
+        {PD pmos 5 0.3 8} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
+    }
+    set gap 2.0
+    set nright [row 0 0 up $gap $nrow]
+    set nnames [lmap s $nrow {lindex $s 0}]
+    set pright [row 0 0 down $gap $prow]
+    set pnames [lmap s $prow {lindex $s 0}]
+
+    # Channel between the rows
+    set ota_nets {VSS BLEED VOUT HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH D1L D2L D5L
+                  D1H D2H D5H X VG ZC CL VREF FB VDD}
+    set base [expr {[row_top $nnames] + 2.0}]
+    channel ota $base $ota_nets 0.8
+    set chtop [expr {$base + ([llength $ota_nets] - 1) * 0.8}]
+    lift $pnames [expr {$chtop + 2.0 - [row_bottom $pnames]}]
+
+    set nets {
+        DNL1 {VSS VSS VSS VSS}  N3La {D1L D1L VSS VSS} N6La {X D1L VSS VSS}  N4La {D2L D2L VSS VSS}
+        N5La {D5L D2L VSS VSS}  N5Lb {D5L D2L VSS VSS} N4Lb {D2L D2L VSS VSS} N6Lb {X D1L VSS VSS}
+        N3Lb {D1L D1L VSS VSS}  DNL2 {VSS VSS VSS VSS}
+        DNH1 {VSS VSS VSS VSS}  N3Ha {D1H D1H VSS VSS} N6Ha {X D1H VSS VSS}  N4Ha {D2H D2H VSS VSS}
+        N5Ha {D5H D2H VSS VSS}  N5Hb {D5H D2H VSS VSS} N4Hb {D2H D2H VSS VSS} N6Hb {X D1H VSS VSS}
+        N3Hb {D1H D1H VSS VSS}  DNH2 {VSS VSS VSS VSS}
+        NSL {VG NB VSS VSS}     NSH {VG NBH VSS VSS}   NHN {NBH HV NB VSS}    NHO {NBH HVB VSS VSS}
+        TLG {TAILL HV VSS VSS}  THG {TAILH HVB VSS VSS} CSN {CL HVB ZC VSS}   CLX {CL HV X VSS}
+        RZ {ZC VG}              RB {BLEED VOUT}        MB {BLEED HV VSS VSS}
+        TLD {TLREF TLREF VDD VDD} TL {TAILL TLREF VDD VDD} TLO {TLREF ON VDD VDD} TLH {TLREF HVB VDD VDD}
+        THD {THREF THREF VDD VDD} TH {TAILH THREF VDD VDD} THO {THREF HV VDD VDD}
+        DPL1 {VDD VDD VDD VDD}  P1La {D1L VREF TAILL VDD} P2La {D2L FB TAILL VDD} P2Lb {D2L FB TAILL VDD}
+        P1Lb {D1L VREF TAILL VDD} DPL2 {VDD VDD VDD VDD}
+        DPH1 {VDD VDD VDD VDD}  P1Ha {D1H VREF TAILH VDD} P2Ha {D2H FB TAILH VDD} P2Hb {D2H FB TAILH VDD}
+        P1Hb {D1H VREF TAILH VDD} DPH2 {VDD VDD VDD VDD}
+        DPM1 {VDD VDD VDD VDD}  P7La {D5L D5L VDD VDD} P8La {X D5L VDD VDD}  P8Lb {X D5L VDD VDD}
+        P7Lb {D5L D5L VDD VDD}  DPM2 {VDD VDD VDD VDD}
+        DPN1 {VDD VDD VDD VDD}  P7Ha {D5H D5H VDD VDD} P8Ha {X D5H VDD VDD}  P8Hb {X D5H VDD VDD}
+        P7Hb {D5H D5H VDD VDD}  DPN2 {VDD VDD VDD VDD}
+        PD {VG X VDD VDD}       NHP {NBH HVB NB VDD}   CSP {CL HV ZC VDD}
+    }
+    dict for {name list} $nets {
+        set bar [expr {$name in {RB MB} ? 1.0 : 0.3}]
+        wire_device ota $name $list $bar
+    }
+    return [list [expr {max($nright, $pright)}] [row_top $pnames] $base $chtop]
+}
+
+# ------------------------------------------------------------------------------
+# Pass slice
+# ------------------------------------------------------------------------------
+
+# Switches below, the pass device above, one channel between. VSS, VG and VDD
+# tracks, the VOUT strap and the pass device's Metal2 straps run the full
+# width, so neighbouring slices join by abutment. Control lines leave on
+# Metal5 stubs at the bottom edge.
+proc slice {} {
+    global dev slice_width slice_pins slice_tracks
+    load wr_core_slice
+
+    set switches {{MTN nmos 2 0.13 1} {MTP pmos 2 0.13 1} {MTI pmos 1 0.13 1}}
+    set sright [row 2.6 0 up 2.0 $switches]
+    set snames [lmap s $switches {lindex $s 0}]
+    set base [expr {[row_top $snames] + 2.0}]
+    channel slice $base {EN ENB VSS GATE VG - VDD} 0.8
+    set vdd_y [track_y slice VDD]
+
+    device MP pmos 5 0.15 20 0 0 down
+    set width [expr {max(2 * [d MP hw], $sright) + 2.0}]
+    set slice_width $width
+    lift MP [expr {$vdd_y + 2.5 - [row_bottom MP]}]
+    select cell MP
+    move e [format %.3fum [expr {$width / 2.0}]]
+    select clear
+    dict set dev MP x [expr {$width / 2.0}]
+
+    wire_device slice MTN {GATE EN VG VSS}
+    wire_device slice MTP {GATE ENB VG VDD}
+    wire_device slice MTI {GATE EN VDD VDD}
+    connect slice MP G GATE
+    connect slice MP B VDD
+
+    # Pass device straps
+    set x  [d MP x]
+    set y  [d MP y]
+    set nf [d MP nf]
+    set pitch [expr {[d MP l] + 0.38}]
+    set yd [expr {$y + 1.25}]
+    set ys [expr {$y - 1.25}]
+    set top [expr {$y + [d MP hh]}]
+    set vout_y [expr {$top + 2.5}]
+    rect m2 0 [expr {$yd - 0.5}] $width [expr {$yd + 0.5}]
+    rect m2 0 [expr {$ys - 0.5}] $width [expr {$ys + 0.5}]
+    rect m3 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        if {$k % 2 == 0} {
+            stack 1 2 $fx $yd vert 0.13
+            stack 2 3 $fx $yd
+            vwire m3 $fx $yd $vout_y 0.3
+        } else {
+            stack 1 2 $fx $ys vert 0.13
+            if {abs($fx - $x) > 1.5} {
+                stack 2 5 $fx $ys
+                vwire m5 $fx $ys $vdd_y 0.3
+                at [expr {$fx - 0.1}] [expr {$vdd_y - 0.1}] [expr {$fx + 0.1}] [expr {$vdd_y + 0.1}]
+                paint via4
+            }
+        }
+    }
+
+    # Tracks
+    rect m4 0 [expr {[track_y slice VSS] - 0.15}] $width [expr {[track_y slice VSS] + 0.15}]
+    rect m4 0 [expr {[track_y slice VG] - 0.15}]  $width [expr {[track_y slice VG] + 0.15}]
+    rect m4 0 [expr {$vdd_y - 0.6}] $width [expr {$vdd_y + 0.6}]
+    set bottom [expr {[row_bottom $snames] - 1.0}]
+    set slice_pins {}
+    foreach net {EN ENB} px {0.8 1.6} {
+        set ty [track_y slice $net]
+        global chan
+        dict with chan slice $net { lappend xs $px }
+        at [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+        paint via4
+        rect m5 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] [expr {$ty + 0.2}]
+        vwire m5 $px $bottom $ty 0.3
+        dict set slice_pins $net [list $px $bottom]
+    }
+    foreach net {EN ENB GATE} {
+        global chan
+        set xs [dict get $chan slice $net xs]
+        hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_y slice $net] 0.3
+    }
+    set slice_tracks [dict create VSS [track_y slice VSS] VG [track_y slice VG] VDD $vdd_y \
+        VOUT $vout_y bottom $bottom top [expr {$vout_y + 2.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Miller array
+# ------------------------------------------------------------------------------
+
+# Six 57.7 um units in two rows of three. The heavy units (ZC) fill the outer
+# columns and the light ones (CL) the middle; the bottom plates on Metal5 are
+# bridged into one X plate.
+proc miller {x0 y0} {
+    set pitch 61.0
+    set units {CH1 0 0 ZC  CL1 1 0 CL  CH2 2 0 ZC  CH3 0 1 ZC  CL2 1 1 CL  CH4 2 1 ZC}
+    foreach {name col rw net} $units {
+        set cx [expr {$x0 + $pitch * ($col + 0.5)}]
+        set cy [expr {$y0 + $pitch * ($rw + 0.5)}]
+        at 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name w 57.7 l 57.7 wmax 75 lmax 75
+        select cell $name
+        set bb [box values]
+        move to [format %.3fum [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
+                [format %.3fum [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
+        select clear
+    }
+
+    # Bottom plate bridges
+    set c0 [expr {$x0 + $pitch * 0.5}]
+    set c2 [expr {$x0 + $pitch * 2.5}]
+    set r0 [expr {$y0 + $pitch * 0.5}]
+    set r1 [expr {$y0 + $pitch * 1.5}]
+    hwire m5 $c0 $c2 $r0 5.0
+    hwire m5 $c0 $c2 $r1 5.0
+    foreach col {0 1 2} {
+        vwire m5 [expr {$x0 + $pitch * ($col + 0.5)}] $r0 $r1 5.0
+    }
+
+    # Top plate bridges, ZC joined over the top edge
+    set c1 [expr {$x0 + $pitch * 1.5}]
+    foreach col {0 1 2} {
+        vwire m6 [expr {$x0 + $pitch * ($col + 0.5)}] $r0 $r1 3.0
+    }
+    set over [expr {$y0 + 2 * $pitch + 3.0}]
+    vwire m6 $c0 $r1 $over 3.0
+    vwire m6 $c2 $r1 $over 3.0
+    hwire m6 $c0 $c2 $over 3.0
+
+    # Exits below the array: TopMetal1 down to a TopVia1 onto Metal5
+    set exits {}
+    set below [expr {$y0 - 4.0}]
+    foreach net {ZC CL} cx [list [expr {$c0 - 10.0}] [expr {$c1 - 10.0}]] column [list $c0 $c1] {
+        vwire m6 $cx $below $r0 3.0
+        hwire m6 $cx $column $r0 3.0
+        at [expr {$cx - 0.31}] [expr {$below - 0.31}] [expr {$cx + 0.31}] [expr {$below + 0.31}]
+        paint via5
+        rect m5 [expr {$cx - 0.6}] [expr {$below - 0.6}] [expr {$cx + 0.6}] [expr {$below + 0.6}]
+        dict set exits $net [list $cx $below]
+    }
+    dict set exits X [list $c2 $r0]
+    return $exits
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+proc place_slice {inst x y} {
+    global slice_box
+    at 0 0 0 0
+    getcell wr_core_slice
+    identify $inst
+    select cell $inst
+    move to [format %.3fum [expr {$x + [lindex $slice_box 0]}]] [format %.3fum [expr {$y + [lindex $slice_box 1]}]]
+    select clear
+}
+
+proc m5_to_track {x y1 ty} {
+    vwire m5 $x $y1 $ty 0.3
+    at [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    paint via4
+    rect m4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+    rect m5 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+}
+
+proc m3_to_track {x y1 ty} {
+    vwire m3 $x $y1 $ty 0.3
+    stack 3 4 $x $ty
+}
+
+proc core {} {
+    global slice_width slice_pins slice_tracks slice_box chan
+
+    slice
+    select top cell
+    set slice_box [box values]
+
+    load wr_core
+    lassign [ota] ota_right ota_top chan_base chan_top
+
+    # Pass row and its control buses
+    set bus_nets {HV HVB ON ONB}
+    set bus_base [expr {$ota_top + 3.0}]
+    set row_y [expr {$bus_base + 4 * 0.8 + 1.5 - [dict get $slice_tracks bottom]}]
+    set controls {}
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {$i * $slice_width}]
+        place_slice slice$i $x $row_y
+        set pair [expr {$i < 2 ? {ON ONB} : {HV HVB}}]
+        foreach pin {EN ENB} net $pair {
+            lassign [dict get $slice_pins $pin] px py
+            set ty [expr {$bus_base + [lsearch $bus_nets $net] * 0.8}]
+            m5_to_track [expr {$x + $px}] [expr {$row_y + $py}] $ty
+            dict lappend controls $net [expr {$x + $px}]
+        }
+    }
+    set row_right [expr {16 * $slice_width}]
+
+    # Risers on the left edge, VOUT innermost
+    set risers {VOUT VG VDD VSS HV HVB ON ONB}
+    set reach {}
+    set i 0
+    foreach net $risers {
+        set rx [expr {-3.0 - 0.8 * $i}]
+        dict set reach $net $rx
+        set ty [track_y ota $net]
+        if {$net eq "VOUT"} {
+            set top [expr {$row_y + [dict get $slice_tracks VOUT]}]
+            m3_to_track $rx $top $ty
+            rect m3 [expr {$rx - 0.15}] [expr {$top - 2.0}] 0 [expr {$top + 2.0}]
+        } elseif {$net in {VG VDD VSS}} {
+            set top [expr {$row_y + [dict get $slice_tracks $net]}]
+            m3_to_track $rx $ty $top
+            stack 3 4 $rx $ty
+            hwire m4 $rx 0 $top [expr {$net eq "VDD" ? 1.2 : 0.3}]
+        } else {
+            set top [expr {$bus_base + [lsearch $bus_nets $net] * 0.8}]
+            m3_to_track $rx $ty $top
+            stack 3 4 $rx $ty
+            hwire m4 $rx [tcl::mathfunc::max {*}[dict get $controls $net]] $top 0.3
+        }
+        incr i
+    }
+    set port_x [expr {-3.0 - 0.8 * [llength $risers]}]
+    foreach net {VREF FB NB TLREF THREF} { dict set reach $net $port_x }
+
+    # Miller array beside the amplifier
+    set exits [miller [expr {$ota_right + 6.0}] [expr {$chan_top + 10.0}]]
+    dict for {net point} $exits {
+        lassign $point ex ey
+        m5_to_track $ex $ey [track_y ota $net]
+        dict lappend reach $net $ex
+    }
+    draw_tracks ota $reach
+
+    # Ports
+    foreach net {VDD VSS VOUT HV HVB ON ONB} {
+        label_port $net m3 [dict get $reach $net] [track_y ota $net]
+    }
+    foreach net {VREF FB NB TLREF THREF} {
+        label_port $net m4 $port_x [track_y ota $net]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+core
+load wr_core
+select top cell
+puts "wr_core size [box values]"
+writeall force
+gds write $out_dir/wr_core.gds
+quit -noprompt
