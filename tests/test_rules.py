@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# test_rules.py -- known cases for the latch-up and wide-metal script
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES  = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "scripts", "rules.py")
+LINE   = re.compile(r"^(\S+(?: \S+)?)\s+(\S+)\s+\((\S+), (\S+); (\S+), (\S+)\) um")
+
+
+# Cases are rectangles in text, one a line: layer datatype x1 y1 x2 y2 in um.
+def build(case, directory):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    with open(os.path.join(CASES, case + ".rects")) as source:
+        for line in source:
+            fields = line.split("#")[0].split()
+            if not fields:
+                continue
+            layer, datatype = int(fields[0]), int(fields[1])
+            x1, y1, x2, y2 = (float(value) for value in fields[2:6])
+            top.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
+    path = os.path.join(directory, case + ".gds")
+    layout.write(path)
+    return path
+
+
+def run(path):
+    result = subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+    found = []
+    for line in result.stdout.splitlines():
+        match = LINE.match(line)
+        if match:
+            found.append((match.group(1), match.group(2),
+                          tuple(float(match.group(k)) for k in range(3, 7))))
+    return result.returncode, found
+
+
+def near(box, expected, tolerance=0.05):
+    return all(abs(a - b) <= tolerance for a, b in zip(box, expected))
+
+
+@pytest.mark.parametrize("case, rule, layer, place", [
+    ("lu_far",   "LU.b",       "Activ",     (19.0, 0.0, 40.0, 1.0)),
+    ("m1_wide",  "M1 wide",    "Metal1",    (1.0, 0.0, 1.2, 5.0)),
+    ("m3_wide",  "M2-M5 wide", "Metal3",    (0.5, 0.0, 0.72, 3.0)),
+    ("m4_ten",   "M1-M5 10um", "Metal4",    (12.0, 0.0, 12.5, 15.0)),
+    ("tm2_wide", "TM2 wide",   "TopMetal2", (6.0, 0.0, 10.0, 60.0)),
+])
+def test_violation_reported_in_place(tmp_path, case, rule, layer, place):
+    code, found = run(build(case, tmp_path))
+    assert code == 1
+    assert len(found) == 1, found
+    found_rule, found_layer, box = found[0]
+    assert found_rule == rule
+    assert found_layer == layer
+    assert near(box, place), box
+
+
+def test_clean_case_passes(tmp_path):
+    code, found = run(build("clean", tmp_path))
+    assert (code, found) == (0, [])
+
+
+def test_missing_input_fails(tmp_path):
+    code, found = run(str(tmp_path / "absent.gds"))
+    assert code == 2 and not found
+
+
+def test_garbled_input_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a layout" * 40)
+    code, found = run(str(path))
+    assert code == 2 and not found
