@@ -15,9 +15,14 @@ set repo_dir [file dirname [file dirname [file normalize [info script]]]]
 # Drawing primitives
 # ------------------------------------------------------------------------------
 
+# Every corner goes onto the 5 nm grid, so a via keeps its drawn size.
+proc grid {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
 proc at {x1 y1 x2 y2} {
-    box values [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
-               [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+               [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -71,7 +76,7 @@ proc label_port {name layer x y} {
 # One generated device, centred at (x, y). A row "up" has its channel above
 # and uses the top gate bar and Metal3 drops; a row "down" the reverse with
 # Metal5 drops. The record keeps what the wiring procs need.
-proc device {name type w l nf x y side {anchor centre}} {
+proc device {name type w l nf x y side {anchor centre} {rot 0}} {
     global dev
     at 0 0 0 0
     if {$type eq "nmos" || $type eq "pmos"} {
@@ -82,6 +87,7 @@ proc device {name type w l nf x y side {anchor centre}} {
         identify $name
     }
     select cell $name
+    if {$rot} { rotate 90 }
     set bb [box values]
     set hw [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
     set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
@@ -90,7 +96,7 @@ proc device {name type w l nf x y side {anchor centre}} {
     select clear
 
     dict set dev $name [dict create type $type w $w l $l nf $nf x $x y $y side $side \
-        hw $hw hh $hh]
+        hw $hw hh $hh rot $rot]
 }
 
 # Magic writes rppd without EXTBlock (111/0). The generated resistor goes out
@@ -127,6 +133,20 @@ proc droplayer {name} {
     return [expr {[d $name side] eq "up" ? 3 : 5}]
 }
 
+# Via on the short end contact of a turned device. The Metal1 pad sits on the
+# outer half of the contact, clear of the gate bar's end, and is large enough
+# for the minimum area; returns the via's height.
+proc stripe_via {x yc sgn} {
+    set near [expr {$yc - $sgn * 0.03}]
+    set far  [expr {$yc + $sgn * 0.245}]
+    rect m1 [expr {$x - 0.17}] $near [expr {$x + 0.17}] $far
+    set vy [expr {$yc + $sgn * 0.11}]
+    at [expr {$x - 0.1}] [expr {$vy - 0.1}] [expr {$x + 0.1}] [expr {$vy + 0.1}]
+    paint via1
+    rect m2 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$vy + 0.2}]
+    return $vy
+}
+
 # Where a terminal leaves its device: x, y of the drop start.
 proc terminal {name term {barwidth 0.3}} {
     set x  [d $name x]
@@ -153,6 +173,31 @@ proc terminal {name term {barwidth 0.3}} {
         return [list $xo $py]
     }
 
+    # Turned a quarter clockwise (long gates): D on top, S below, the gate bars
+    # left and right. The terminal facing the channel leaves straight, the other
+    # on a Metal2 bar to the left, the gate on a bar to the right.
+    if {[d $name rot] && $term ne "B"} {
+        set hw [d $name hw]
+        if {$term eq "G"} {
+            set gx [expr {$x + $w / 2.0 + 0.22}]
+            set xo [expr {$x + $hw + 0.6}]
+            stack 1 2 $gx $y vert
+            hwire m2 $gx $xo $y 0.3
+            stack 2 $top $xo $y
+            return [list $xo $y]
+        }
+        set sgn [expr {$term eq "D" ? 1 : -1}]
+        set vy [stripe_via $x [expr {$y + $sgn * $pitch / 2.0}] $sgn]
+        if {$sgn * $s > 0} {
+            stack 2 $top $x $vy
+            return [list $x $vy]
+        }
+        set xo [expr {$x - $hw - 0.6}]
+        hwire m2 $x $xo $vy 0.3
+        stack 2 $top $xo $vy
+        return [list $xo $vy]
+    }
+
     if {$term eq "G"} {
         set gy [expr {$y + $s * ($w / 2.0 + 0.22)}]
         stack 1 $top $x $gy horz
@@ -160,7 +205,7 @@ proc terminal {name term {barwidth 0.3}} {
     }
 
     if {$term eq "B"} {
-        set ring [expr {$w / 2.0 + 0.67}]
+        set ring [expr {[d $name rot] ? $nf * $pitch / 2.0 + 0.59 : $w / 2.0 + 0.67}]
         set by [expr {$y + $s * ($ring + 0.15)}]
         set bx [expr {$x - 0.7}]
         rect m1 [expr {$bx - 0.2}] [expr {$y + $s * ($ring - 0.1)}] [expr {$bx + 0.2}] [expr {$y + $s * ($ring + 0.35)}]
@@ -241,7 +286,8 @@ proc wire_device {cname name nets {barwidth 0.3}} {
     # Short gate pads are under the Metal1 minimum area (M1.d), so both are
     # widened, the unused one included.
     set x [d $name x]
-    foreach s {1 -1} {
+    if {[d $name rot]} { set s_list {} } else { set s_list {1 -1} }
+    foreach s $s_list {
         set gy [expr {[d $name y] + $s * ([d $name w] / 2.0 + 0.22)}]
         rect m1 [expr {$x - 0.3}] [expr {$gy - 0.08}] [expr {$x + 0.3}] [expr {$gy + 0.08}]
     }
@@ -265,8 +311,9 @@ proc draw_tracks {cname {reach {}} {width 0.3}} {
 proc row {x0 y side gap specs} {
     set x $x0
     foreach spec $specs {
-        lassign $spec name type w l nf
-        device $name $type $w $l $nf $x $y $side left
+        lassign $spec name type w l nf rot
+        if {$rot eq ""} { set rot 0 }
+        device $name $type $w $l $nf $x $y $side left $rot
         set x [expr {$x + 2 * [d $name hw] + $gap}]
     }
     return $x
