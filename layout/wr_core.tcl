@@ -242,15 +242,22 @@ proc terminal {name term {barwidth 0.3}} {
 # Channels
 # ------------------------------------------------------------------------------
 
-# A channel is a list of nets, one Metal4 track each, from the bottom up.
-proc channel {cname base nets {pitch 0.8}} {
+# A channel is a list of nets, one Metal4 track each, from the bottom up, 0.5 um
+# apart; an entry {NET WIDTH} makes a wide track. Returns the top track's y.
+proc channel {cname base nets} {
     global chan
-    set i 0
-    foreach net $nets {
-        dict set chan $cname $net y [expr {$base + $i * $pitch}]
+    set y $base
+    set last 0
+    foreach entry $nets {
+        lassign $entry net width
+        if {$width eq ""} { set width 0.3 }
+        if {$last > 0} { set y [expr {$y + $last / 2.0 + 0.5 + $width / 2.0}] }
+        dict set chan $cname $net y $y
+        dict set chan $cname $net width $width
         dict set chan $cname $net xs {}
-        incr i
+        set last $width
     }
+    return $y
 }
 
 proc track_y {cname net} {
@@ -294,26 +301,37 @@ proc wire_device {cname name nets {barwidth 0.3}} {
     foreach term {D G S B} net $nets { connect $cname $name $term $net $barwidth }
 }
 
-# Draw every track of a channel over its drops, stretched to reach xmin/xmax
-# when given (a track that leaves the block).
-proc draw_tracks {cname {reach {}} {width 0.3}} {
+# Draw every track of a channel over its drops, stretched to reach the
+# points in reach (a track that leaves the block).
+proc draw_tracks {cname {reach {}}} {
     global chan
     dict for {net info} [dict get $chan $cname] {
         set xs [dict get $info xs]
         set y  [dict get $info y]
         if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
         if {[llength $xs] == 0} continue
-        hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y $width
+        hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y [dict get $info width]
     }
 }
 
-# Place devices left to right from x0 with a fixed gap, at row height y.
-proc row {x0 y side gap specs} {
+# Place devices left to right from x0 with a fixed gap, at row height y. No
+# device may cover a keep-out x (a riser passes there): it moves past it.
+proc row {x0 y side gap specs {keepout {}}} {
     set x $x0
     foreach spec $specs {
         lassign $spec name type w l nf rot
         if {$rot eq ""} { set rot 0 }
         device $name $type $w $l $nf $x $y $side left $rot
+        foreach k $keepout {
+            if {$k > $x - 2.5 && $k < $x + 2 * [d $name hw] + 2.5} {
+                set shift [expr {$k + 3.0 - $x}]
+                select cell $name
+                move e [grid $shift]
+                select clear
+                dict set ::dev $name x [expr {[d $name x] + $shift}]
+                set x [expr {$x + $shift}]
+            }
+        }
         set x [expr {$x + 2 * [d $name hw] + $gap}]
     }
     return $x
@@ -352,7 +370,7 @@ proc row_right {names} {
 # ------------------------------------------------------------------------------
 
 # Pairs and mirrors are split in halves and placed A B B A between dummies.
-proc ota {} {
+proc ota {keepout} {
     global dev ota_nets
 
     set nrow {
@@ -374,17 +392,16 @@ proc ota {} {
         {PD pmos 5 0.3 8} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
     }
     set gap 2.0
-    set nright [row 0 0 up $gap $nrow]
+    set nright [row 0 0 up $gap $nrow $keepout]
     set nnames [lmap s $nrow {lindex $s 0}]
     set pright [row 0 0 down $gap $prow]
     set pnames [lmap s $prow {lindex $s 0}]
 
     # Channel between the rows
-    set ota_nets {VSS BLEED VOUT HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH D1L D2L D5L
-                  D1H D2H D5H X VG ZC CL VREF FB VDD}
+    set ota_nets {{VSS 1.0} {BLEED 1.0} {VOUT 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
+                  D1L D2L D5L D1H D2H D5H X VG ZC CL VREF FB {VDD 1.0}}
     set base [expr {[row_top $nnames] + 2.0}]
-    channel ota $base $ota_nets 0.8
-    set chtop [expr {$base + ([llength $ota_nets] - 1) * 0.8}]
+    set chtop [channel ota $base $ota_nets]
     lift $pnames [expr {$chtop + 2.0 - [row_bottom $pnames]}]
 
     set nets {
@@ -413,40 +430,54 @@ proc ota {} {
         set bar [expr {$name in {RB MB} ? 1.0 : 0.3}]
         wire_device ota $name $list $bar
     }
-    return [list [expr {max($nright, $pright)}] [row_top $pnames] $base $chtop]
+    return [list [expr {max($nright, $pright)}] [row_top $pnames] [row_bottom $nnames] $base $chtop]
 }
 
 # ------------------------------------------------------------------------------
 # Pass slice
 # ------------------------------------------------------------------------------
 
-# Switches below, the pass device above, one channel between. VSS, VG and VDD
-# tracks, the VOUT strap and the pass device's Metal2 straps run the full
-# width, so neighbouring slices join by abutment. Control lines leave on
-# Metal5 stubs at the bottom edge.
+# Paint a via region and the metal pads a stack of wide vias needs.
+proc wide_via {k x y size} {
+    set h [expr {$size / 2.0}]
+    at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    paint via$k
+    set pad [expr {$k == 5 ? $h + 0.32 : ($k == 6 ? $h : $h + 0.1)}]
+    set lower [expr {$k == 5 ? $h : $pad}]
+    rect m$k [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
+    set upper [expr {$k + 1}]
+    rect m$upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+# Switches below, the pass device above, one channel between. The VSS, VG and
+# VDD tracks, the VOUT strap on Metal3, the pass device's Metal2 straps and the
+# supply straps on TopMetal1 (VDD) and TopMetal2 (VOUT) run the full width, so
+# neighbouring slices join by abutment. Control lines leave on Metal5 stubs at
+# the bottom edge.
 proc slice {} {
-    global dev slice_width slice_pins slice_tracks
+    global dev chan slice_width slice_pins slice_tracks
     load wr_core_slice
 
+    set pins     {EN ENB}
     set switches {{MTN nmos 2 0.13 1} {MTP pmos 2 0.13 1} {MTI pmos 1 0.13 1}}
-    set sright [row 2.6 0 up 2.0 $switches]
-    set snames [lmap s $switches {lindex $s 0}]
+    set wiring   {MTN {GATE EN VG VSS} MTP {GATE ENB VG VDD} MTI {GATE EN VDD VDD}}
+
+    set x0 [expr {0.8 * ([llength $pins] + 1) + 1.4}]
+    set sright [row $x0 0 up 2.0 $switches]
+    set snames [lmap spec $switches {lindex $spec 0}]
     set base [expr {[row_top $snames] + 2.0}]
-    channel slice $base {EN ENB VSS GATE VG - VDD} 0.8
-    set vdd_y [track_y slice VDD]
+    set vdd_y [channel slice $base [concat $pins {VSS GATE VG {VDD 1.2}}]]
 
     device MP pmos 5 0.15 20 0 0 down
     set width [expr {max(2 * [d MP hw], $sright) + 2.0}]
     set slice_width $width
     lift MP [expr {$vdd_y + 2.5 - [row_bottom MP]}]
     select cell MP
-    move e [format %.3fum [expr {$width / 2.0}]]
+    move e [grid [expr {$width / 2.0}]]
     select clear
     dict set dev MP x [expr {$width / 2.0}]
 
-    wire_device slice MTN {GATE EN VG VSS}
-    wire_device slice MTP {GATE ENB VG VDD}
-    wire_device slice MTI {GATE EN VDD VDD}
+    dict for {name nets} $wiring { wire_device slice $name $nets }
     connect slice MP G GATE
     connect slice MP B VDD
 
@@ -457,11 +488,11 @@ proc slice {} {
     set pitch [expr {[d MP l] + 0.38}]
     set yd [expr {$y + 1.25}]
     set ys [expr {$y - 1.25}]
-    set top [expr {$y + [d MP hh]}]
-    set vout_y [expr {$top + 2.5}]
+    set vout_y [expr {$y + [d MP hh] + 2.5}]
     rect m2 0 [expr {$yd - 0.5}] $width [expr {$yd + 0.5}]
     rect m2 0 [expr {$ys - 0.5}] $width [expr {$ys + 0.5}]
     rect m3 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
+    set outer {}
     for {set k 0} {$k <= $nf} {incr k} {
         set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         if {$k % 2 == 0} {
@@ -475,28 +506,43 @@ proc slice {} {
                 vwire m5 $fx $ys $vdd_y 0.3
                 at [expr {$fx - 0.1}] [expr {$vdd_y - 0.1}] [expr {$fx + 0.1}] [expr {$vdd_y + 0.1}]
                 paint via4
+                if {$k == 1 || $k == $nf - 1} { lappend outer $fx }
             }
         }
     }
 
+    # Supply straps: VDD on TopMetal1 over the channel, VOUT on TopMetal2
+    # over the VOUT strap, each fed at two points of every slice.
+    rect m6 0 [expr {$vdd_y - 2.0}] $width [expr {$vdd_y + 2.0}]
+    foreach fx $outer { wide_via 5 $fx $vdd_y 0.62 }
+    rect m7 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
+    foreach fx [list [expr {$width * 0.25}] [expr {$width * 0.75}]] {
+        wide_via 3 $fx $vout_y 1.0
+        wide_via 4 $fx $vout_y 1.0
+        wide_via 5 $fx $vout_y 1.5
+        wide_via 6 $fx $vout_y 1.9
+    }
+
     # Tracks
-    rect m4 0 [expr {[track_y slice VSS] - 0.15}] $width [expr {[track_y slice VSS] + 0.15}]
-    rect m4 0 [expr {[track_y slice VG] - 0.15}]  $width [expr {[track_y slice VG] + 0.15}]
-    rect m4 0 [expr {$vdd_y - 0.6}] $width [expr {$vdd_y + 0.6}]
+    foreach net {VSS VG VDD} {
+        set h [expr {[dict get $chan slice $net width] / 2.0}]
+        rect m4 0 [expr {[track_y slice $net] - $h}] $width [expr {[track_y slice $net] + $h}]
+    }
     set bottom [expr {[row_bottom $snames] - 1.0}]
     set slice_pins {}
-    foreach net {EN ENB} px {0.8 1.6} {
+    set i 0
+    foreach net $pins {
+        set px [expr {0.8 * ($i + 1)}]
         set ty [track_y slice $net]
-        global chan
         dict with chan slice $net { lappend xs $px }
         at [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
         paint via4
         rect m5 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] [expr {$ty + 0.2}]
         vwire m5 $px $bottom $ty 0.3
         dict set slice_pins $net [list $px $bottom]
+        incr i
     }
-    foreach net {EN ENB GATE} {
-        global chan
+    foreach net [concat $pins GATE] {
         set xs [dict get $chan slice $net xs]
         hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_y slice $net] 0.3
     }
@@ -596,13 +642,15 @@ proc core {} {
     select top cell
     set slice_box [box values]
 
+    # The amplifier on top with VG's riser at the middle of the pass row below
     load wr_core
-    lassign [ota] ota_right ota_top chan_base chan_top
+    set middle [expr {8 * $slice_width}]
+    lassign [ota [list $middle]] ota_right ota_top ota_bottom chan_base chan_top
 
     # Pass row and its control buses
+    set row_y [expr {$ota_bottom - 4.0 - [dict get $slice_tracks top]}]
     set bus_nets {HV HVB ON ONB}
-    set bus_base [expr {$ota_top + 3.0}]
-    set row_y [expr {$bus_base + 4 * 0.8 + 1.5 - [dict get $slice_tracks bottom]}]
+    set bus_top [expr {$row_y + [dict get $slice_tracks bottom] - 1.5}]
     set controls {}
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {$i * $slice_width}]
@@ -610,39 +658,56 @@ proc core {} {
         set pair [expr {$i < 2 ? {ON ONB} : {HV HVB}}]
         foreach pin {EN ENB} net $pair {
             lassign [dict get $slice_pins $pin] px py
-            set ty [expr {$bus_base + [lsearch $bus_nets $net] * 0.8}]
-            m5_to_track [expr {$x + $px}] [expr {$row_y + $py}] $ty
+            set ty [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
+            at [expr {$x + $px - 0.15}] $ty [expr {$x + $px + 0.15}] [expr {$row_y + $py}]
+            paint m5
+            m5_to_track [expr {$x + $px}] $ty $ty
             dict lappend controls $net [expr {$x + $px}]
         }
     }
     set row_right [expr {16 * $slice_width}]
 
+    # VG: Metal3 down from the amplifier's track, then Metal5 into the row
+    set vg_top   [track_y ota VG]
+    set vg_turn  [expr {$ota_bottom - 2.0}]
+    set vg_track [expr {$row_y + [dict get $slice_tracks VG]}]
+    vwire m3 $middle $vg_top $vg_turn 0.3
+    stack 3 4 $middle $vg_top
+    stack 3 5 $middle $vg_turn
+    m5_to_track $middle $vg_turn $vg_track
+    dict set reach VG $middle
+
     # Risers on the left edge, VOUT innermost
-    set risers {VOUT VG VDD VSS HV HVB ON ONB}
-    set reach {}
+    set risers {VOUT VDD VSS HV HVB ON ONB}
     set i 0
+    set rx -3.0
     foreach net $risers {
-        set rx [expr {-3.0 - 0.8 * $i}]
+        set width [expr {$net in {VOUT VDD VSS} ? 1.0 : 0.3}]
+        set rx [expr {$rx - $width / 2.0}]
         dict set reach $net $rx
         set ty [track_y ota $net]
         if {$net eq "VOUT"} {
-            set top [expr {$row_y + [dict get $slice_tracks VOUT]}]
-            m3_to_track $rx $top $ty
-            rect m3 [expr {$rx - 0.15}] [expr {$top - 2.0}] 0 [expr {$top + 2.0}]
-        } elseif {$net in {VG VDD VSS}} {
-            set top [expr {$row_y + [dict get $slice_tracks $net]}]
-            m3_to_track $rx $ty $top
+            set low [expr {$row_y + [dict get $slice_tracks VOUT]}]
+            vwire m3 $rx $ty $low $width
             stack 3 4 $rx $ty
-            hwire m4 $rx 0 $top [expr {$net eq "VDD" ? 1.2 : 0.3}]
+            rect m3 $rx [expr {$low - 2.0}] 0 [expr {$low + 2.0}]
+        } elseif {$net in {VDD VSS}} {
+            set low [expr {$row_y + [dict get $slice_tracks $net]}]
+            vwire m3 $rx $ty $low $width
+            stack 3 4 $rx $ty
+            stack 3 4 $rx $low
+            hwire m4 $rx 0 $low [expr {$net eq "VDD" ? 1.2 : 0.3}]
         } else {
-            set top [expr {$bus_base + [lsearch $bus_nets $net] * 0.8}]
-            m3_to_track $rx $ty $top
+            set low [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
+            vwire m3 $rx $ty $low $width
             stack 3 4 $rx $ty
-            hwire m4 $rx [tcl::mathfunc::max {*}[dict get $controls $net]] $top 0.3
+            stack 3 4 $rx $low
+            hwire m4 $rx [tcl::mathfunc::max {*}[dict get $controls $net]] $low 0.3
         }
+        set rx [expr {$rx - $width / 2.0 - 0.6}]
         incr i
     }
-    set port_x [expr {-3.0 - 0.8 * [llength $risers]}]
+    set port_x [expr {$rx - 0.5}]
     foreach net {VREF FB NB TLREF THREF} { dict set reach $net $port_x }
 
     # Miller array beside the amplifier
@@ -654,9 +719,12 @@ proc core {} {
     }
     draw_tracks ota $reach
 
-    # Ports
-    foreach net {VDD VSS VOUT HV HVB ON ONB} {
-        label_port $net m3 [dict get $reach $net] [track_y ota $net]
+    # Ports: supplies and VOUT on their straps at the row's middle
+    label_port VDD  m6 $middle [expr {$row_y + [dict get $slice_tracks VDD]}]
+    label_port VOUT m7 $middle [expr {$row_y + [dict get $slice_tracks VOUT]}]
+    label_port VSS  m3 [dict get $reach VSS] [expr {$row_y + [dict get $slice_tracks VSS]}]
+    foreach net {HV HVB ON ONB} {
+        label_port $net m4 [dict get $reach $net] [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
     }
     foreach net {VREF FB NB TLREF THREF} {
         label_port $net m4 $port_x [track_y ota $net]
