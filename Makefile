@@ -81,7 +81,7 @@ $(CORE_GDS): layout/wr_core.tcl scripts/extblock.py
 drc: $(CORE_GDS)
 	rm -rf build/drc
 	python3 $(DRC_DECK) --path=$(CORE_GDS) --topcell=wr_core --run_dir=build/drc \
-	  --mp=1 --no_density > build/drc.log 2>&1 || true
+	  --mp=1 --density_thr=1 --no_density > build/drc.log 2>&1 || true
 	@report=$$(ls build/drc/*_full.lyrdb) && count=$$(grep -c "<item>" $$report || true) && \
 	  echo "drc: $$count errors ($$report)" && test "$$count" -eq 0
 

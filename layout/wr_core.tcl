@@ -554,12 +554,13 @@ proc slice {} {
 # Miller array
 # ------------------------------------------------------------------------------
 
-# Six 57.7 um units in two rows of three. The heavy units (ZC) fill the outer
-# columns and the light ones (CL) the middle; the bottom plates on Metal5 are
-# bridged into one X plate.
+# Six 57.7 um units in two rows of three. The light units (CL) fill the left
+# column and the heavy ones (ZC) the other two; the bottom plates on Metal5
+# are bridged into one X plate. Every net leaves on the left edge: X on
+# Metal5, CL on TopMetal1, ZC on TopMetal2 over the light column.
 proc miller {x0 y0} {
     set pitch 61.0
-    set units {CH1 0 0 ZC  CL1 1 0 CL  CH2 2 0 ZC  CH3 0 1 ZC  CL2 1 1 CL  CH4 2 1 ZC}
+    set units {CL1 0 0 CL  CH1 1 0 ZC  CH2 2 0 ZC  CL2 0 1 CL  CH3 1 1 ZC  CH4 2 1 ZC}
     foreach {name col rw net} $units {
         set cx [expr {$x0 + $pitch * ($col + 0.5)}]
         set cy [expr {$y0 + $pitch * ($rw + 0.5)}]
@@ -567,44 +568,48 @@ proc miller {x0 y0} {
         magic::gencell sg13g2::cap_cmim $name w 57.7 l 57.7 wmax 75 lmax 75
         select cell $name
         set bb [box values]
-        move to [format %.3fum [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
-                [format %.3fum [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
+        move to [grid [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
+                [grid [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
         select clear
     }
 
-    # Bottom plate bridges
     set c0 [expr {$x0 + $pitch * 0.5}]
+    set c1 [expr {$x0 + $pitch * 1.5}]
     set c2 [expr {$x0 + $pitch * 2.5}]
     set r0 [expr {$y0 + $pitch * 0.5}]
     set r1 [expr {$y0 + $pitch * 1.5}]
+
+    # Bottom plate bridges
     hwire m5 $c0 $c2 $r0 5.0
     hwire m5 $c0 $c2 $r1 5.0
-    foreach col {0 1 2} {
-        vwire m5 [expr {$x0 + $pitch * ($col + 0.5)}] $r0 $r1 5.0
-    }
+    foreach cx [list $c0 $c1 $c2] { vwire m5 $cx $r0 $r1 5.0 }
 
-    # Top plate bridges, ZC joined over the top edge
-    set c1 [expr {$x0 + $pitch * 1.5}]
-    foreach col {0 1 2} {
-        vwire m6 [expr {$x0 + $pitch * ($col + 0.5)}] $r0 $r1 3.0
-    }
-    set over [expr {$y0 + 2 * $pitch + 3.0}]
-    vwire m6 $c0 $r1 $over 3.0
-    vwire m6 $c2 $r1 $over 3.0
-    hwire m6 $c0 $c2 $over 3.0
+    # Top plate bridges: CL down the left column, ZC over the other four
+    vwire m6 $c0 $r0 $r1 3.0
+    vwire m6 $c1 $r0 $r1 3.0
+    vwire m6 $c2 $r0 $r1 3.0
+    hwire m6 $c1 $c2 $r0 3.0
+    hwire m6 $c1 $c2 $r1 3.0
 
-    # Exits below the array: TopMetal1 down to a TopVia1 onto Metal5
+    # Exits on the left edge
+    set left [expr {$x0 - 0.5}]
     set exits {}
-    set below [expr {$y0 - 4.0}]
-    foreach net {ZC CL} cx [list [expr {$c0 - 10.0}] [expr {$c1 - 10.0}]] column [list $c0 $c1] {
-        vwire m6 $cx $below $r0 3.0
-        hwire m6 $cx $column $r0 3.0
-        at [expr {$cx - 0.31}] [expr {$below - 0.31}] [expr {$cx + 0.31}] [expr {$below + 0.31}]
-        paint via5
-        rect m5 [expr {$cx - 0.6}] [expr {$below - 0.6}] [expr {$cx + 0.6}] [expr {$below + 0.6}]
-        dict set exits $net [list $cx $below]
-    }
-    dict set exits X [list $c2 $r0]
+    set xx [expr {$x0 - 3.0}]
+    hwire m5 $xx $c0 $r1 3.0
+    dict set exits X [list $xx $r1]
+
+    set xc [expr {$x0 - 7.0}]
+    hwire m6 $xc $c0 $r1 3.0
+    wide_via 5 $xc $r1 1.5
+    dict set exits CL [list $xc $r1]
+
+    set xz [expr {$x0 - 11.0}]
+    hwire m7 $xz $c1 $r0 3.0
+    wide_via 6 $c1 $r0 1.9
+    wide_via 6 $xz $r0 1.9
+    rect m6 [expr {$xz - 1.3}] [expr {$r0 - 1.3}] [expr {$xz + 1.3}] [expr {$r0 + 1.3}]
+    wide_via 5 $xz $r0 1.5
+    dict set exits ZC [list $xz $r0]
     return $exits
 }
 
@@ -710,8 +715,9 @@ proc core {} {
     set port_x [expr {$rx - 0.5}]
     foreach net {VREF FB NB TLREF THREF} { dict set reach $net $port_x }
 
-    # Miller array beside the amplifier
-    set exits [miller [expr {$ota_right + 6.0}] [expr {$chan_top + 10.0}]]
+    # Miller array beside the amplifier and the pass row
+    set exits [miller [expr {max($ota_right, 16 * $slice_width) + 14.0}] \
+        [expr {$row_y + [dict get $slice_tracks bottom] - 4.0}]]
     dict for {net point} $exits {
         lassign $point ex ey
         m5_to_track $ex $ey [track_y ota $net]
