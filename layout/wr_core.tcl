@@ -79,7 +79,10 @@ proc label_port {name layer x y} {
 proc device {name type w l nf x y side {anchor centre} {rot 0}} {
     global dev
     at 0 0 0 0
-    if {$type eq "nmos" || $type eq "pmos"} {
+    if {$rot} {
+        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 guard 1 \
+            viasrc 0 viadrn 0 viagate 0 glc 0 grc 0 full_metal 0
+    } elseif {$type eq "nmos" || $type eq "pmos"} {
         magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 \
             conn_gates 1 viasrc 0 viadrn 0 viagate 0
     } else {
@@ -133,20 +136,6 @@ proc droplayer {name} {
     return [expr {[d $name side] eq "up" ? 3 : 5}]
 }
 
-# Via on the short end contact of a turned device. The Metal1 pad sits on the
-# outer half of the contact, clear of the gate bar's end, and is large enough
-# for the minimum area; returns the via's height.
-proc stripe_via {x yc sgn} {
-    set near [expr {$yc - $sgn * 0.03}]
-    set far  [expr {$yc + $sgn * 0.245}]
-    rect m1 [expr {$x - 0.17}] $near [expr {$x + 0.17}] $far
-    set vy [expr {$yc + $sgn * 0.11}]
-    at [expr {$x - 0.1}] [expr {$vy - 0.1}] [expr {$x + 0.1}] [expr {$vy + 0.1}]
-    paint via1
-    rect m2 [expr {$x - 0.2}] [expr {$vy - 0.2}] [expr {$x + 0.2}] [expr {$vy + 0.2}]
-    return $vy
-}
-
 # Where a terminal leaves its device: x, y of the drop start.
 proc terminal {name term {barwidth 0.3}} {
     set x  [d $name x]
@@ -173,13 +162,27 @@ proc terminal {name term {barwidth 0.3}} {
         return [list $xo $py]
     }
 
-    # Turned a quarter clockwise (long gates): D on top, S below, the gate bars
-    # left and right. The terminal facing the channel leaves straight, the other
-    # on a Metal2 bar to the left, the gate on a bar to the right.
-    if {[d $name rot] && $term ne "B"} {
+    # Turned a quarter clockwise (long gates): D on top, S below, gate bars
+    # left and right, guard ring without Metal1 above and below. A cell point
+    # (u, v) lands at (x + v, y - u). D and S leave on a Metal1 strap through
+    # the open ring side to a via outside it; the side facing the channel goes
+    # straight, the other on a Metal2 bar to the left. The gate leaves on a
+    # bar to the right, the ring on its right side. Under 0.3 um the contacts
+    # sit 30 nm further out, and under 0.2 um the gate bar and ring 10 nm.
+    if {[d $name rot]} {
         set hw [d $name hw]
+        set narrow [expr {$w < 0.2 ? 0.01 : 0.0}]
+        set end [expr {$pitch / 2.0 + ($w < 0.3 ? 0.03 : 0.0)}]
+        if {$term eq "B"} {
+            set ring [expr {$x + $w / 2.0 + 0.67 + $narrow}]
+            set bx [expr {$ring + 0.15}]
+            set by [expr {$y - $s * 1.0}]
+            rect m1 [expr {$ring - 0.1}] [expr {$by - 0.2}] [expr {$ring + 0.35}] [expr {$by + 0.2}]
+            stack 1 $top $bx $by
+            return [list $bx $by]
+        }
         if {$term eq "G"} {
-            set gx [expr {$x + $w / 2.0 + 0.22}]
+            set gx [expr {$x + $w / 2.0 + 0.22 + $narrow}]
             set xo [expr {$x + $hw + 0.6}]
             stack 1 2 $gx $y vert
             hwire m2 $gx $xo $y 0.3
@@ -187,7 +190,10 @@ proc terminal {name term {barwidth 0.3}} {
             return [list $xo $y]
         }
         set sgn [expr {$term eq "D" ? 1 : -1}]
-        set vy [stripe_via $x [expr {$y + $sgn * $pitch / 2.0}] $sgn]
+        set yc [expr {$y + $sgn * $end}]
+        set vy [expr {$yc + $sgn * 1.0}]
+        rect m1 [expr {$x - 0.08}] [expr {min($yc, $vy)}] [expr {$x + 0.08}] [expr {max($yc, $vy)}]
+        stack 1 2 $x $vy horz
         if {$sgn * $s > 0} {
             stack 2 $top $x $vy
             return [list $x $vy]
@@ -205,7 +211,7 @@ proc terminal {name term {barwidth 0.3}} {
     }
 
     if {$term eq "B"} {
-        set ring [expr {[d $name rot] ? $nf * $pitch / 2.0 + 0.59 : $w / 2.0 + 0.67}]
+        set ring [expr {$w / 2.0 + 0.67}]
         set by [expr {$y + $s * ($ring + 0.15)}]
         set bx [expr {$x - 0.7}]
         rect m1 [expr {$bx - 0.2}] [expr {$y + $s * ($ring - 0.1)}] [expr {$bx + 0.2}] [expr {$y + $s * ($ring + 0.35)}]
