@@ -11,7 +11,7 @@ BENCHES := accuracy loadreg psrr stability iq rangestep startup system ota divid
 SAMPLES ?= 30
 
 .DELETE_ON_ERROR:
-.PHONY: all ctrl typ corners mc review test clean core drc lvs pex rules layout-png
+.PHONY: all ctrl typ corners mc review test clean core drc lvs pex rules rules-test layout-png
 
 all: ctrl
 
@@ -106,6 +106,10 @@ pex: $(CORE_GDS)
 
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) scripts/rules.py $(CORE_GDS)
+
+# The rule script's known cases; needs pytest beside the klayout module.
+rules-test:
+	$(PYTHON_EXE) -m pytest -q tests/test_rules.py
 
 layout-png: doc/wr_core_layout.png
 
