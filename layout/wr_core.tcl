@@ -384,9 +384,9 @@ proc ota {keepout} {
         {N5Lb nmos 1 20 1} {N4Lb nmos 4 20 1} {N6Lb nmos 1 20 1} {N3Lb nmos 4 20 1} {DNL2 nmos 4 20 1}
         {DNH1 nmos 1 8 1}  {N3Ha nmos 1 8 1}  {N6Ha nmos 1 8 1}  {N4Ha nmos 1 8 1}  {N5Ha nmos 1 8 1}
         {N5Hb nmos 1 8 1}  {N4Hb nmos 1 8 1}  {N6Hb nmos 1 8 1}  {N3Hb nmos 1 8 1}  {DNH2 nmos 1 8 1}
-        {NSL nmos 3.2 4 1} {NSH nmos 7.2 4 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
+        {NSL nmos 3.2 4 1} {NSH nmos 10 8 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
         {TLG nmos 1 0.13 1} {THG nmos 1 0.13 1} {CSN nmos 2 0.13 2} {CLX nmos 1 0.13 1}
-        {RZ rppd 1 6 1} {RB rppd 10 7 1} {MB nmos 10 0.13 8}
+        {RZ rppd 1 6 1} {RB rppd 10 7 1} {MB nmos 10 0.13 8} {RB2 rppd 10 7 1} {MB2 nmos 10 0.13 8}
     }
     set prow {
         {TLD pmos 2 4 1} {TL pmos 2 4 1} {TLO pmos 1 0.13 1} {TLH pmos 1 0.13 1}
@@ -395,7 +395,7 @@ proc ota {keepout} {
         {DPH1 pmos 10 1 1} {P1Ha pmos 10 1 1} {P2Ha pmos 10 1 1} {P2Hb pmos 10 1 1} {P1Hb pmos 10 1 1} {DPH2 pmos 10 1 1}
         {DPM1 pmos 1 20 1} {P7La pmos 1 20 1} {P8La pmos 1 20 1} {P8Lb pmos 1 20 1} {P7Lb pmos 1 20 1} {DPM2 pmos 1 20 1}
         {DPN1 pmos 8 4 1}  {P7Ha pmos 8 4 1}  {P8Ha pmos 8 4 1}  {P8Hb pmos 8 4 1}  {P7Hb pmos 8 4 1}  {DPN2 pmos 8 4 1}
-        {PD pmos 5 0.3 8} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
+        {PD pmos 5 0.3 16} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
     }
     set gap 2.0
     set nright [row 0 0 up $gap $nrow $keepout]
@@ -404,7 +404,7 @@ proc ota {keepout} {
     set pnames [lmap s $prow {lindex $s 0}]
 
     # Channel between the rows
-    set ota_nets {{VSS 1.0} {BLEED 1.0} {VOUT 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
+    set ota_nets {{VSS 1.0} {BLEED 1.0} {BLEED2 1.0} {VOUT 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
                   D1L D2L D5L D1H D2H D5H X VG ZC CL VREF FB {VDD 1.0}}
     set base [expr {[row_top $nnames] + 2.0}]
     set chtop [channel ota $base $ota_nets]
@@ -420,6 +420,7 @@ proc ota {keepout} {
         NSL {VG NB VSS VSS}     NSH {VG NBH VSS VSS}   NHN {NBH HV NB VSS}    NHO {NBH HVB VSS VSS}
         TLG {TAILL HV VSS VSS}  THG {TAILH HVB VSS VSS} CSN {CL HVB ZC VSS}   CLX {CL HV X VSS}
         RZ {ZC VG}              RB {BLEED VOUT}        MB {BLEED HV VSS VSS}
+        RB2 {BLEED2 VOUT}       MB2 {BLEED2 HV VSS VSS}
         TLD {TLREF TLREF VDD VDD} TL {TAILL TLREF VDD VDD} TLO {TLREF ON VDD VDD} TLH {TLREF HVB VDD VDD}
         THD {THREF THREF VDD VDD} TH {TAILH THREF VDD VDD} THO {THREF HV VDD VDD}
         DPL1 {VDD VDD VDD VDD}  P1La {D1L VREF TAILL VDD} P2La {D2L FB TAILL VDD} P2Lb {D2L FB TAILL VDD}
@@ -433,7 +434,7 @@ proc ota {keepout} {
         PD {VG X VDD VDD}       NHP {NBH HVB NB VDD}   CSP {CL HV ZC VDD}
     }
     dict for {name list} $nets {
-        set bar [expr {$name in {RB MB} ? 1.0 : 0.3}]
+        set bar [expr {$name in {RB MB RB2 MB2} ? 1.0 : 0.3}]
         wire_device ota $name $list $bar
     }
     return [list [expr {max($nright, $pright)}] [row_top $pnames] [row_bottom $nnames] $base $chtop]
@@ -474,7 +475,7 @@ proc slice {} {
     set base [expr {[row_top $snames] + 2.0}]
     set vdd_y [channel slice $base [concat $pins {VSS GATE VG {VDD 1.2}}]]
 
-    device MP pmos 5 0.15 20 0 0 down
+    device MP pmos 6 0.3 20 0 0 down
     set width [expr {max(2 * [d MP hw], $sright) + 2.0}]
     set slice_width $width
     lift MP [expr {$vdd_y + 2.5 - [row_bottom MP]}]
@@ -492,8 +493,8 @@ proc slice {} {
     set y  [d MP y]
     set nf [d MP nf]
     set pitch [expr {[d MP l] + 0.38}]
-    set yd [expr {$y + 1.25}]
-    set ys [expr {$y - 1.25}]
+    set yd [expr {$y + [d MP w] / 4.0}]
+    set ys [expr {$y - [d MP w] / 4.0}]
     set vout_y [expr {$y + [d MP hh] + 2.5}]
     rect m2 0 [expr {$yd - 0.5}] $width [expr {$yd + 0.5}]
     rect m2 0 [expr {$ys - 0.5}] $width [expr {$ys + 0.5}]
@@ -560,13 +561,13 @@ proc slice {} {
 # Miller array
 # ------------------------------------------------------------------------------
 
-# Six 57.7 um units in two rows of three. The light units (CL) fill the left
-# column and the heavy ones (ZC) the other two; the bottom plates on Metal5
-# are bridged into one X plate. Every net leaves on the left edge: X on
-# Metal5, CL on TopMetal1, ZC on TopMetal2 over the light column.
+# Six 57.7 um units in two rows of three: the light units (CL) in the bottom
+# row, the heavy ones (ZC) in the top row. The bottom plates on Metal5 are
+# bridged into one X plate, each row's top plates on TopMetal1, and every net
+# leaves on the left edge.
 proc miller {x0 y0} {
     set pitch 61.0
-    set units {CL1 0 0 CL  CH1 1 0 ZC  CH2 2 0 ZC  CL2 0 1 CL  CH3 1 1 ZC  CH4 2 1 ZC}
+    set units {CL0 0 0 CL  CL1 1 0 CL  CL2 2 0 CL  CH1 0 1 ZC  CH2 1 1 ZC  CH3 2 1 ZC}
     foreach {name col rw net} $units {
         set cx [expr {$x0 + $pitch * ($col + 0.5)}]
         set cy [expr {$y0 + $pitch * ($rw + 0.5)}]
@@ -590,32 +591,21 @@ proc miller {x0 y0} {
     hwire m5 $c0 $c2 $r1 5.0
     foreach cx [list $c0 $c1 $c2] { vwire m5 $cx $r0 $r1 5.0 }
 
-    # Top plate bridges: CL down the left column, ZC over the other four
-    vwire m6 $c0 $r0 $r1 3.0
-    vwire m6 $c1 $r0 $r1 3.0
-    vwire m6 $c2 $r0 $r1 3.0
-    hwire m6 $c1 $c2 $r0 3.0
-    hwire m6 $c1 $c2 $r1 3.0
+    # Top plate bridges, one row a net
+    hwire m6 $c0 $c2 $r0 3.0
+    hwire m6 $c0 $c2 $r1 3.0
 
     # Exits on the left edge
-    set left [expr {$x0 - 0.5}]
     set exits {}
     set xx [expr {$x0 - 3.0}]
-    hwire m5 $xx $c0 $r1 3.0
-    dict set exits X [list $xx $r1]
-
-    set xc [expr {$x0 - 7.0}]
-    hwire m6 $xc $c0 $r1 3.0
-    wide_via 5 $xc $r1 1.5
-    dict set exits CL [list $xc $r1]
-
-    set xz [expr {$x0 - 11.0}]
-    hwire m7 $xz $c1 $r0 3.0
-    wide_via 6 $c1 $r0 1.9
-    wide_via 6 $xz $r0 1.9
-    rect m6 [expr {$xz - 1.3}] [expr {$r0 - 1.3}] [expr {$xz + 1.3}] [expr {$r0 + 1.3}]
-    wide_via 5 $xz $r0 1.5
-    dict set exits ZC [list $xz $r0]
+    set xm [expr {$y0 + $pitch}]
+    hwire m5 $xx $c0 $xm 3.0
+    dict set exits X [list $xx $xm]
+    foreach net {CL ZC} xe [list [expr {$x0 - 7.0}] [expr {$x0 - 11.0}]] ye [list $r0 $r1] {
+        hwire m6 $xe $c0 $ye 3.0
+        wide_via 5 $xe $ye 1.5
+        dict set exits $net [list $xe $ye]
+    }
     return $exits
 }
 
