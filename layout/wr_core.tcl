@@ -1,0 +1,746 @@
+# ------------------------------------------------------------------------------
+# wr_core.tcl -- drawn core: amplifier, pass row and Miller array
+# ------------------------------------------------------------------------------
+
+# Run from build/layout with the kit's magicrc. Devices come from the kit's
+# generators; every wire below is drawn by hand on a fixed layer plan: Metal1
+# fingers, Metal2 device straps, Metal3 drops from rows below a channel,
+# Metal5 drops from rows above it, Metal4 channel tracks, Metal5 and
+# TopMetal1 for the Miller array.
+
+set out_dir  [pwd]
+set repo_dir [file dirname [file dirname [file normalize [info script]]]]
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+# Every corner goes onto the 5 nm grid, so a via keeps its drawn size.
+proc grid {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc at {x1 y1 x2 y2} {
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+               [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
+}
+
+# Via stack from Metal(from) to Metal(to) at one point. The Metal1 landing is
+# the device's own (a finger, a gate bar or a ring pad); metals above it get
+# square pads large enough for the minimum area rule.
+proc stack {from to x y {along vert} {padx 0.2}} {
+    for {set k $from} {$k < $to} {incr k} {
+        at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        paint via$k
+        if {$k == 1} {
+            if {$along eq "vert"} {
+                rect m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+            } else {
+                rect m1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+            }
+        }
+        set upper [expr {$k + 1}]
+        set px [expr {$k == 1 ? $padx : 0.2}]
+        rect m$upper [expr {$x - $px}] [expr {$y - 0.2}] [expr {$x + $px}] [expr {$y + 0.2}]
+        if {$k > 1} {
+            rect m$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+proc label_port {name layer x y} {
+    at [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# One generated device, centred at (x, y). A row "up" has its channel above
+# and uses the top gate bar and Metal3 drops; a row "down" the reverse with
+# Metal5 drops. The record keeps what the wiring procs need.
+proc device {name type w l nf x y side {anchor centre} {rot 0}} {
+    global dev
+    at 0 0 0 0
+    if {$rot} {
+        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 guard 1 \
+            viasrc 0 viadrn 0 viagate 0 glc 0 grc 0 full_metal 0
+    } elseif {$type eq "nmos" || $type eq "pmos"} {
+        magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 \
+            conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    } else {
+        getcell [resistor_cell $name $w $l]
+        identify $name
+    }
+    select cell $name
+    if {$rot} { rotate 90 }
+    set bb [box values]
+    set hw [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    if {$anchor eq "left"} { set x [expr {$x + $hw}] }
+    move to [format %.3fum [expr {$x - $hw}]] [format %.3fum [expr {$y - $hh}]]
+    select clear
+
+    dict set dev $name [dict create type $type w $w l $l nf $nf x $x y $y side $side \
+        hw $hw hh $hh rot $rot]
+}
+
+# Magic writes rppd without EXTBlock (111/0). The generated resistor goes out
+# to GDS, gets the layer added, and comes back as a read-only cell, which
+# Magic then writes out unchanged.
+proc resistor_cell {name w l} {
+    global out_dir repo_dir
+    set parent [cellname list self]
+    set cell wr_core_resistor_$name
+    load scratch_$name
+    at 0 0 0 0
+    magic::gencell sg13g2::rppd generated w $w l $l bar 0 guard 0 full_metal 1
+    load [instance list celldef generated]
+    gds write $out_dir/${cell}_raw.gds
+    exec $::env(PYTHON_EXE) $repo_dir/scripts/extblock.py $out_dir/${cell}_raw.gds $out_dir/$cell.gds $cell
+    gds readonly true
+    gds read $out_dir/$cell.gds
+    gds readonly false
+    load $parent
+    at 0 0 0 0
+    return $cell
+}
+
+proc d {name key} {
+    global dev
+    return [dict get $dev $name $key]
+}
+
+proc sidesign {name} {
+    return [expr {[d $name side] eq "up" ? 1 : -1}]
+}
+
+proc droplayer {name} {
+    return [expr {[d $name side] eq "up" ? 3 : 5}]
+}
+
+# Where a terminal leaves its device: x, y of the drop start.
+proc terminal {name term {barwidth 0.3}} {
+    set x  [d $name x]
+    set y  [d $name y]
+    set w  [d $name w]
+    set l  [d $name l]
+    set nf [d $name nf]
+    set s  [sidesign $name]
+    set top [droplayer $name]
+    set pitch [expr {$l + 0.38}]
+
+    # The generator already puts Metal2 on both heads.
+    if {[d $name type] eq "rppd"} {
+        set ry [expr {[d $name hh] - 0.33}]
+        if {$term eq "R1"} {
+            set py [expr {$y + $s * $ry}]
+            stack 2 $top $x $py
+            return [list $x $py]
+        }
+        set py [expr {$y - $s * $ry}]
+        set xo [expr {$x - [d $name hw] - 0.6}]
+        hwire m2 $x $xo $py 0.3
+        stack 2 $top $xo $py
+        return [list $xo $py]
+    }
+
+    # Turned a quarter clockwise (long gates): D on top, S below, gate bars
+    # left and right, guard ring without Metal1 above and below. A cell point
+    # (u, v) lands at (x + v, y - u). D and S leave on a Metal1 strap through
+    # the open ring side to a via outside it; the side facing the channel goes
+    # straight, the other on a Metal2 bar to the left. The gate leaves on a
+    # bar to the right, the ring on its right side. Under 0.3 um the contacts
+    # sit 30 nm further out, and under 0.2 um the gate bar and ring 10 nm.
+    if {[d $name rot]} {
+        set hw [d $name hw]
+        set narrow [expr {$w < 0.2 ? 0.01 : 0.0}]
+        set end [expr {$pitch / 2.0 + ($w < 0.3 ? 0.03 : 0.0)}]
+        if {$term eq "B"} {
+            set ring [expr {$x + $w / 2.0 + 0.67 + $narrow}]
+            set bx [expr {$ring + 0.15}]
+            set by [expr {$y - $s * 1.0}]
+            rect m1 [expr {$ring - 0.1}] [expr {$by - 0.2}] [expr {$ring + 0.35}] [expr {$by + 0.2}]
+            stack 1 $top $bx $by
+            return [list $bx $by]
+        }
+        if {$term eq "G"} {
+            set gx [expr {$x + $w / 2.0 + 0.22 + $narrow}]
+            set xo [expr {$x + $hw + 0.6}]
+            stack 1 2 $gx $y vert
+            hwire m2 $gx $xo $y 0.3
+            stack 2 $top $xo $y
+            return [list $xo $y]
+        }
+        set sgn [expr {$term eq "D" ? 1 : -1}]
+        set yc [expr {$y + $sgn * $end}]
+        set vy [expr {$yc + $sgn * 1.0}]
+        rect m1 [expr {$x - 0.08}] [expr {min($yc, $vy)}] [expr {$x + 0.08}] [expr {max($yc, $vy)}]
+        stack 1 2 $x $vy horz
+        if {$sgn * $s > 0} {
+            stack 2 $top $x $vy
+            return [list $x $vy]
+        }
+        set xo [expr {$x - $hw - 0.6}]
+        hwire m2 $x $xo $vy 0.3
+        stack 2 $top $xo $vy
+        return [list $xo $vy]
+    }
+
+    if {$term eq "G"} {
+        set gy [expr {$y + $s * ($w / 2.0 + 0.22)}]
+        stack 1 $top $x $gy horz
+        return [list $x $gy]
+    }
+
+    if {$term eq "B"} {
+        set ring [expr {$w / 2.0 + 0.67}]
+        set by [expr {$y + $s * ($ring + 0.15)}]
+        set bx [expr {$x - 0.7}]
+        rect m1 [expr {$bx - 0.2}] [expr {$y + $s * ($ring - 0.1)}] [expr {$bx + 0.2}] [expr {$y + $s * ($ring + 0.35)}]
+        stack 1 $top $bx $by
+        return [list $bx $by]
+    }
+
+    # D on even fingers, S on odd ones
+    set parity [expr {$term eq "D" ? 0 : 1}]
+    if {$nf == 1} {
+        set by $y
+    } else {
+        set by [expr {$y + ($term eq "D" ? 1 : -1) * $w / 4.0}]
+    }
+    set xs {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        lappend xs $fx
+        stack 1 2 $fx $by vert 0.13
+    }
+    if {$term eq "D"} {
+        set xo [expr {$x - [d $name hw] - 0.6}]
+        set xe [lindex $xs end]
+    } else {
+        set xo [expr {$x + [d $name hw] + 0.6}]
+        set xe [lindex $xs 0]
+    }
+    hwire m2 $xo $xe $by $barwidth
+    stack 2 $top $xo $by
+    return [list $xo $by]
+}
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+# A channel is a list of nets, one Metal4 track each, from the bottom up, 0.5 um
+# apart; an entry {NET WIDTH} makes a wide track. Returns the top track's y.
+proc channel {cname base nets} {
+    global chan
+    set y $base
+    set last 0
+    foreach entry $nets {
+        lassign $entry net width
+        if {$width eq ""} { set width 0.3 }
+        if {$last > 0} { set y [expr {$y + $last / 2.0 + 0.5 + $width / 2.0}] }
+        dict set chan $cname $net y $y
+        dict set chan $cname $net width $width
+        dict set chan $cname $net xs {}
+        set last $width
+    }
+    return $y
+}
+
+proc track_y {cname net} {
+    global chan
+    return [dict get $chan $cname $net y]
+}
+
+# Drop from a device terminal to its net's track.
+proc connect {cname name term net {barwidth 0.3}} {
+    global chan
+    lassign [terminal $name $term $barwidth] x y
+    set ty [track_y $cname $net]
+    set layer [droplayer $name]
+    vwire m$layer $x $y $ty 0.3
+    if {$layer == 3} {
+        stack 3 4 $x $ty
+    } else {
+        at [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+        paint via4
+        rect m4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+        rect m5 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+    }
+    dict with chan $cname $net { lappend xs $x }
+}
+
+# A device with its terminals on nets, in D G S B order (R1 R2 for rppd).
+proc wire_device {cname name nets {barwidth 0.3}} {
+    if {[d $name type] eq "rppd"} {
+        foreach term {R1 R2} net $nets { connect $cname $name $term $net }
+        return
+    }
+
+    # Short gate pads are under the Metal1 minimum area (M1.d), so both are
+    # widened, the unused one included.
+    set x [d $name x]
+    if {[d $name rot]} { set s_list {} } else { set s_list {1 -1} }
+    foreach s $s_list {
+        set gy [expr {[d $name y] + $s * ([d $name w] / 2.0 + 0.22)}]
+        rect m1 [expr {$x - 0.3}] [expr {$gy - 0.08}] [expr {$x + 0.3}] [expr {$gy + 0.08}]
+    }
+    foreach term {D G S B} net $nets { connect $cname $name $term $net $barwidth }
+}
+
+# Draw every track of a channel over its drops, stretched to reach the
+# points in reach (a track that leaves the block).
+proc draw_tracks {cname {reach {}}} {
+    global chan
+    dict for {net info} [dict get $chan $cname] {
+        set xs [dict get $info xs]
+        set y  [dict get $info y]
+        if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+        if {[llength $xs] == 0} continue
+        hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y [dict get $info width]
+    }
+}
+
+# Place devices left to right from x0 with a fixed gap, at row height y. No
+# device may cover a keep-out x (a riser passes there): it moves past it.
+proc row {x0 y side gap specs {keepout {}}} {
+    set x $x0
+    foreach spec $specs {
+        lassign $spec name type w l nf rot
+        if {$rot eq ""} { set rot 0 }
+        device $name $type $w $l $nf $x $y $side left $rot
+        foreach k $keepout {
+            if {$k > $x - 2.5 && $k < $x + 2 * [d $name hw] + 2.5} {
+                set shift [expr {$k + 3.0 - $x}]
+                select cell $name
+                move e [grid $shift]
+                select clear
+                dict set ::dev $name x [expr {[d $name x] + $shift}]
+                set x [expr {$x + $shift}]
+            }
+        }
+        set x [expr {$x + 2 * [d $name hw] + $gap}]
+    }
+    return $x
+}
+
+proc lift {names dy} {
+    global dev
+    foreach name $names {
+        select cell $name
+        move n [format %.3fum $dy]
+        select clear
+        dict set dev $name y [expr {[d $name y] + $dy}]
+    }
+}
+
+proc row_top {names} {
+    set top -1e9
+    foreach name $names { set top [expr {max($top, [d $name y] + [d $name hh])}] }
+    return $top
+}
+
+proc row_bottom {names} {
+    set bottom 1e9
+    foreach name $names { set bottom [expr {min($bottom, [d $name y] - [d $name hh])}] }
+    return $bottom
+}
+
+proc row_right {names} {
+    set right -1e9
+    foreach name $names { set right [expr {max($right, [d $name x] + [d $name hw])}] }
+    return $right
+}
+
+# ------------------------------------------------------------------------------
+# Amplifier
+# ------------------------------------------------------------------------------
+
+# Pairs and mirrors are split in halves and placed A B B A between dummies.
+proc ota {keepout} {
+    global dev ota_nets
+
+    set nrow {
+        {DNL1 nmos 4 20 1} {N3La nmos 4 20 1} {N6La nmos 1 20 1} {N4La nmos 4 20 1} {N5La nmos 1 20 1}
+        {N5Lb nmos 1 20 1} {N4Lb nmos 4 20 1} {N6Lb nmos 1 20 1} {N3Lb nmos 4 20 1} {DNL2 nmos 4 20 1}
+        {DNH1 nmos 1 8 1}  {N3Ha nmos 1 8 1}  {N6Ha nmos 1 8 1}  {N4Ha nmos 1 8 1}  {N5Ha nmos 1 8 1}
+        {N5Hb nmos 1 8 1}  {N4Hb nmos 1 8 1}  {N6Hb nmos 1 8 1}  {N3Hb nmos 1 8 1}  {DNH2 nmos 1 8 1}
+        {NSL nmos 3.2 4 1} {NSH nmos 10 8 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
+        {TLG nmos 1 0.13 1} {THG nmos 1 0.13 1} {CSN nmos 2 0.13 2} {CLX nmos 1 0.13 1}
+        {RZ rppd 1 6 1} {RB rppd 10 7 1} {MB nmos 10 0.13 8} {RB2 rppd 10 7 1} {MB2 nmos 10 0.13 8}
+    }
+    set prow {
+        {TLD pmos 2 4 1} {TL pmos 2 4 1} {TLO pmos 1 0.13 1} {TLH pmos 1 0.13 1}
+        {THD pmos 8 2 1} {TH pmos 8 2 1} {THO pmos 1 0.13 1}
+        {DPL1 pmos 10 2 1} {P1La pmos 10 2 1} {P2La pmos 10 2 1} {P2Lb pmos 10 2 1} {P1Lb pmos 10 2 1} {DPL2 pmos 10 2 1}
+        {DPH1 pmos 10 1 1} {P1Ha pmos 10 1 1} {P2Ha pmos 10 1 1} {P2Hb pmos 10 1 1} {P1Hb pmos 10 1 1} {DPH2 pmos 10 1 1}
+        {DPM1 pmos 1 20 1} {P7La pmos 1 20 1} {P8La pmos 1 20 1} {P8Lb pmos 1 20 1} {P7Lb pmos 1 20 1} {DPM2 pmos 1 20 1}
+        {DPN1 pmos 8 4 1}  {P7Ha pmos 8 4 1}  {P8Ha pmos 8 4 1}  {P8Hb pmos 8 4 1}  {P7Hb pmos 8 4 1}  {DPN2 pmos 8 4 1}
+        {PD pmos 5 0.3 16} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
+    }
+    set gap 2.0
+    set nright [row 0 0 up $gap $nrow $keepout]
+    set nnames [lmap s $nrow {lindex $s 0}]
+    set pright [row 0 0 down $gap $prow]
+    set pnames [lmap s $prow {lindex $s 0}]
+
+    # Channel between the rows
+    set ota_nets {{VSS 1.0} {BLEED 1.0} {BLEED2 1.0} {VOUT 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
+                  D1L D2L D5L D1H D2H D5H X VG ZC CL VREF FB {VDD 1.0}}
+    set base [expr {[row_top $nnames] + 2.0}]
+    set chtop [channel ota $base $ota_nets]
+    lift $pnames [expr {$chtop + 2.0 - [row_bottom $pnames]}]
+
+    set nets {
+        DNL1 {VSS VSS VSS VSS}  N3La {D1L D1L VSS VSS} N6La {X D1L VSS VSS}  N4La {D2L D2L VSS VSS}
+        N5La {D5L D2L VSS VSS}  N5Lb {D5L D2L VSS VSS} N4Lb {D2L D2L VSS VSS} N6Lb {X D1L VSS VSS}
+        N3Lb {D1L D1L VSS VSS}  DNL2 {VSS VSS VSS VSS}
+        DNH1 {VSS VSS VSS VSS}  N3Ha {D1H D1H VSS VSS} N6Ha {X D1H VSS VSS}  N4Ha {D2H D2H VSS VSS}
+        N5Ha {D5H D2H VSS VSS}  N5Hb {D5H D2H VSS VSS} N4Hb {D2H D2H VSS VSS} N6Hb {X D1H VSS VSS}
+        N3Hb {D1H D1H VSS VSS}  DNH2 {VSS VSS VSS VSS}
+        NSL {VG NB VSS VSS}     NSH {VG NBH VSS VSS}   NHN {NBH HV NB VSS}    NHO {NBH HVB VSS VSS}
+        TLG {TAILL HV VSS VSS}  THG {TAILH HVB VSS VSS} CSN {CL HVB ZC VSS}   CLX {CL HV X VSS}
+        RZ {ZC VG}              RB {BLEED VOUT}        MB {BLEED HV VSS VSS}
+        RB2 {BLEED2 VOUT}       MB2 {BLEED2 HV VSS VSS}
+        TLD {TLREF TLREF VDD VDD} TL {TAILL TLREF VDD VDD} TLO {TLREF ON VDD VDD} TLH {TLREF HVB VDD VDD}
+        THD {THREF THREF VDD VDD} TH {TAILH THREF VDD VDD} THO {THREF HV VDD VDD}
+        DPL1 {VDD VDD VDD VDD}  P1La {D1L VREF TAILL VDD} P2La {D2L FB TAILL VDD} P2Lb {D2L FB TAILL VDD}
+        P1Lb {D1L VREF TAILL VDD} DPL2 {VDD VDD VDD VDD}
+        DPH1 {VDD VDD VDD VDD}  P1Ha {D1H VREF TAILH VDD} P2Ha {D2H FB TAILH VDD} P2Hb {D2H FB TAILH VDD}
+        P1Hb {D1H VREF TAILH VDD} DPH2 {VDD VDD VDD VDD}
+        DPM1 {VDD VDD VDD VDD}  P7La {D5L D5L VDD VDD} P8La {X D5L VDD VDD}  P8Lb {X D5L VDD VDD}
+        P7Lb {D5L D5L VDD VDD}  DPM2 {VDD VDD VDD VDD}
+        DPN1 {VDD VDD VDD VDD}  P7Ha {D5H D5H VDD VDD} P8Ha {X D5H VDD VDD}  P8Hb {X D5H VDD VDD}
+        P7Hb {D5H D5H VDD VDD}  DPN2 {VDD VDD VDD VDD}
+        PD {VG X VDD VDD}       NHP {NBH HVB NB VDD}   CSP {CL HV ZC VDD}
+    }
+    dict for {name list} $nets {
+        set bar [expr {$name in {RB MB RB2 MB2} ? 1.0 : 0.3}]
+        wire_device ota $name $list $bar
+    }
+    return [list [expr {max($nright, $pright)}] [row_top $pnames] [row_bottom $nnames] $base $chtop]
+}
+
+# ------------------------------------------------------------------------------
+# Pass slice
+# ------------------------------------------------------------------------------
+
+# Paint a via region and the metal pads a stack of wide vias needs.
+proc wide_via {k x y size} {
+    set h [expr {$size / 2.0}]
+    at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    paint via$k
+    set pad [expr {$k == 5 ? $h + 0.32 : ($k == 6 ? $h : $h + 0.1)}]
+    set lower [expr {$k == 5 ? $h : $pad}]
+    rect m$k [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
+    set upper [expr {$k + 1}]
+    rect m$upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+}
+
+# Switches below, the pass device above, one channel between. The VSS, VG and
+# VDD tracks, the VOUT strap on Metal3, the pass device's Metal2 straps and the
+# supply straps on TopMetal1 (VDD) and TopMetal2 (VOUT) run the full width, so
+# neighbouring slices join by abutment. Control lines leave on Metal5 stubs at
+# the bottom edge.
+proc slice {} {
+    global dev chan slice_width slice_pins slice_tracks
+    load wr_core_slice
+
+    set pins     {EN ENB}
+    set switches {{MTN nmos 2 0.13 1} {MTP pmos 2 0.13 1} {MTI pmos 1 0.13 1}}
+    set wiring   {MTN {GATE EN VG VSS} MTP {GATE ENB VG VDD} MTI {GATE EN VDD VDD}}
+
+    set x0 [expr {0.8 * ([llength $pins] + 1) + 1.4}]
+    set sright [row $x0 0 up 2.0 $switches]
+    set snames [lmap spec $switches {lindex $spec 0}]
+    set base [expr {[row_top $snames] + 2.0}]
+    set vdd_y [channel slice $base [concat $pins {VSS GATE VG {VDD 1.2}}]]
+
+    device MP pmos 6 0.3 20 0 0 down
+    set width [expr {max(2 * [d MP hw], $sright) + 2.0}]
+    set slice_width $width
+    lift MP [expr {$vdd_y + 2.5 - [row_bottom MP]}]
+    select cell MP
+    move e [grid [expr {$width / 2.0}]]
+    select clear
+    dict set dev MP x [expr {$width / 2.0}]
+
+    dict for {name nets} $wiring { wire_device slice $name $nets }
+    connect slice MP G GATE
+    connect slice MP B VDD
+
+    # Pass device straps
+    set x  [d MP x]
+    set y  [d MP y]
+    set nf [d MP nf]
+    set pitch [expr {[d MP l] + 0.38}]
+    set yd [expr {$y + [d MP w] / 4.0}]
+    set ys [expr {$y - [d MP w] / 4.0}]
+    set vout_y [expr {$y + [d MP hh] + 2.5}]
+    rect m2 0 [expr {$yd - 0.5}] $width [expr {$yd + 0.5}]
+    rect m2 0 [expr {$ys - 0.5}] $width [expr {$ys + 0.5}]
+    rect m3 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
+    set outer {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        if {$k % 2 == 0} {
+            stack 1 2 $fx $yd vert 0.13
+            stack 2 3 $fx $yd
+            vwire m3 $fx $yd $vout_y 0.3
+        } else {
+            stack 1 2 $fx $ys vert 0.13
+            if {abs($fx - $x) > 1.5} {
+                stack 2 5 $fx $ys
+                vwire m5 $fx $ys $vdd_y 0.3
+                at [expr {$fx - 0.1}] [expr {$vdd_y - 0.1}] [expr {$fx + 0.1}] [expr {$vdd_y + 0.1}]
+                paint via4
+                if {$k == 1 || $k == $nf - 1} { lappend outer $fx }
+            }
+        }
+    }
+
+    # Supply straps: VDD on TopMetal1 over the channel, VOUT on TopMetal2
+    # over the VOUT strap, each fed at two points of every slice.
+    rect m6 0 [expr {$vdd_y - 2.0}] $width [expr {$vdd_y + 2.0}]
+    foreach fx $outer { wide_via 5 $fx $vdd_y 0.62 }
+    rect m7 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
+    foreach fx [list [expr {$width * 0.25}] [expr {$width * 0.75}]] {
+        wide_via 3 $fx $vout_y 1.0
+        wide_via 4 $fx $vout_y 1.0
+        wide_via 5 $fx $vout_y 1.5
+        wide_via 6 $fx $vout_y 1.9
+    }
+
+    # Tracks
+    foreach net {VSS VG VDD} {
+        set h [expr {[dict get $chan slice $net width] / 2.0}]
+        rect m4 0 [expr {[track_y slice $net] - $h}] $width [expr {[track_y slice $net] + $h}]
+    }
+    set bottom [expr {[row_bottom $snames] - 1.0}]
+    set slice_pins {}
+    set i 0
+    foreach net $pins {
+        set px [expr {0.8 * ($i + 1)}]
+        set ty [track_y slice $net]
+        dict with chan slice $net { lappend xs $px }
+        at [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
+        paint via4
+        rect m5 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] [expr {$ty + 0.2}]
+        vwire m5 $px $bottom $ty 0.3
+        dict set slice_pins $net [list $px $bottom]
+        incr i
+    }
+    foreach net [concat $pins GATE] {
+        set xs [dict get $chan slice $net xs]
+        hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_y slice $net] 0.3
+    }
+    set slice_tracks [dict create VSS [track_y slice VSS] VG [track_y slice VG] VDD $vdd_y \
+        VOUT $vout_y bottom $bottom top [expr {$vout_y + 2.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Miller array
+# ------------------------------------------------------------------------------
+
+# Six 57.7 um units in two rows of three: the light units (CL) in the bottom
+# row, the heavy ones (ZC) in the top row. The bottom plates on Metal5 are
+# bridged into one X plate, each row's top plates on TopMetal1, and every net
+# leaves on the left edge.
+proc miller {x0 y0} {
+    set pitch 61.0
+    set units {CL0 0 0 CL  CL1 1 0 CL  CL2 2 0 CL  CH1 0 1 ZC  CH2 1 1 ZC  CH3 2 1 ZC}
+    foreach {name col rw net} $units {
+        set cx [expr {$x0 + $pitch * ($col + 0.5)}]
+        set cy [expr {$y0 + $pitch * ($rw + 0.5)}]
+        at 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name w 57.7 l 57.7 wmax 75 lmax 75
+        select cell $name
+        set bb [box values]
+        move to [grid [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
+                [grid [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
+        select clear
+    }
+
+    set c0 [expr {$x0 + $pitch * 0.5}]
+    set c1 [expr {$x0 + $pitch * 1.5}]
+    set c2 [expr {$x0 + $pitch * 2.5}]
+    set r0 [expr {$y0 + $pitch * 0.5}]
+    set r1 [expr {$y0 + $pitch * 1.5}]
+
+    # Bottom plate bridges
+    hwire m5 $c0 $c2 $r0 5.0
+    hwire m5 $c0 $c2 $r1 5.0
+    foreach cx [list $c0 $c1 $c2] { vwire m5 $cx $r0 $r1 5.0 }
+
+    # Top plate bridges, one row a net
+    hwire m6 $c0 $c2 $r0 3.0
+    hwire m6 $c0 $c2 $r1 3.0
+
+    # Exits on the left edge
+    set exits {}
+    set xx [expr {$x0 - 3.0}]
+    set xm [expr {$y0 + $pitch}]
+    hwire m5 $xx $c0 $xm 3.0
+    dict set exits X [list $xx $xm]
+    foreach net {CL ZC} xe [list [expr {$x0 - 7.0}] [expr {$x0 - 11.0}]] ye [list $r0 $r1] {
+        hwire m6 $xe $c0 $ye 3.0
+        wide_via 5 $xe $ye 1.5
+        dict set exits $net [list $xe $ye]
+    }
+    return $exits
+}
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+proc place_slice {inst x y} {
+    global slice_box
+    at 0 0 0 0
+    getcell wr_core_slice
+    identify $inst
+    select cell $inst
+    move to [format %.3fum [expr {$x + [lindex $slice_box 0]}]] [format %.3fum [expr {$y + [lindex $slice_box 1]}]]
+    select clear
+}
+
+proc m5_to_track {x y1 ty} {
+    vwire m5 $x $y1 $ty 0.3
+    at [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    paint via4
+    rect m4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+    rect m5 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
+}
+
+proc m3_to_track {x y1 ty} {
+    vwire m3 $x $y1 $ty 0.3
+    stack 3 4 $x $ty
+}
+
+proc core {} {
+    global slice_width slice_pins slice_tracks slice_box chan
+
+    slice
+    select top cell
+    set slice_box [box values]
+
+    # The amplifier on top with VG's riser at the middle of the pass row below
+    load wr_core
+    set middle [expr {8 * $slice_width}]
+    lassign [ota [list $middle]] ota_right ota_top ota_bottom chan_base chan_top
+
+    # Pass row and its control buses
+    set row_y [expr {$ota_bottom - 4.0 - [dict get $slice_tracks top]}]
+    set bus_nets {HV HVB ON ONB}
+    set bus_top [expr {$row_y + [dict get $slice_tracks bottom] - 1.5}]
+    set controls {}
+    for {set i 0} {$i < 16} {incr i} {
+        set x [expr {$i * $slice_width}]
+        place_slice slice$i $x $row_y
+        set pair [expr {$i < 2 ? {ON ONB} : {HV HVB}}]
+        foreach pin {EN ENB} net $pair {
+            lassign [dict get $slice_pins $pin] px py
+            set ty [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
+            at [expr {$x + $px - 0.15}] $ty [expr {$x + $px + 0.15}] [expr {$row_y + $py}]
+            paint m5
+            m5_to_track [expr {$x + $px}] $ty $ty
+            dict lappend controls $net [expr {$x + $px}]
+        }
+    }
+    set row_right [expr {16 * $slice_width}]
+
+    # VG: Metal3 down from the amplifier's track, then Metal5 into the row
+    set vg_top   [track_y ota VG]
+    set vg_turn  [expr {$ota_bottom - 2.0}]
+    set vg_track [expr {$row_y + [dict get $slice_tracks VG]}]
+    vwire m3 $middle $vg_top $vg_turn 0.3
+    stack 3 4 $middle $vg_top
+    stack 3 5 $middle $vg_turn
+    m5_to_track $middle $vg_turn $vg_track
+    dict set reach VG $middle
+
+    # Risers on the left edge, VOUT innermost
+    set risers {VOUT VDD VSS HV HVB ON ONB}
+    set i 0
+    set rx -3.0
+    foreach net $risers {
+        set width [expr {$net in {VOUT VDD VSS} ? 1.0 : 0.3}]
+        set rx [expr {$rx - $width / 2.0}]
+        dict set reach $net $rx
+        set ty [track_y ota $net]
+        if {$net eq "VOUT"} {
+            set low [expr {$row_y + [dict get $slice_tracks VOUT]}]
+            vwire m3 $rx $ty $low $width
+            stack 3 4 $rx $ty
+            rect m3 $rx [expr {$low - 2.0}] 0 [expr {$low + 2.0}]
+        } elseif {$net in {VDD VSS}} {
+            set low [expr {$row_y + [dict get $slice_tracks $net]}]
+            vwire m3 $rx $ty $low $width
+            stack 3 4 $rx $ty
+            stack 3 4 $rx $low
+            hwire m4 $rx 0 $low [expr {$net eq "VDD" ? 1.2 : 0.3}]
+        } else {
+            set low [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
+            vwire m3 $rx $ty $low $width
+            stack 3 4 $rx $ty
+            stack 3 4 $rx $low
+            hwire m4 $rx [tcl::mathfunc::max {*}[dict get $controls $net]] $low 0.3
+        }
+        set rx [expr {$rx - $width / 2.0 - 0.6}]
+        incr i
+    }
+    set port_x [expr {$rx - 0.5}]
+    foreach net {VREF FB NB TLREF THREF} { dict set reach $net $port_x }
+
+    # Miller array beside the amplifier and the pass row
+    set exits [miller [expr {max($ota_right, 16 * $slice_width) + 14.0}] \
+        [expr {$row_y + [dict get $slice_tracks bottom] - 4.0}]]
+    dict for {net point} $exits {
+        lassign $point ex ey
+        m5_to_track $ex $ey [track_y ota $net]
+        dict lappend reach $net $ex
+    }
+    draw_tracks ota $reach
+
+    # Ports: supplies and VOUT on their straps at the row's middle
+    label_port VDD  m6 $middle [expr {$row_y + [dict get $slice_tracks VDD]}]
+    label_port VOUT m7 $middle [expr {$row_y + [dict get $slice_tracks VOUT]}]
+    label_port VSS  m3 [dict get $reach VSS] [expr {$row_y + [dict get $slice_tracks VSS]}]
+    foreach net {HV HVB ON ONB} {
+        label_port $net m4 [dict get $reach $net] [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
+    }
+    foreach net {VREF FB NB TLREF THREF} {
+        label_port $net m4 $port_x [track_y ota $net]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+core
+load wr_core
+select top cell
+puts "wr_core size [box values]"
+writeall force
+gds write $out_dir/wr_core.gds
+quit -noprompt
