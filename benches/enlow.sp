@@ -3,8 +3,9 @@
 * enlow.sp -- disabled regulator in both ranges
 * ------------------------------------------------------------------------------
 
-* The pass gates are read by their schematic names, so the deck runs with
-* --schematic. It has no row.
+* The pass gates are read by the names that the drawn core labels on them
+* (xpass_x0_gate to xpass_x15_gate), so the deck runs on the extracted core.
+* It has no row.
 
 .include lib/wr_parts.spice
 
@@ -26,22 +27,22 @@ foreach h 0 1
   let supply_ua = -i(vsrc)*1e6
   let vout_mv = v(vout)*1000
   let vsg = 0
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x0.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x1.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x2.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x3.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x4.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x5.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x6.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x7.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x8.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x9.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x10.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x11.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x12.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x13.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x14.gate))
-  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass.x15.gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x0_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x1_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x2_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x3_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x4_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x5_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x6_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x7_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x8_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x9_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x10_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x11_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x12_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x13_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x14_gate))
+  let vsg = max(vsg, v(vdd) - v(xdut.xcore.xpass_x15_gate))
   let vsg_mv = vsg*1000
   if $h = 0
     echo "supply_light_ua = $&supply_ua"

@@ -3,12 +3,11 @@
 * ota.sp -- amplifier block run, both ranges
 * ------------------------------------------------------------------------------
 
-* The amplifier drives the pass array with VOUT held by a source. A slow servo
+* The drawn core: the amplifier drives the pass array with VOUT held by a source. A slow servo
 * sets FB so that VG sits where the regulator puts it, then two AC runs at 1 Hz
 * give the gain from FB and the gain from VDD. The servo's 1 GH choke opens it
 * at 1 Hz, and the 1 F coupling lets the AC test source reach FB.
 
-.include ../spice/wr_pass.spice
 .include lib/wr_agg.spice
 
 .param heavy = 1
@@ -30,7 +29,7 @@ VREFS refs 0   0.2
 RREF  refs vref 10k
 IBS   0    ibias 10u
 RIBS  ibias 0  10meg
-BSV   fbs  0   v = 0.2 - (v(vg) - (v(vdd) - vsgset))
+BSV   fbs  0   v = 0.2 - (v(xcore.vg) - (v(vdd) - vsgset))
 LSV   fbs  fb  1e9
 CIN   fbin fb  1
 VFB   fbin 0   dc 0 ac 0
@@ -41,8 +40,7 @@ VHVB  hvb  0   {(1-heavy)*vdd}
 
 * Bias, amplifier and its next stage
 XBIAS vdd 0 ibias tlref thref on onb hv hvb wr_bias
-XOTA  vdd 0 vref fb vg ibias tlref thref on onb hv hvb wr_ota
-XPASS vdd 0 vg vout on onb hv hvb wr_pass
+XCORE vdd 0 vref fb vout ibias tlref thref on onb hv hvb wr_core
 VOUT  vout 0   0.5
 
 .control
@@ -68,14 +66,14 @@ foreach h 1 0
   alter VFB ac = 1
   alter VSRC ac = 0
   ac lin 1 1 1
-  let again = db(v(vg)/v(fb))
+  let again = db(v(xcore.vg)/v(fb))
   set gdb = "$&again"
 
   * Gain from VDD, referred to the input
   alter VFB ac = 0
   alter VSRC ac = 1
   ac lin 1 1 1
-  let sdb = db(v(vg)/v(vdd)) - $gdb
+  let sdb = db(v(xcore.vg)/v(vdd)) - $gdb
   if $h = 1
     echo "gain_heavy_db = $gdb"
     echo "supply_heavy_db = $&sdb"

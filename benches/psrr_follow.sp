@@ -9,8 +9,13 @@
 * gives Z/r_o = v(vout)/v(vdd) alone, and a run from VFOLLOW gives the pass
 * stage gain A_p = v(vout)/(v(vdd) - v(vg)). VFOLLOW is an ideal source on
 * the pass gates by intent, so this deck is a diagnostic and judges nothing.
+* It splits the drawn core at VG, so it runs on the amplifier's and the pass
+* array's schematics, which it includes itself.
 
 .include lib/wr_parts.spice
+.include ../spice/wr_ota.spice
+.include ../spice/wr_pass.spice
+.include ../spice/wr_slice.spice
 
 .param heavy = 1
 .param level = 0

@@ -9,7 +9,8 @@
 * and VINJ are the only ideal elements inside the loop. With VINJ at zero the
 * supply run gives the open-loop supply gain A_dd = v(vout)/v(vdd) with the
 * amplifier live, and the injection run gives T = -v(fbd)/v(fbo) and the -3 dB
-* point from VG to the gate of the last slice.
+* point from VG to the gate of the last slice. The gate is read by the name the
+* drawn core labels on it, so the deck runs on the extracted core.
 
 .include lib/wr_parts.spice
 
@@ -30,8 +31,7 @@ XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={le
 XCTRL en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
 +     selb0 selb1 selb2 selb3 selb4 vdd 0 wr_ctrl
 XBIAS vdd 0 ibias tlref thref on onb hv hvb wr_bias
-XOTA  vdd 0 vref fbo vg ibias tlref thref on onb hv hvb wr_ota
-XPASS vdd 0 vg vout on onb hv hvb wr_pass
+XCORE vdd 0 vref fbo vout ibias tlref thref on onb hv hvb wr_core
 XDIV  vout fbd sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vdd 0 wr_divider
 XCOUT vout 0 wr_cout
 XLOAD vout 0 wr_sink iload={iload}
@@ -60,7 +60,7 @@ foreach lv 0 4
   let add = v(vout)/v(vdd)
   let adddb = db(add)
   let addph = 180*cph(add)/pi
-  let eps = 1 - v(vg)/v(vdd)
+  let eps = 1 - v(xcore.vg)/v(vdd)
   let epsmag = mag(eps)
   let epsph = 180*cph(eps)/pi
   meas ac add_dc_db find adddb at=10
@@ -100,7 +100,7 @@ foreach lv 0 4
   meas ac fu when tmag=1 fall=1
   meas ac phu find tph at=fu
   let pm = 180 + phu
-  let gate = mag(v(xpass.x15.gate)/v(vg))
+  let gate = mag(v(xcore.xpass_x15_gate)/v(xcore.vg))
   meas ac gate_pole when gate=0.7071 fall=1
 
   echo "add_100k_db_$tag = $s1"

@@ -554,7 +554,8 @@ proc slice {} {
         hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_y slice $net] 0.3
     }
     set slice_tracks [dict create VSS [track_y slice VSS] VG [track_y slice VG] VDD $vdd_y \
-        VOUT $vout_y bottom $bottom top [expr {$vout_y + 2.0}]]
+        VOUT $vout_y bottom $bottom top [expr {$vout_y + 2.0}] \
+        GATE [list [tcl::mathfunc::min {*}[dict get $chan slice GATE xs]] [track_y slice GATE]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -656,6 +657,12 @@ proc core {} {
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {$i * $slice_width}]
         place_slice slice$i $x $row_y
+        # The gate net carries the schematic's name, so that a bench reads
+        # each pass gate by the same probe on either netlist.
+        lassign [dict get $slice_tracks GATE] gx gy
+        rect m4 [expr {$x + $gx - 0.15}] [expr {$row_y + $gy - 0.15}] [expr {$x + $gx + 0.15}] [expr {$row_y + $gy + 0.15}]
+        at [expr {$x + $gx - 0.05}] [expr {$row_y + $gy - 0.05}] [expr {$x + $gx + 0.05}] [expr {$row_y + $gy + 0.05}]
+        label xpass.x$i.gate FreeSans 0.3 0 0 0 c m4
         set pair [expr {$i < 2 ? {ON ONB} : {HV HVB}}]
         foreach pin {EN ENB} net $pair {
             lassign [dict get $slice_pins $pin] px py

@@ -30,8 +30,4 @@ XMB  BLEED  HV VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83u 
 XRB2 VOUT BLEED2 VSS rppd w=10u l=7u b=0                                                  ; second leg, same as the first
 XMB2 BLEED2 HV VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83u ps=104u  ; about 8 ohm on
 
-* Wire estimates
-CWVG VG   VSS 100f  ; wire estimate: VG along the sixteen slices and back to the driver
-CWVO VOUT VSS 200f  ; wire estimate: wide VOUT strap over the array and out to wr_cout
-
 .ends wr_pass

@@ -12,7 +12,4 @@ XMTN GATE EN   VG   VSS sg13_lv_nmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4
 XMTP GATE ENB  VG   VDD sg13_lv_pmos w=2u   l=0.13u ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; passes VG near VDD
 XMTI GATE EN   VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; tie holds the slice off
 
-* Wire estimate
-CWG  GATE VSS 5f  ; wire estimate: switch to the twenty gate fingers
-
 .ends wr_slice

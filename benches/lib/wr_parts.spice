@@ -3,11 +3,10 @@
 * ------------------------------------------------------------------------------
 
 * Every deck of the whole regulator includes this one file, so that the blocks
-* it simulates are the ones spice/wavrail.spice places.
+* it simulates are the ones spice/wavrail.spice places. signoff supplies the
+* leaf blocks, wr_core among them: its schematic, or its extracted netlist.
 
 .include ../../spice/wavrail.spice
-.include ../../spice/wr_core.spice
-.include ../../spice/wr_pass.spice
 .include wr_pins.spice
 .include wr_sink.spice
 .include wr_agg.spice
