@@ -10,6 +10,11 @@ TYP     := tt_1v20_27
 BENCHES := accuracy loadreg psrr stability iq rangestep startup system ota divider typ
 SAMPLES ?= 30
 
+# VIEW=extracted (the default) simulates the drawn core as Magic extracts it;
+# VIEW=schematic simulates its schematic instead.
+VIEW    ?= extracted
+SIMVIEW := $(if $(filter schematic,$(VIEW)),--schematic,)
+
 .DELETE_ON_ERROR:
 .PHONY: all ctrl typ corners mc review crossings margins operating-points test clean \
         core drc lvs pex rules rules-test layout-png
@@ -34,26 +39,26 @@ build/spice/wr_ctrl.spice: build/rtl/wr_ctrl.v scripts/vlog2spice.py
 
 # make typ runs the five levels in both ranges; LEVEL, RANGE and ILOAD pick one
 # operating point instead (make typ LEVEL=3 RANGE=heavy ILOAD=10m).
-typ: ctrl
+typ: ctrl core
 ifeq ($(LEVEL)$(RANGE)$(ILOAD),)
-	signoff sim $(CONFIG) accuracy --corner $(TYP) --samples 0
+	signoff sim $(CONFIG) accuracy --corner $(TYP) --samples 0 $(SIMVIEW)
 else
-	signoff sim $(CONFIG) typ --corner $(TYP) --samples 0 --at level=$(or $(LEVEL),0) \
+	signoff sim $(CONFIG) typ --corner $(TYP) --samples 0 $(SIMVIEW) --at level=$(or $(LEVEL),0) \
 	  --at heavy=$(if $(filter heavy,$(RANGE)),1,0) --at iload=$(or $(ILOAD),0)
 endif
 
-corners: ctrl
+corners: ctrl core
 	@set -e; for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --samples 0; \
+	  signoff sim $(CONFIG) $$bench --samples 0 $(SIMVIEW); \
 	done
 
 # The fixed-seed mismatch run of the accuracy row; SEED picks another draw.
-mc: ctrl
-	signoff sim $(CONFIG) accuracy --samples $(SAMPLES) $(if $(SEED),--seed $(SEED))
+mc: ctrl core
+	signoff sim $(CONFIG) accuracy --samples $(SAMPLES) $(SIMVIEW) $(if $(SEED),--seed $(SEED))
 
 # Block runs of the design review: amplifier gain and supply sensitivity, and
 # the divider's tap ratios at each corner and over 30 mismatch samples.
-review: ctrl
+review: ctrl core
 	signoff sim $(CONFIG) ota divider --samples 0
 	signoff sim $(CONFIG) divider --corner $(TYP) --samples 30
 
@@ -69,13 +74,13 @@ CROSSING_BENCHES := ota divider loadreg accuracy psrr stability startup
 MARGIN_BENCHES   := psrr stability
 RUNS             := build/signoff/crossings
 
-crossings: ctrl
+crossings: ctrl core
 	@set -e; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --samples 0 -j 2 --out $(RUNS)/$$bench; \
 	done
 	@$(MAKE) --no-print-directory operating-points BENCHES_RUN="$(CROSSING_BENCHES)" FOLDER=$(RUNS)
 
-margins: ctrl
+margins: ctrl core
 	@set -e; for bench in $(MARGIN_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --samples 0 -j 2 --out $(RUNS)/signoff_$$bench; \
 	done
@@ -113,7 +118,7 @@ NETGEN_SET := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 CORE_GDS   := build/layout/wr_core.gds
 CORE_SPICE := spice/wr_core.spice spice/wr_ota.spice spice/wr_pass.spice spice/wr_slice.spice
 
-core: $(CORE_GDS) doc/wr_core_layout.png
+core: $(CORE_GDS)
 
 # Magic writes the cells (.mag) and the GDS into build/layout/magic.
 $(CORE_GDS): layout/wr_core.tcl scripts/extblock.py
@@ -165,8 +170,16 @@ doc/wr_core_layout.png: $(CORE_GDS) scripts/layout_png.py
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: ctrl
-	signoff run $(CONFIG)
+# What CI runs: the decoder and the core are built, the rule script and its
+# known cases run, then the drawn core's configuration and the regulator's.
+# Both sign-offs run even when the first fails.
+CORE_CONFIG := signoff/wr_core.toml
+
+test: ctrl core rules rules-test
+	@status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
