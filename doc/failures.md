@@ -47,3 +47,38 @@ The stability bench, run on frozen handover states of the first-cut blocks in ed
 ## 10 Light range at no load lost its margin cold with the longer pass channel
 
 After the pass channel was lengthened for the 1 MHz rejection, `make crossings` read pm_light_noload at 47.4 degrees at ff_1v32_m40, which is met but leaves less than the 5 degrees that the drawn core needs in hand. The light loop crossed at 44 kHz there, because the longer channel raises the slices' r_o and so the light pass stage gain, and the light input pair runs in weak inversion, where its gm grows as the die cools. The light tail leg of wr_bias was cut from 0.35 to 0.2 uA. The same run then read 56.6 degrees with the crossover at 30 kHz, and the three sign-off corners read 67.8 degrees or more (stability bench, schematic). Accuracy without mismatch stayed at 0.28 % or less and start-up at 27.6 us or less.
+
+## 11 Paced range handover, second attempt (open)
+
+The second attempt paces the handover with two analog ramps in wr_bias (RU and RD, 4 pF each, 40 nA from a PMOS reference PB, preset by EN low to the level of RANGE). Slices 2 to 15 share one gate GH, which follows RD through the PMOS of each slice's gate switch acting as a source follower. The slices' VDD ties take ON only, so nothing ties a gate to VDD while EN is high. The bleed is a 700 ohm first leg whose switch follows RU and a 118 ohm second leg that joins once a replica comparator sees the heavy slices on VG (CAPT). The amplifier goes light only when a replica of the first leg's switch reads under 10 uA (AMPH), and the driver is split 1:9 with its sink. The first run at tt_1v20_27 showed four faults, each fixed in this attempt:
+
+- The light compensation units joined with the plate held at X, about 0.2 V from VG, and moved VG by about 0.1 V when the amplifier went light. The plate now follows VG through about 0.5 Mohm in the heavy range.
+- With RU and RD complementary, the heavy slices began to conduct at the moment the amplifier went heavy, and finished leaving only as it went light at ff_1v32_85. RD now rises at twice and falls at half the pace of RU.
+- The heavy sink was switched at its 2 pF gate while the driver's heavy part was switched in its drain, so VG saw the sink's 72 uA alone for some 100 ns. Both parts are now switched in their drains by matched switches.
+- AMPH toggled about 15 times on the kick of the range change. The comparator now has hysteresis (it trips at 10 uA going light and 50 uA going heavy), and the second leg's gate falls on a 40 nA source instead of an unpaced NMOS.
+
+With these, the slices and both bleed legs move with VOUT held within a few millivolts at tt_1v20_27. Every remaining excursion starts at the instant the amplifier changes range. Going light, VG and X jump by about 28 mV within 20 ns, the two slices left on VG (about 20 mS) lose about 0.4 mA, and VOUT falls at about 4 mV/ns, while the light amplifier slews at a few mV/us. Going heavy, the heavy amplifier takes over two slices and a first leg of about 50 uA and rings for about 1 us. The table below gives the rangestep bench (schematic, RANGE light at 5 us and heavy at 185 us, 365 us in all).
+
+| Corner | step_mv | Heavy to light | Light to heavy | Peak current into VG | Run time | Operating point |
+|---|---|---|---|---|---|---|
+| tt_1v20_27 | 225.9 | 225.9 | 169.5 | 19.7 uA | 94 s | transient fallback |
+| ss_1v08_m40 | none | 166.8 | 101.5 up to the abort | 2.0 uA | 102 s | transient fallback |
+| ff_1v32_85 | 372.6 | 372.6 | 222.5 | 39.4 uA | 85 s | gmin stepping |
+
+The run at ss_1v08_m40 aborted at 335.5 us with "timestep too small" at the package node (xsup.pkg) during the change to heavy, so it gives no figure. At tt_1v20_27 and ss_1v08_m40 the operating point failed gmin and source stepping and came from ngspice's transient fallback, which is itself a fault. In other runs of the same netlists it converged only by source stepping. The peak current into VG (review case T1), read as the sum of the drain currents of the fourteen gate switches, comes at the edge of RANGE and stays below the 80 uA heavy sink at every corner. The attempt misses range_step at every corner. No binding row was run on it.
+
+## 12 Paced range handover, third attempt (open)
+
+The third attempt takes on the main failure of the second, the kick at the instant the amplifier changes range. The heavy input section was switched off by its tail alone, so its two mirror outputs decayed into X over some 100 ns out of step. Both now leave X through switches on HV at once. The rangestep bench also prints the first leg's current at the moment AMPH falls (review case T3).
+
+| Corner | step_mv | Heavy to light | Light to heavy | Peak current into VG | First leg when going light | Run time | Operating point |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27 | 168.5 | 114.6 | 168.5 | 20.1 uA | 19.6 uA | 94 s | source stepping |
+| ss_1v08_m40 | none | | | | | 33 s | transient fallback |
+| ff_1v32_85 | 237.8 | 237.8 | 221.9 | 39.4 uA | 16.6 uA | 94 s | source stepping |
+
+The kick going light fell from about 28 to about 15 mV on VG at tt_1v20_27, and the heavy-to-light excursion from 225.9 to 114.6 mV (tt_1v20_27) and from 372.6 to 237.8 mV (ff_1v32_85). At ff_1v32_85 the amplifier goes light with 16.6 uA in the first leg, about 0.3 % of the bleed, so the case of T3 (a light amplifier left with most of the bleed) does not occur, but the switching kick alone moves VOUT by 238 mV. The remaining kick is charge on the node pair VG and X, which Cc ties together at these speeds. Likely sources are the drain of the driver's heavy part rising to VDD through its gate-drain capacitance into X, and the channel charge of the four 10 um drain switches. Going heavy, VG swings by about 0.3 V within a nanosecond as the disconnected drains (one at VDD, one at ground) rejoin it, and the loop then rings. The run at ss_1v08_m40 aborted at 63.4 us, at the change to light, with "timestep too small" at xsup.pkg, and its operating point came from the transient fallback.
+
+The stability bench (schematic, tt_1v20_27) read 67.8, 70.2, 67.0 and 55.1 degrees for pm_light_noload, pm_light_full, pm_heavy_min and pm_heavy_full, against 68.1, 71.8, 66.6 and 55.2 degrees before the handover. Its heavy no-load case at 600 mV took its operating point from the transient fallback. No other binding row was run, and no corner was run other than tt_1v20_27, because the attempt misses range_step at every corner by a wide margin.
+
+A fourth attempt must first give the operating point a clean start. The nodes held at a rail by tens of nanoamperes (RU, RD, GH, BG, DR) are the first suspects, because gmin stepping alone fails now where the first cut converged. It must then make the amplifier's range change free of charge: the drains of the switched output parts held near VG while disconnected, or the change spread over microseconds with the heavy section fading out in step with the light one.
