@@ -50,7 +50,7 @@ After the pass channel was lengthened for the 1 MHz rejection, `make crossings` 
 
 ## 11 Paced range handover, second attempt (open)
 
-The second attempt paces the handover with two analog ramps in wr_bias (RU and RD, 4 pF each, 40 nA from a PMOS reference PB, preset by EN low to the level of RANGE). Slices 2 to 15 share one gate GH, which follows RD through the PMOS of each slice's gate switch acting as a source follower. The slices' VDD ties take ON only, so nothing ties a gate to VDD while EN is high. The bleed is a 700 ohm first leg whose switch follows RU and a 118 ohm second leg that joins once a replica comparator sees the heavy slices on VG (CAPT). The amplifier goes light only when a replica of the first leg's switch reads under 10 uA (AMPH), and the driver is split 1:9 with its sink. The first run at tt_1v20_27 showed four faults, each fixed in this attempt:
+The second attempt (kept on the branch handover-attempt2, not merged) paces the handover with two analog ramps in wr_bias (RU and RD, 4 pF each, 40 nA from a PMOS reference PB, preset by EN low to the level of RANGE). Slices 2 to 15 share one gate GH, which follows RD through the PMOS of each slice's gate switch acting as a source follower. The slices' VDD ties take ON only, so nothing ties a gate to VDD while EN is high. The bleed is a 700 ohm first leg whose switch follows RU and a 118 ohm second leg that joins once a replica comparator sees the heavy slices on VG (CAPT). The amplifier goes light only when a replica of the first leg's switch reads under 10 uA (AMPH), and the driver is split 1:9 with its sink. The first run at tt_1v20_27 showed four faults, each fixed in this attempt:
 
 - The light compensation units joined with the plate held at X, about 0.2 V from VG, and moved VG by about 0.1 V when the amplifier went light. The plate now follows VG through about 0.5 Mohm in the heavy range.
 - With RU and RD complementary, the heavy slices began to conduct at the moment the amplifier went heavy, and finished leaving only as it went light at ff_1v32_85. RD now rises at twice and falls at half the pace of RU.
@@ -69,7 +69,7 @@ The run at ss_1v08_m40 aborted at 335.5 us with "timestep too small" at the pack
 
 ## 12 Paced range handover, third attempt (open)
 
-The third attempt takes on the main failure of the second, the kick at the instant the amplifier changes range. The heavy input section was switched off by its tail alone, so its two mirror outputs decayed into X over some 100 ns out of step. Both now leave X through switches on HV at once. The rangestep bench also prints the first leg's current at the moment AMPH falls (review case T3).
+The third attempt (kept on the branch handover-attempt3, not merged) takes on the main failure of the second, the kick at the instant the amplifier changes range. The heavy input section was switched off by its tail alone, so its two mirror outputs decayed into X over some 100 ns out of step. Both now leave X through switches on HV at once. The rangestep bench also prints the first leg's current at the moment AMPH falls (review case T3).
 
 | Corner | step_mv | Heavy to light | Light to heavy | Peak current into VG | First leg when going light | Run time | Operating point |
 |---|---|---|---|---|---|---|---|
