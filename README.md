@@ -2,7 +2,7 @@
 
 wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
 
-Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes near 20 kHz below the output pole of the unloaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, a 190 ohm bleed joins the output, and the loop closes near 2 MHz for supply rejection at 100 kHz.
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes near 20 kHz below the output pole of the unloaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, two 190 ohm bleed legs (about 99 ohm in all) join the output, and the loop closes near 2 MHz for supply rejection at 100 kHz.
 
 ```
  VDD ──────────┬────────────────────────┬────────────────────────────┐
@@ -16,23 +16,25 @@ Range selection sets the design apart. In the light range (0 to 2.5 mA) two slic
 
 ## 1 Results
 
-The table below gives schematic figures (no block is drawn yet) from `signoff run signoff/wavrail.toml`, the run that `make test` and CI make, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. The design review table in doc/design_review.rst gives the block runs behind the plan's budgets.
+The table below gives figures from `signoff run signoff/wavrail.toml` (the clean run of its faults check, on this circuit), with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. doc/crossings.rst and doc/design_review.rst give the crossings and the block runs.
 
-| Row | Limit | Result | Where | Bench |
+| Row | Limit | Result (extracted core) | Where | Bench |
 |---|---|---|---|---|
-| Output error before trim, 30 mismatch samples | at most 3 % | 1.57 % | ss_1v08_m40 | accuracy |
-| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.08 mV | ff_1v32_85 | loadreg |
-| PSRR at DC, heavy, 10 mA | at least 45 dB | 59.9 dB | ss_1v08_m40 | psrr |
-| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 28.4 dB | ss_1v08_m40 | psrr |
-| Phase margin, light, no load | at least 45 deg | 66.0 deg | ss_1v08_m40 | stability |
-| Phase margin, light, 2.5 mA | at least 45 deg | 71.8 deg | ff_1v32_85 | stability |
-| Phase margin, heavy, 2.5 mA | at least 45 deg | 60.7 deg | ss_1v08_m40 | stability |
-| Phase margin, heavy, 20 mA | at least 45 deg | 55.3 deg | ff_1v32_85 | stability |
-| Ground current, light, no load, 600 mV | at most 70 uA | 43.0 uA | tt_1v20_27 | iq |
-| Start-up from a 10 us supply ramp | at most 2000 us | 33.5 us | ff_1v32_85 | startup |
-| Deviation while powering the driver under clk100m ripple | at most 3 % | 0.99 % | tt_1v20_27 | system |
-| PSRR at 1 MHz (stretch, unmet) | at least 15 dB | 8.9 dB | ss_1v08_m40 | psrr |
-| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 767 mV | ff_1v32_85 | rangestep |
+| Output error before trim, 30 mismatch samples | at most 3 % | 1.19 % | ff_1v32_85 sample 14 | accuracy |
+| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.061 mV | ff_1v32_85 | loadreg |
+| PSRR at DC, heavy, 10 mA | at least 45 dB | 63.3 dB | ff_1v32_85 | psrr |
+| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 41.5 dB | ss_1v08_m40 | psrr |
+| Phase margin, light, no load | at least 45 deg | 62.7 deg | ss_1v08_m40 | stability |
+| Phase margin, light, 2.5 mA | at least 45 deg | 61.8 deg | ff_1v32_85 | stability |
+| Phase margin, heavy, 2.5 mA | at least 45 deg | 59.3 deg | ss_1v08_m40 | stability |
+| Phase margin, heavy, 20 mA | at least 45 deg | 47.6 deg | ff_1v32_85 | stability |
+| Ground current, light, no load, 600 mV | at most 70 uA | 42.7 uA | tt_1v20_27 | iq |
+| Start-up from a 10 us supply ramp | at most 2000 us | 24.0 us | ss_1v08_m40 | startup |
+| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.24 % | tt_1v20_27 | system |
+| PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | ss_1v08_m40 | psrr |
+| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 517.9 mV | ff_1v32_85 | rangestep |
+
+The range handover is not paced in this circuit: three attempts are recorded in doc/failures.md and kept on branches. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault); doc/layout.md describes the layout and its plot.
 
 Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
@@ -44,7 +46,7 @@ Two commands do all set-up on a fresh machine.
 |---|---|
 | `make typ` | the whole regulator on transistors at tt_1v20_27, five levels in both ranges at both ends of each range |
 | `make typ LEVEL=3 RANGE=heavy ILOAD=10m` | one operating point: output, error, ground current and supply current |
-| `make test` | what CI runs: the decoder's synthesis, then `signoff run` on signoff/wavrail.toml |
+| `make test` | what CI runs: the decoder's synthesis, the drawn core and its rule script, then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
 
 `make corners` runs every bench at the three corners, and `make mc` runs the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set). `make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. doc/crossings.rst gives their figures.
 
