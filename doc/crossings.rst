@@ -49,159 +49,103 @@ The sign-off corners pair slow transistors with low supply and cold, and fast tr
 2 Worst figures
 ===============
 
-The table below gives the worst figure of each row over the six crossings, from ``make crossings``, and for the rejection and phase-margin rows also over the three sign-off corners, from ``make margins``. Every figure is a schematic figure without mismatch, since no block is drawn yet. The margin is the distance from the limit on the passing side. Before layout the rejection rows must keep 2 dB and the phase-margin rows 5 degrees, because extraction will add capacitance on VG and on the slice gates. Limits marked budget are block budgets of the architecture (section 3 of wavrail architecture), not rows of the specification. The last column says whether every operating point of that run converged without ngspice's transient fallback. Dynamic gmin stepping counts as converged, and the start-up bench has no operating point because it starts from zero with uic.
+The table below gives the worst figure of each row over the six crossings, from ``make crossings`` with wr_core drawn and extracted by Magic (capacitance only) and every other block as its schematic, without mismatch. The margin is the distance from the limit on the passing side. Limits marked budget are block budgets of the architecture (section 3 of wavrail architecture), not rows of the specification. Every operating point of this run converged without ngspice's transient fallback (section 4).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 14 26 14 14 10
+   :widths: 12 10 14 30 18 10
 
    * - Block
      - Bench
-     - Crossing or corner
+     - Crossing
      - Figure
      - Limit
      - Margin
-     - Operating points converged directly
    * - wr_ota
      - ota
-     - ff_1v08_85
-     - DC gain 70.6 dB, light range
+     - ss_1v08_85
+     - DC gain 69.3 dB, light range
      - at least 60 dB (budget)
-     - 10.6 dB
-     - yes
+     - 9.3 dB
    * - wr_ota
      - ota
-     - ss_1v08_m40_bcs
-     - input-referred supply sensitivity -64.3 dB, heavy range
+     - ss_1v08_85
+     - input-referred supply sensitivity -69.3 dB, light range
      - at most -65 dB (budget)
-     - missed by 0.7 dB
-     - no
+     - 4.3 dB
    * - wr_divider
      - divider
      - ss_1v08_m40_bcs
      - worst tap ratio error 0.017 %
      - at most 0.1 % (budget)
      - 0.083 %
-     - yes
-   * - wr_slice, wr_pass
+   * - wr_core
      - loadreg
      - ff_1v08_85
-     - load_regulation 0.11 mV
+     - load_regulation 0.086 mV
      - at most 8 mV
-     - 7.89 mV
-     - yes
-   * - wr_slice, wr_pass
+     - 7.91 mV
+   * - wr_core
      - accuracy
      - ss_1v08_85
-     - accuracy 0.24 %
+     - accuracy 0.32 %
      - at most 3 %
-     - 2.76 %
-     - yes
-   * - wr_bias and loop
+     - 2.68 %
+   * - loop
      - psrr
-     - ss_1v08_m40_bcs
-     - psrr_dc 60.0 dB
+     - ff_1v08_85
+     - psrr_dc 56.5 dB
      - at least 45 dB
-     - 15.0 dB
-     - yes
-   * - wr_bias and loop
+     - 11.5 dB
+   * - loop
      - psrr
-     - ss_1v08_m40
-     - psrr_dc 59.9 dB
-     - at least 45 dB
+     - ss_1v08_85
+     - psrr_100k 38.9 dB
+     - at least 24 dB
      - 14.9 dB
-     - yes
-   * - wr_bias and loop
+   * - loop
      - psrr
      - ss_1v08_85
-     - psrr_100k 26.3 dB
-     - at least 24 dB
-     - 2.3 dB
-     - yes
-   * - wr_bias and loop
-     - psrr
-     - ss_1v08_m40
-     - psrr_100k 28.4 dB
-     - at least 24 dB
-     - 4.4 dB
-     - yes
-   * - wr_bias and loop
-     - psrr
-     - ss_1v08_85
-     - psrr_1m 7.1 dB (stretch)
+     - psrr_1m 18.6 dB (stretch)
      - at least 15 dB
-     - unmet by 7.9 dB
-     - yes
-   * - wr_bias and loop
+     - 3.6 dB
+   * - loop
      - stability
      - ff_1v32_m40
-     - pm_light_noload 59.3 deg
+     - pm_light_noload 48.4 deg
      - at least 45 deg
-     - 14.3 deg
-     - yes
-   * - wr_bias and loop
-     - stability
-     - ss_1v08_m40
-     - pm_light_noload 66.0 deg
-     - at least 45 deg
-     - 21.0 deg
-     - yes
-   * - wr_bias and loop
+     - 3.4 deg
+   * - loop
      - stability
      - ff_1v32_m40
-     - pm_light_full 71.8 deg
+     - pm_light_full 57.9 deg
      - at least 45 deg
-     - 26.8 deg
-     - yes
-   * - wr_bias and loop
-     - stability
-     - ff_1v32_85
-     - pm_light_full 71.8 deg
-     - at least 45 deg
-     - 26.8 deg
-     - yes
-   * - wr_bias and loop
+     - 12.9 deg
+   * - loop
      - stability
      - ss_1v08_m40_bcs
-     - pm_heavy_min 55.4 deg
+     - pm_heavy_min 55.7 deg
      - at least 45 deg
-     - 10.4 deg
-     - yes
-   * - wr_bias and loop
+     - 10.7 deg
+   * - loop
      - stability
-     - ss_1v08_m40
-     - pm_heavy_min 60.7 deg
+     - ff_1v32_m40
+     - pm_heavy_full 46.7 deg
      - at least 45 deg
-     - 15.7 deg
-     - yes
-   * - wr_bias and loop
-     - stability
-     - ss_1v08_m40_bcs
-     - pm_heavy_full 59.2 deg
-     - at least 45 deg
-     - 14.2 deg
-     - yes
-   * - wr_bias and loop
-     - stability
-     - ff_1v32_85
-     - pm_heavy_full 55.3 deg
-     - at least 45 deg
-     - 10.3 deg
-     - yes
+     - 1.7 deg
    * - start-up
      - startup
      - ff_1v32_85_wcs
-     - startup 42.9 us
+     - startup 24.5 us
      - at most 2000 us
-     - 1957 us
-     - none (uic)
+     - 1975 us
 
-Every binding row holds at every crossing, and every rejection and phase-margin row keeps its 2 dB or 5 degrees at every crossing and sign-off corner. The tightest is psrr_100k at ss_1v08_85, 0.3 dB above the 2 dB margin. The stretch row psrr_1m stays unmet, as at the sign-off corners. The amplifier's heavy-range supply sensitivity misses its block budget at ss_1v08_m40_bcs and at ss_1v08_85 (-64.7 dB), as it does at ss_1v08_m40 (-64.3 dB), while psrr_dc, the row that the budget serves, keeps 15 dB.
+Every row of the specification holds at every crossing on the extracted core, and the stretch row psrr_1m is met there too. The thinnest margins are at ff_1v32_m40, where the loop is fastest: pm_heavy_full keeps 1.7 deg and pm_light_noload 3.4 deg. Before the core was drawn, the same run on the schematic kept every rejection row at least 2 dB and every phase-margin row at least 5 deg from its limit at every crossing and sign-off corner. Its tightest figures were psrr_100k 26.3 dB at ss_1v08_85 and pm_heavy_full 55.3 deg at ff_1v32_85, and the amplifier's heavy-range supply sensitivity missed its -65 dB budget by up to 0.7 dB. The circuit changed after that run for the 1 MHz row (Supply rejection at 1 MHz) and the longer pass channel (Design failures, entry 10), so those figures no longer describe it.
 
 3 Figures at each crossing
 ==========================
 
-The table below gives every figure of ``make crossings`` at each crossing. The amplifier's figures are the worse of its two ranges, and the divider's tap error is the largest of its five taps. The heavy range with no external load has no row and is recorded beside the stability rows.
+The table below gives every figure of ``make crossings`` at each crossing, with the extracted core. The amplifier's figures are the worse of its two ranges, and the divider's tap error is the largest of its five taps. The heavy range with no external load has no row and is recorded beside the stability rows.
 
 .. list-table::
    :header-rows: 1
@@ -214,22 +158,22 @@ The table below gives every figure of ``make crossings`` at each crossing. The a
      - ss_1v08_m40_bcs
      - ff_1v32_85_wcs
    * - ota gain (dB)
-     - 71.2
-     - 74.1
-     - 70.6
-     - 74.6
-     - 71.9
+     - 69.3
      - 71.5
+     - 69.7
+     - 75.2
+     - 71.3
+     - 70.4
    * - ota supply sensitivity (dB)
-     - -64.7
-     - -68.3
-     - -66.6
-     - -69.7
-     - -64.3
-     - -70.7
+     - -69.3
+     - -71.7
+     - -69.3
+     - -77.2
+     - -71.3
+     - -72.0
    * - divider tap error (%)
      - 0.006
-     - 0.006
+     - 0.007
      - 0.005
      - 0.007
      - 0.017
@@ -242,84 +186,84 @@ The table below gives every figure of ``make crossings`` at each crossing. The a
      - 26.9
      - 21.6
    * - load_regulation (mV)
-     - 0.11
-     - 0.06
-     - 0.11
-     - 0.06
-     - 0.08
-     - 0.09
+     - 0.084
+     - 0.042
+     - 0.086
+     - 0.044
+     - 0.056
+     - 0.065
    * - accuracy (%)
-     - 0.24
-     - 0.08
+     - 0.32
      - 0.10
-     - 0.10
-     - 0.12
-     - 0.10
+     - 0.32
+     - 0.14
+     - 0.11
+     - 0.28
    * - psrr_dc (dB)
-     - 60.9
-     - 65.4
-     - 62.8
-     - 66.4
-     - 60.0
-     - 68.0
-   * - psrr_100k (dB)
-     - 26.3
-     - 31.7
-     - 26.9
-     - 32.5
-     - 30.2
-     - 29.0
-   * - psrr_1m, stretch (dB)
-     - 7.1
-     - 11.9
-     - 7.6
-     - 12.6
-     - 10.2
-     - 9.4
-   * - pm_light_noload (deg)
-     - 72.3
-     - 64.5
-     - 72.2
-     - 59.3
-     - 67.7
-     - 70.9
-   * - pm_light_full (deg)
-     - 77.8
-     - 75.8
-     - 75.5
-     - 71.8
-     - 77.2
-     - 74.2
-   * - pm_heavy_min (deg)
-     - 66.9
-     - 64.1
-     - 69.0
-     - 64.4
-     - 55.4
-     - 68.9
-   * - pm_heavy_full (deg)
-     - 64.1
-     - 60.9
+     - 57.7
+     - 88.8
+     - 56.5
+     - 88.4
+     - 84.8
      - 63.5
-     - 60.1
-     - 59.2
-     - 63.6
+   * - psrr_100k (dB)
+     - 38.9
+     - 50.0
+     - 39.4
+     - 50.4
+     - 44.8
+     - 46.6
+   * - psrr_1m, stretch (dB)
+     - 18.6
+     - 28.7
+     - 19.3
+     - 29.4
+     - 23.5
+     - 25.0
+   * - pm_light_noload (deg)
+     - 71.7
+     - 61.1
+     - 66.8
+     - 48.4
+     - 64.7
+     - 64.6
+   * - pm_light_full (deg)
+     - 73.2
+     - 68.1
+     - 68.2
+     - 57.9
+     - 71.1
+     - 64.8
+   * - pm_heavy_min (deg)
+     - 66.5
+     - 60.8
+     - 67.1
+     - 60.7
+     - 55.7
+     - 66.6
+   * - pm_heavy_full (deg)
+     - 57.5
+     - 49.1
+     - 55.3
+     - 46.7
+     - 49.0
+     - 53.0
    * - heavy, no external load (deg)
-     - 73.8
-     - 69.7
-     - 75.2
-     - 70.2
-     - 54.9
-     - 75.4
+     - 71.4
+     - 66.8
+     - 72.2
+     - 66.4
+     - 55.6
+     - 72.2
    * - startup (us)
-     - 29.3
-     - 20.5
-     - 39.8
-     - 23.0
      - 17.9
-     - 42.9
+     - 13.3
+     - 21.6
+     - 17.3
+     - 20.1
+     - 24.5
 
-The margins at the three sign-off corners come from ``make margins`` and are given below.
+The table below gives the same rows at the three sign-off corners, from ``signoff run signoff/wavrail.toml`` in the clean-clone CI run of the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -329,42 +273,42 @@ The margins at the three sign-off corners come from ``make margins`` and are giv
      - ss_1v08_m40
      - ff_1v32_85
    * - psrr_dc (dB)
-     - 65.0
-     - 59.9
-     - 68.2
+     - 69.2
+     - 83.9
+     - 63.3
    * - psrr_100k (dB)
-     - 29.7
-     - 28.4
-     - 30.7
+     - 45.5
+     - 41.5
+     - 51.6
    * - psrr_1m, stretch (dB)
-     - 9.9
-     - 8.9
-     - 10.7
+     - 24.5
+     - 20.6
+     - 28.2
    * - pm_light_noload (deg)
-     - 67.4
-     - 66.0
-     - 71.9
+     - 63.1
+     - 62.7
+     - 66.3
    * - pm_light_full (deg)
-     - 75.2
-     - 79.0
-     - 71.8
+     - 66.8
+     - 73.5
+     - 61.8
    * - pm_heavy_min (deg)
-     - 65.4
-     - 60.7
-     - 64.4
+     - 63.1
+     - 59.3
+     - 62.8
    * - pm_heavy_full (deg)
-     - 60.5
-     - 68.5
-     - 55.3
+     - 50.4
+     - 55.5
+     - 47.6
    * - heavy, no external load (deg)
-     - 71.8
-     - 59.9
-     - 71.8
+     - 68.8
+     - 57.6
+     - 68.5
 
 4 Run time and operating points
 ===============================
 
-Each bench ran once at each crossing, two ngspice runs at a time on one thread each. The table below gives the wall time of each run in seconds, from the writing of its deck to the last line of its log. A run marked F reached at least one operating point only through ngspice's transient fallback. ``make crossings`` took 335 seconds in all, and ``make margins`` 37 seconds.
+Each bench ran once at each crossing, two ngspice runs at a time on one thread each, with the extracted core. The table below gives the wall time of each run in seconds, as ``make operating-points`` reports it. ``make crossings`` took 24 minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -377,12 +321,12 @@ Each bench ran once at each crossing, two ngspice runs at a time on one thread e
      - ss_1v08_m40_bcs
      - ff_1v32_85_wcs
    * - ota
-     - 3
-     - 11 F
-     - 3
-     - 3
-     - 6 F
-     - 3
+     - 13
+     - 12
+     - 10
+     - 12
+     - 14
+     - 12
    * - divider
      - 0
      - 0
@@ -391,46 +335,44 @@ Each bench ran once at each crossing, two ngspice runs at a time on one thread e
      - 0
      - 0
    * - loadreg
-     - 2
-     - 3
-     - 2
-     - 2
-     - 3
-     - 2
+     - 8
+     - 10
+     - 7
+     - 7
+     - 9
+     - 8
    * - accuracy
-     - 21
-     - 28
-     - 21
-     - 23
-     - 29
-     - 22
+     - 110
+     - 93
+     - 65
+     - 77
+     - 94
+     - 71
    * - psrr
-     - 2
-     - 3
-     - 2
-     - 2
-     - 3
-     - 2
+     - 9
+     - 13
+     - 9
+     - 11
+     - 11
+     - 9
    * - stability
-     - 17
-     - 19
-     - 14
-     - 18
-     - 21
-     - 15
+     - 166
+     - 84
+     - 57
+     - 70
+     - 79
+     - 52
    * - startup
-     - 58
-     - 58
-     - 57
-     - 60
-     - 57
-     - 56
+     - 264
+     - 279
+     - 255
+     - 250
+     - 269
+     - 256
 
-Every operating point of the whole regulator in ``make crossings`` and ``make margins`` converged, each one by dynamic gmin stepping after the plain Newton iteration failed. The transient fallback occurs only in the amplifier's block bench, which holds FB with a source and leaves VG open, at the cold slow corners. At ss_1v32_m40 it took one point of the FB search and both 1 Hz operating points of the light range, and at ss_1v08_m40_bcs one point of the heavy range's FB search, after which both 1 Hz points converged. The same bench falls back at ss_1v08_m40 in ``signoff sim signoff/wavrail.toml ota --samples 0``. With 70 dB or more of open-loop gain, VG at a fixed FB moves by about 0.25 V for every 50 uV of FB, so the operating point is badly conditioned, and at -40 C the input section that is switched off holds its mirror nodes only by leakage. A diagnostic copy of the generated deck, not kept in the project, printed VG at 0.870 V after the fallback against 0.929 V from an operating point at the same FB that converged once 100 Tohm joined every node to ground, so the light-range figures of ss_1v32_m40 come from a point that the fallback had not settled.
+Every operating point of every run converged, each one by dynamic gmin stepping after the plain Newton iteration failed, and none took ngspice's transient fallback. The start-up bench has no operating point, because it starts from zero with uic. The amplifier's block bench closes its loop for DC through a servo from VG to FB, which replaced the search for FB that had needed the fallback at the cold slow corners in the first pass.
 
 5 Findings
 ==========
 
-The amplifier bench's fallback is a property of the bench, not of the regulator. Closing the amplifier's loop for DC inside the bench, with a servo from VG to FB through a 1 GH inductor and the 1 Hz signal fed to FB through a 1 F capacitor, should replace the FB search. Diagnostic copies of the generated decks with such a servo, not kept in the project, converged without the fallback at ss_1v32_m40 and ss_1v08_m40, put VG within 0.3 mV of its target, and gave the light-range supply sensitivity at ss_1v32_m40 as -73.8 dB against -73.2 dB from the fallback, with every other figure within 0.1 dB. The heavy-range supply sensitivity misses its -65 dB budget by 0.3 to 0.7 dB with ss transistors at 1.08 V, at both temperatures, and does not threaten psrr_dc.
-
-The heavy crossover spans 1.06 MHz (ss_1v08_85, 2.5 mA, 600 mV) to 3.94 MHz (ff_1v32_m40, 20 mA, 400 mV), wider than the architecture's window of 1.5 to 3.5 MHz (section 4.1 of wavrail architecture). At 1.08 V and 85 C the amplifier's Gm1 on the fixed bench current is lowest and the pass devices have the least headroom, so the crossover is lowest and psrr_100k falls to 26.3 dB (ss) and 26.9 dB (ff), the only places near its 2 dB margin. At ss_1v08_m40_bcs the least resistance moves the zero of Rz up and the least capacitance raises the crossover, so pm_heavy_min falls from 60.7 deg at ss_1v08_m40 to 55.4 deg and the heavy range with no external load to 54.9 deg.
+The heavy crossover spans 1.36 to 3.38 MHz over the sign-off corners and reaches its highest at ff_1v32_m40, where pm_heavy_full falls to 46.7 deg and pm_light_noload to 48.4 deg. Both are met, but with less than the 5 deg that the schematic kept before drawing, because extraction added capacitance on VG and on the slice gates. At ss_1v08_m40_bcs the least resistance moves the zero of Rz up and the least capacitance raises the crossover, so pm_heavy_min falls to 55.7 deg and the heavy range with no external load to 55.6 deg. The rejection rows are lowest at 1.08 V and 85 C, where the amplifier's Gm1 on its fixed bias current is lowest, and still keep 14.9 dB (psrr_100k) and 11.5 dB (psrr_dc).

@@ -5,7 +5,7 @@ wavrail design review
 1 Findings of the plan review
 =============================
 
-The plan was reviewed before any design work, and each serious finding was fixed in the plan. The table below keeps every serious finding with the test or run that now covers it and the figure that run gave. All figures are schematic figures. Rows marked CI come from the sign-off run that ``make test`` makes (``signoff run signoff/wavrail.toml``), worst over the three corners unless a corner is named. Rows marked review come from ``make review``.
+The plan was reviewed before any design work, and each serious finding was fixed in the plan. The table below keeps every serious finding with the test or run that now covers it and the figure that run gave. Every figure comes from wr_core drawn and extracted by Magic (capacitance only), with the other blocks as schematics. Rows marked CI come from the sign-off run that ``make test`` makes (``signoff run signoff/wavrail.toml``, clean-clone CI run of the drawn core), worst over the three corners unless a corner is named. Rows marked review come from ``make review``, and rows marked crossings from ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -20,44 +20,44 @@ The plan was reviewed before any design work, and each serious finding was fixed
    * - R1
      - A DC sink adds no conductance, so at heavy 2.5 mA the output saw only the pass r_o. The output pole fell near 1.5 MHz and no single compensation met both pm_heavy_min and psrr_100k. The heavy range with no external load had about 10 degrees of margin.
      - serious
-     - A 190 ohm rppd bleed, switched by hv, joins VOUT in the heavy range.
+     - A bleed of two 190 ohm rppd legs, switched by hv, joins VOUT in the heavy range.
      - stability and psrr benches with transistor sinks at every corner (CI). The stability bench also runs the heavy range with no external load, recorded beside the rows.
-     - pm_heavy_min 60.7 deg (ss_1v08_m40), pm_heavy_full 55.3 deg (ff_1v32_85), psrr_100k 28.4 dB (ss_1v08_m40), heavy with no load 59.9 deg (ss_1v08_m40)
+     - pm_heavy_min 59.3 deg (ss_1v08_m40), pm_heavy_full 47.6 deg (ff_1v32_85), psrr_100k 41.5 dB (ss_1v08_m40), heavy with no load 57.6 deg (ss_1v08_m40)
    * - R2
      - At DC the OTA's own supply paths reach VOUT multiplied by 1/beta, and psrr_dc came to 44 to 45 dB with a 50 dB amplifier.
      - serious
      - DC gain of at least 60 dB, a 4 um NMOS sink against a 0.3 um PMOS driver, and a budget of -65 dB for the input-referred supply sensitivity.
-     - ota bench, both ranges at every corner (review); psrr bench (CI)
-     - gain 71.9 dB or more; sensitivity -64.3 dB heavy and -71.2 dB light at ss_1v08_m40, so the heavy range misses the budget by 0.7 dB; psrr_dc 59.9 dB (ss_1v08_m40) against 45 dB
+     - ota bench, both ranges at every corner and crossing (review, crossings); psrr bench (CI)
+     - gain 69.3 dB or more; sensitivity -69.3 dB or lower, worst at ss_1v08_85 and ff_1v08_85; psrr_dc 63.3 dB (ff_1v32_85) against 45 dB
    * - R3
      - Heavy at 2.5 mA missed 45 degrees at ss_1v08_m40 and 600 mV with 110 pF, and Gm1 on a fixed bench current moves about 1.5 times over temperature.
      - serious
      - Heavy crossover window of 1.5 to 3.5 MHz over the corners, with Rz placing a left-half-plane zero near the lowest heavy output pole.
      - stability bench at 400 and 600 mV at every corner (CI)
-     - heavy crossover 1.39 to 3.02 MHz at 2.5 and 20 mA, every phase margin 55.3 deg or more
+     - heavy crossover 1.36 to 3.38 MHz at 2.5 and 20 mA, every phase margin 47.6 deg or more
    * - R4
      - A string of equal units cannot give the five ratios within 0.1 %. With 60 units the 450 mV tap sat 1.23 % low.
      - serious
      - rppd segments of one width (4 um) with lengths in the ratio 330:30:36:44:55:495, solved with the kit's contact heads included.
-     - divider bench at every corner and over 30 mismatch samples at tt_1v20_27 (review); accuracy bench (CI)
-     - construction error 0.0054 % or less; sigma 0.044 to 0.070 %; accuracy 1.57 % worst over 90 samples (ss_1v08_m40)
+     - divider bench at every corner and over 30 mismatch samples at tt_1v20_27 (review); accuracy bench over 30 mismatch samples at each corner (CI)
+     - construction error 0.0054 % or less (schematic divider); accuracy 1.19 % worst over 90 samples (ff_1v32_85, sample 14)
    * - R5
      - The startup row was timed from VDD crossing 1.08 V, which the pin never reaches at ss_1v08_m40 under load.
      - serious
      - Timed from the start of a 10 us ramp of the VDD source; every bench source sits above the corner's vdd by the drop at its load.
      - startup bench at every corner (CI)
-     - 13.8 us at ss_1v08_m40, 33.5 us worst (ff_1v32_85)
+     - 24.0 us worst (ss_1v08_m40)
    * - R6
      - A system bench that spans the light loop's settling needs about 5e5 time points, over 25 minutes extracted, and the CI sum left out planted faults.
      - serious
      - The system bench starts from the operating point with the aggressor powered and toggles for 2 us. Faults aim at short benches.
-     - each bench timed once at ss_1v08_m40 in the CI run, section 3
-     - CI total 961 s on 8 cores with the planted fault
+     - each bench timed once at ss_1v08_m40 in the CI run, section 4
+     - whole CI 42 min on a clean clone, of which the wavrail check 1923 s, above the 30 min aim; the system bench alone 925 s at ss_1v08_m40
 
 2 Cases of the second review
 ============================
 
-A second reading of the plan gave the case below, which the rangestep bench shows on the schematic.
+After the first transistor cut, a second reading of the plan found the range-change case S1, and a reading of the plan's answer, a paced handover (section 8 of wavrail architecture), found T1 to T5. The paced handover was tried three times and is not part of this circuit (Design failures, entries 9, 11 and 12, kept on the branches handover-attempt1 to handover-attempt3). The table gives each case with the run that covers it. Figures of the attempts are schematic figures. Figures of this circuit come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -70,16 +70,99 @@ A second reading of the plan gave the case below, which the rangestep bench show
      - Test or run
      - Figure
    * - S1
-     - Heavy range, 500 mV, 2.5 mA, RANGE to light. The two slices left on carry a sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while the light loop needs tens of microseconds. Going back to heavy, fourteen slices join at the light gate voltage and VOUT rises towards VDD. A single hv line cannot order the amplifier and the slices, and a chain of cells adds only nanoseconds.
+     - Heavy range, 500 mV, 2.5 mA, RANGE to light. The two slices left on carry a sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while the light loop needs tens of microseconds. Going back to heavy, fourteen slices join at the light gate voltage. One hv line cannot order the amplifier and the slices.
      - serious for range changes under load, none for the binding rows
-     - Open. The heavy slices and the bleed must be ramped over microseconds while the heavy amplifier runs, with separate controls for the amplifier and the slices. Not built; range_step stays on the pending list.
-     - rangestep bench at every corner (CI)
-     - 500 to 767 mV against the 40 mV stretch limit
+     - Open after three attempts. range_step stays on the pending list as a stretch row with its best figure.
+     - rangestep bench, both directions, every corner (CI)
+     - this circuit 500.1, 500.2 and 517.9 mV (tt, ss, ff); best attempt 168.5 mV (tt_1v20_27) and 237.8 mV (ff_1v32_85), no figure at ss_1v08_m40, against 40 mV
+   * - T1
+     - A slice whose VDD tie and gate switch follow one ramp conducts through both for microseconds at ff_1v32_85, so fourteen slices push more than the 80 uA sink into VG.
+     - serious for a paced handover
+     - In the second and third attempts the VDD tie of each slice takes ON only, so nothing ties a gate to VDD while EN is high.
+     - rangestep bench of the second and third attempts, printing the current into VG
+     - peak 39.4 uA at ff_1v32_85, 20.1 uA at tt_1v20_27, below the 80 uA sink
+   * - T2
+     - The pace of a ramp depends on how many slices sit on VG, and a bleed switch or fourteen slices on one ramp change the load too fast near capture.
+     - serious for a paced handover
+     - Frozen states showed that the heavy amplifier needs part of the bleed from its first moment. The later attempts give the bleed a first leg that moves with the amplifier.
+     - stability bench on frozen handover states of the first-cut blocks at ss_1v08_m40 and ff_1v32_85 (edited copies)
+     - no bleed: 18 and 29 deg (ss) and 9 and 20 deg (ff) with sixteen slices; one seventh of the bleed with two slices: 49 and 63 deg (ss), 42 and 54 deg (ff)
+   * - T3
+     - Heavy to light at ff_1v32_85. An amplifier that goes light with most of the bleed still on leaves VOUT lifted by 70 to 100 mV for tens of microseconds.
+     - serious for a paced handover
+     - A replica of the first leg with a hysteresis comparator (AMPH) lets the amplifier go light only under 10 uA.
+     - rangestep bench of the third attempt at ff_1v32_85, printing the current of the first leg as AMPH falls
+     - 16.6 uA in the first leg, about 0.3 % of the bleed; the switching kick alone still moved VOUT by 237.8 mV
+   * - T4
+     - EN low stops the bias of the pacing, so a frozen ramp draws current in its sense gate or leaves slices and bleed on.
+     - serious for a paced handover
+     - In this circuit EN low, through the decoder of wr_ctrl, ties every pass gate to VDD and turns the bleed off. Neither depends on the bias.
+     - enlow bench, every corner, reading the supply current and every pass gate on the extracted core (``signoff sim signoff/wavrail.toml enlow``)
+     - supply 0.028, 0.002 and 1.11 uA (tt, ss, ff); VOUT 0.30, 0.45 and 16.5 mV; largest pass V_SG 3.1 uV in both ranges
+   * - T5
+     - A power-up with RANGE heavy that starts with two slices drops out at ss_1v08_m40 and 20 mA, and fourteen slices later join near full V_SG.
+     - serious for a paced handover
+     - In this circuit every slice follows the range from the first moment, so the case does not arise. An attempt must preset its pacing to RANGE while EN is low.
+     - startup bench, heavy range at 20 mA and light at no load, every corner (CI)
+     - 24.0 us worst (ss_1v08_m40), against 2000 us
 
-3 Bench time
+3 Crossings
+===========
+
+Each block's shortest bench ran once at the six crossings of the specification's ranges with the extracted core (``make crossings``, wavrail corner crossings, section 2). The table gives the worst figure of each row and where it falls. Every operating point converged without ngspice's transient fallback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Crossing
+     - Limit
+   * - load_regulation
+     - 0.086 mV
+     - ff_1v08_85
+     - at most 8 mV
+   * - accuracy, no mismatch
+     - 0.32 %
+     - ss_1v08_85
+     - at most 3 %
+   * - psrr_dc
+     - 56.5 dB
+     - ff_1v08_85
+     - at least 45 dB
+   * - psrr_100k
+     - 38.9 dB
+     - ss_1v08_85
+     - at least 24 dB
+   * - psrr_1m, stretch
+     - 18.6 dB
+     - ss_1v08_85
+     - at least 15 dB
+   * - pm_light_noload
+     - 48.4 deg
+     - ff_1v32_m40
+     - at least 45 deg
+   * - pm_light_full
+     - 57.9 deg
+     - ff_1v32_m40
+     - at least 45 deg
+   * - pm_heavy_min
+     - 55.7 deg
+     - ss_1v08_m40_bcs
+     - at least 45 deg
+   * - pm_heavy_full
+     - 46.7 deg
+     - ff_1v32_m40
+     - at least 45 deg
+   * - startup
+     - 24.5 us
+     - ff_1v32_85_wcs
+     - at most 2000 us
+
+4 Bench time
 ============
 
-Each bench ran once at ss_1v08_m40 within the CI run above, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, and the time points are the data rows of its transient analyses.
+Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracted core, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The whole CI run took 42 minutes, of which the check of signoff/wavrail.toml took 1923 s, so CI misses its 30-minute aim. The system bench is the longest single run.
 
 .. list-table::
    :header-rows: 1
@@ -91,32 +174,32 @@ Each bench ran once at ss_1v08_m40 within the CI run above, on 8 cores with up t
    * - accuracy
      - 30 samples, 20 operating points each
      - none
-     - 42.7 a sample
+     - 94 a sample (83 to 114)
    * - loadreg
      - 1
      - none
-     - 4.6
+     - 7
    * - psrr
      - 1
      - none
-     - 3.1
+     - 9
    * - stability
      - 1, ten loop-gain pairs
      - none
-     - 39.5
+     - 68
    * - iq
      - 1 at tt_1v20_27 only
      - 2,008
-     - 6.8 (tt_1v20_27)
+     - 16 (tt_1v20_27)
    * - rangestep
      - 1
-     - 6,692
-     - 23.7
+     - 6,696
+     - 57
    * - startup
      - 1, two ramps
-     - 30,549
-     - 101.8
+     - 30,571
+     - 210
    * - system
      - 1
-     - 46,926
-     - 525.2
+     - 46,938
+     - 925

@@ -14,6 +14,8 @@ Range selection sets the design apart. In the light range (0 to 2.5 mA) two slic
  VREF ───────────────────────────┘        wr_core = wr_ota + wr_pass
 ```
 
+The diagram has no pacing between wr_ctrl and the pass array, because none is built: hv moves the amplifier, the heavy slices and the bleed at once. Three paced handovers were tried and are kept on branches (doc/failures.md, entries 9, 11 and 12).
+
 ## 1 Results
 
 The table below gives figures from `signoff run signoff/wavrail.toml` (the clean run of its faults check, on this circuit), with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. doc/crossings.rst and doc/design_review.rst give the crossings and the block runs.
@@ -34,11 +36,17 @@ The table below gives figures from `signoff run signoff/wavrail.toml` (the clean
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 517.9 mV | ff_1v32_85 | rangestep |
 
-The range handover is not paced in this circuit: three attempts are recorded in doc/failures.md and kept on branches. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault); doc/layout.md describes the layout and its plot.
+The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault); doc/layout.md describes the layout and its plot.
 
 Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
-## 2 Use
+## 2 Layout
+
+wr_core, the amplifier with the pass array and its switches, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 700.7 by 121.1 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row with VG and VOUT strapped from the middle, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. doc/layout.md gives the floorplan, the commands and the checks (DRC 0 and an LVS match, from `signoff run signoff/wr_core.toml`).
+
+![wr_core layout](doc/wr_core_layout.png)
+
+## 3 Use
 
 Two commands do all set-up on a fresh machine.
 
@@ -52,7 +60,7 @@ Two commands do all set-up on a fresh machine.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-## 3 Layout of the sources
+## 4 Layout of the sources
 
 | Folder | Contents |
 |---|---|
@@ -62,5 +70,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | benches/ | plain ngspice decks, one a bench, and the bench circuits in benches/lib/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run outside CI |
-| tests/ | planted faults in tests/faults/ |
+| layout/ | the Magic script of wr_core and its extraction script |
+| tests/ | planted faults in tests/faults/, small layouts for the rule script in tests/cases/ |
 | doc/ | design review table, design failures and the crossings |
