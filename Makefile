@@ -17,7 +17,7 @@ SIMVIEW := $(if $(filter schematic,$(VIEW)),--schematic,)
 
 .DELETE_ON_ERROR:
 .PHONY: all ctrl typ corners mc review crossings margins operating-points test clean \
-        core drc lvs pex rules rules-test layout-png
+        core drc lvs pex rules rules-test layout-png datasheet
 
 all: ctrl
 
@@ -165,6 +165,22 @@ layout-png: doc/wr_core_layout.png
 
 doc/wr_core_layout.png: $(CORE_GDS) scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$(CORE_GDS) -rd png=$@
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# The curve benches run at the typical corner, four at a time, and enlow at the
+# three corners. The specification table comes from the last full sign-off run
+# (make test) and the crossings from make crossings, which are not rerun here.
+DATASHEET_BENCHES := ds_loadstep ds_startup ds_enrise ds_supply ds_range ds_psrr ds_loop ds_noise ds_ground
+
+datasheet: ctrl core
+	printf '%s\n' $(DATASHEET_BENCHES) | xargs -P 4 -I{} \
+	  signoff sim $(CONFIG) {} --corner $(TYP) --samples 0
+	signoff sim $(CONFIG) enlow --samples 0 -j 2
+	$(MAKE) --no-print-directory ripple AGG=clk100m
+	$(PYTHON_EXE) scripts/datasheet.py
 
 # ------------------------------------------------------------------------------
 # Sign-off

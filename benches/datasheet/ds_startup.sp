@@ -1,0 +1,46 @@
+* wavrail ds_startup: start-up from a supply ramp for the datasheet
+* ------------------------------------------------------------------------------
+* ds_startup.sp -- VOUT from a 10 us supply ramp, 600 mV
+* ------------------------------------------------------------------------------
+
+.include ../lib/wr_parts.spice
+
+.param heavy = 0
+.param level = 4
+.param iload = 0
+.param idrop = {iload + heavy*3m}
+
+* Supply ramp, timed from its start at zero
+VSRC  src  0   PWL(0 0 10u {vdd + 0.2*idrop})
+XSUP  src  vdd 0 wr_supply
+
+* Pins, regulator and load
+XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins heavy={heavy} level={level}
+XDUT  vdd 0 vout vref ibias en rng l0 l1 l2 wavrail
+XLOAD vout 0 wr_sink iload={iload}
+
+.control
+set num_threads=1
+
+* Light at no load, then heavy at 20 mA
+compose rng_set  values 0 1
+compose load_set values 0 20e-3
+foreach k 0 1
+  let rv = rng_set[$k]
+  let il = load_set[$k]
+  alterparam heavy = $&rv
+  alterparam iload = $&il
+  reset
+  save v(vout) v(vdd)
+  tran 100n 300u uic
+  let band = abs(v(vout) - 0.6) - 0.018
+  meas tran tset when band=0 cross=last
+  meas tran vpeak max v(vout)
+  let settle_us = tset*1e6
+  let over_pct = (vpeak - 0.6)/0.6*100
+  echo "case $k range $&rv load $&il settle $&settle_us us overshoot $&over_pct %"
+  write ds_startup_{$k}.raw v(vout) v(vdd)
+end
+echo "cases = 2"
+.endc
+.end
