@@ -27,11 +27,20 @@ all: ctrl
 
 ctrl: build/spice/wr_ctrl.spice
 
-build/rtl/wr_ctrl.v: rtl/wr_ctrl.sv scripts/synth_ctrl.tcl
+# One Yosys run writes the gate netlist and, by write_spice, the subcircuit.
+build/rtl/wr_ctrl.v build/spice/wr_ctrl.spice &: rtl/wr_ctrl.sv scripts/synth_ctrl.tcl scripts/wr_ctrl_pins.sv
 	yosys -q -c scripts/synth_ctrl.tcl
 
-build/spice/wr_ctrl.spice: build/rtl/wr_ctrl.v scripts/vlog2spice.py
-	python3 scripts/vlog2spice.py
+# ------------------------------------------------------------------------------
+# Control logic benches
+# ------------------------------------------------------------------------------
+
+.PHONY: logic
+
+# The testbench and the reset test of wr_ctrl in Icarus, on the RTL and on the
+# gate netlist, as the logic bench of the sign-off runs them.
+logic: ctrl
+	sh benches/rtl/logic.sh
 
 # ------------------------------------------------------------------------------
 # Benches

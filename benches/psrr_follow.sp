@@ -31,8 +31,8 @@ XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={le
 * Regulator with VG open to a follower
 * ------------------------------------------------------------------------------
 
-XCTRL en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
-+     selb0 selb1 selb2 selb3 selb4 vdd 0 wr_ctrl
+XCTRL vdd 0 en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
++     selb0 selb1 selb2 selb3 selb4 wr_ctrl
 XBIAS vdd 0 ibias tlref thref on onb hv hvb wr_bias
 XOTA  vdd 0 vref fb vga ibias tlref thref on onb hv hvb wr_ota
 XPASS vdd 0 vg vout on onb hv hvb wr_pass

@@ -24,8 +24,8 @@ XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={le
 * Regulator with the loop broken at FB
 * ------------------------------------------------------------------------------
 
-XCTRL en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
-+     selb0 selb1 selb2 selb3 selb4 vdd 0 wr_ctrl
+XCTRL vdd 0 en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
++     selb0 selb1 selb2 selb3 selb4 wr_ctrl
 XBIAS vdd 0 ibias tlref thref on onb hv hvb wr_bias
 XCORE vdd 0 vref fbo vout ibias tlref thref on onb hv hvb wr_core
 XDIV  vout fbd sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vdd 0 wr_divider
