@@ -61,9 +61,9 @@ yosys rename wr_ctrl wr_ctrl_core
 yosys read_verilog -lib -overwrite $cells
 
 # Subcircuit pins
-# The wrapper puts VDD and VSS first and names every bit as the decks do.
-# A supply node last on a long card was lost once, because the sign-off
-# header defines a parameter named vdd.
+# The wrapper puts VDD and VSS first and names every bit as the decks do. A
+# supply node at the end of a long card has been lost without a warning in a
+# deck whose header defines a parameter named vdd.
 yosys read_verilog -sv $root/scripts/wr_ctrl_pins.sv
 yosys hierarchy -check -top wr_ctrl
 yosys flatten
