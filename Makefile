@@ -167,6 +167,23 @@ doc/wr_core_layout.png: $(CORE_GDS) scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$(CORE_GDS) -rd png=$@
 
 # ------------------------------------------------------------------------------
+# Control logic flow
+# ------------------------------------------------------------------------------
+
+# The stock OpenROAD flow on wr_ctrl, with its slack and route figures. The
+# outputs stay in build/flow; the flow's own make lvs is not used.
+.PHONY: flow flow-png
+
+flow:
+	bash scripts/flow.sh
+
+flow-png: doc/wr_ctrl_layout.png
+
+doc/wr_ctrl_layout.png: build/flow/flow.done scripts/flow_png.py
+	klayout -zz -r scripts/flow_png.py \
+	  -rd gds=build/flow/results/ihp-sg13g2/wr_ctrl/base/6_final.gds -rd png=$@
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
