@@ -26,16 +26,20 @@ fail() {
 # Flow run
 # ------------------------------------------------------------------------------
 
-# The stamp is written only after the flow has finished, so a run that failed
-# or was stopped half way is never reused. Any input newer than the stamp
-# starts a clean run, because the stock Makefile does not track its
-# configuration.
-inputs=(rtl/wr_ctrl.sv scripts/flow.sh "$design"/*)
-reuse=1
-[[ -f $stamp && -f $results/6_final.odb && ! $results/6_final.odb -nt $stamp ]] || reuse=0
-for file in "${inputs[@]}"; do
-    [[ $reuse -eq 1 && $file -nt $stamp ]] && reuse=0
-done
+# The stamp is written only once the flow has finished, with the checksum of
+# the routed database, and dated back to the start of the run. An input
+# edited during a run, a changed database, or a run that failed or was
+# stopped half way is therefore never reused. Otherwise the flow starts clean,
+# because the stock Makefile does not track its configuration.
+reuse=0
+if [[ -f $stamp ]] && (cd "$results" 2>/dev/null && sha1sum --check --status "$stamp" 2>/dev/null); then
+    reuse=1
+    for file in rtl/wr_ctrl.sv scripts/flow.sh "$design"/*; do
+        if [[ $file -nt $stamp ]]; then
+            reuse=0
+        fi
+    done
+fi
 
 start=$SECONDS
 if [[ $reuse -eq 1 ]]; then
@@ -43,6 +47,7 @@ if [[ $reuse -eq 1 ]]; then
 else
     rm -rf "$work"
     mkdir -p "$work"
+    begin=$(($(date +%s) - 1))
     echo "flow: running the stock flow, log in build/flow/flow.log" >&2
     if ! make -C "$flow_home" \
             DESIGN_CONFIG="$design/config.mk" \
@@ -53,7 +58,8 @@ else
         tail -n 20 "$work/flow.log" >&2
         fail "the stock flow failed"
     fi
-    touch "$stamp"
+    (cd "$results" && sha1sum 6_final.odb) > "$stamp"
+    touch -d "@$begin" "$stamp"
     echo "flow: stock flow took $((SECONDS - start)) s" >&2
 fi
 

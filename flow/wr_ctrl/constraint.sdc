@@ -5,11 +5,10 @@
 current_design wr_ctrl
 
 # Virtual clock
-# The decoder is purely combinational and its pins are static, so it is timed
-# against a virtual clock of the fastest logic that could write them: the
-# readout logic on the shared 1.2 V rail runs at 100 MHz. A pin written on any
-# edge of that clock must settle within one 10 ns cycle, far inside the
-# microseconds that the regulator's loop takes to follow a change.
+# The decoder has no register and its pins are static. It is timed against
+# the 10 ns period of the 100 MHz logic that shares the 1.2 V rail in the
+# system bench, so a pin written on any edge of such a clock settles within
+# one cycle. The regulator's loop takes microseconds to follow a change.
 set clk_period 10.0
 create_clock -name vclk -period $clk_period
 

@@ -82,3 +82,7 @@ The kick going light fell from about 28 to about 15 mV on VG at tt_1v20_27, and 
 The stability bench (schematic, tt_1v20_27) read 67.8, 70.2, 67.0 and 55.1 degrees for pm_light_noload, pm_light_full, pm_heavy_min and pm_heavy_full, against 68.1, 71.8, 66.6 and 55.2 degrees before the handover. Its heavy no-load case at 600 mV took its operating point from the transient fallback. No other binding row was run, and no corner was run other than tt_1v20_27, because the attempt misses range_step at every corner by a wide margin.
 
 A fourth attempt must first give the operating point a clean start. The nodes held at a rail by tens of nanoamperes (RU, RD, GH, BG, DR) are the first suspects, because gmin stepping alone fails now where the first cut converged. It must then make the amplifier's range change free of charge: the drains of the switched output parts held near VG while disconnected, or the change spread over microseconds with the heavy section fading out in step with the light one.
+
+## 13 Control logic core too narrow for the platform's power grid
+
+The first floorplan of wr_ctrl in the stock OpenROAD flow sized the core from a utilization of 30 %, which gave a core about 23 um wide for the 161 um2 of synthesised cells. The flow then stopped in its power grid step with PDN-0185, because the platform's grid places its TopMetal1 straps at an offset of 13.6 um with 40 um of strap width in all, and needs a core at least 54 um wide. A 50 um core failed the same way. The core is now fixed at 60 um by 60 um inside a 95 um die, with the platform's grid unchanged, and the flow routes it with no violation (flow bench).
