@@ -65,11 +65,9 @@ def cases(bench, count, corner=TYPICAL):
             continue
         words = match.group(2).replace(",", " ").split()
         values = {}
-        for key, value in zip(words[0::2], words[1::2]):
-            try:
+        for key, value in zip(words, words[1:]):
+            if re.fullmatch(r"[a-z_][a-z0-9_]*", key) and re.fullmatch(r"[-+0-9.eE]+", value):
                 values[key] = float(value)
-            except ValueError:
-                pass
         found[int(match.group(1))] = values
     if sorted(found) != list(range(count)):
         raise Missing(f"{bench} at {corner} printed cases {sorted(found)}, not 0 to {count - 1}")
@@ -130,6 +128,12 @@ def fmt(value, digits=3):
         return "0"
     scale = max(0, digits - 1 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{min(scale, 4)}f}"
+
+
+def edge_text(seconds):
+    if seconds >= 1e-3:
+        return f"{fmt(seconds * 1e3, 2)} ms"
+    return f"{fmt(seconds * 1e6, 2)} us"
 
 
 def view(figure):
@@ -194,11 +198,11 @@ def plot_loadstep(steps):
         fig, (ax,) = figure_axes()
         for k in range(first, first + 4):
             time, vout = wave("ds_loadstep", f"ds_loadstep_{k}.raw", "v(vout)")
-            ax.plot(time * 1e6, np.real(vout) * 1e3, lw=0.9,
-                    label=f"edge {fmt(steps[k]['edge'] * 1e6, 2)} us")
+            edge = steps[k]["edge"]
+            ax.plot((time - 5e-6) / edge, np.real(vout) * 1e3, lw=0.9, label=f"edge {edge_text(edge)}")
         for bound in (SETTING * 0.97, SETTING * 1.03):
             ax.axhline(bound * 1e3, color="grey", lw=0.8, ls="--")
-        ax.set_xlabel("time (us)")
+        ax.set_xlabel("time from the first edge, in edge lengths")
         ax.set_ylabel("VOUT (mV)")
         ax.set_ylim(SETTING * 1e3 - 60, SETTING * 1e3 + 60)
         ax.grid(True, lw=0.3)
@@ -262,7 +266,7 @@ def main():
     ripple = need(ROOT / "build" / "model" / "ripple.txt").read_text().strip()
     ripple_png = need(ROOT / "build" / "model" / "ripple.png")
 
-    text = ["=================", "wavrail datasheet", "=================", ""]
+    text = ["=================\nwavrail datasheet\n=================\n\n"]
     text.append(
         "wavrail is a linear regulator for the serial output drivers of an image-sensor chip, on IHP SG13G2 "
         "with sg13_lv devices. It draws 400 to 600 mV in 50 mV steps from the 1.2 V rail that the readout logic "
@@ -396,14 +400,14 @@ def main():
         passing = [steps[k] for k in range(first, first + 4) if steps[k]["deviation"] <= 15.0]
         fastest[name] = min((s["edge"] for s in passing), default=None)
     for name, first, span in (("light", 0, "0 to 2.5 mA"), ("heavy", 4, "2.5 to 20 mA")):
-        devs = ", ".join(f"{fmt(steps[k]['deviation'])} mV at {fmt(steps[k]['edge'] * 1e6, 2)} us"
+        devs = ", ".join(f"{fmt(steps[k]['deviation'])} mV with {edge_text(steps[k]['edge'])} edges"
                          for k in range(first, first + 4))
         edge = fastest[name]
-        edge_text = (f"The fastest edge of these that keeps VOUT within 3 % (15 mV) is {fmt(edge * 1e6, 2)} us."
+        edge_sentence = (f"The fastest edge of these that keeps VOUT within 3 % (15 mV) is {edge_text(edge)}."
                      if edge is not None else "No edge of these keeps VOUT within 3 %.")
         text.append(
             f"The load step in the {name} range, {span} and back with linear edges, is given below (ds_loadstep "
-            f"bench). The largest deviation from 500 mV is {devs}. {edge_text}\n\n"
+            f"bench). The largest deviation from 500 mV is {devs}. {edge_sentence}\n\n"
             f".. image:: {step_plots[name]}\n\n")
     supply_png = plot_pair("ds_supply", 2, ["v(vdd)", "v(vout)"], ["heavy, 10 mA", "light, 2.5 mA"],
                            "supply.png", ["VDD (V)", "VOUT (V)"])
@@ -422,7 +426,7 @@ def main():
     range_png = plot_pair("ds_range", 1, ["v(rng)", "v(vout)"], ["2.5 mA"], "range.png", ["RANGE (V)", "VOUT (V)"])
     text.append(f"A range change at 2.5 mA, heavy to light at 5 us and back at 65 us, is given below (ds_range "
                 f"bench). The range handover is not paced, so VOUT leaves its setting in both directions "
-                f"(section 9).\n\n.. image:: {range_png}\n\n")
+                f"(section 8).\n\n.. image:: {range_png}\n\n")
     noise_png = plot_noise()
     text.append(
         f"The output noise density is given below (ds_noise bench). It is an estimate from ngspice's .noise "
@@ -448,9 +452,9 @@ def main():
         f"ripple to the output with little rejection ({fmt(psrr[4]['rej100k'])} dB at 100 kHz and 2.5 mA, "
         "ds_psrr bench). The heavy range is the one for a noisy rail.\n\n"
         "The output capacitor carries a load change until the loop answers, so loads must change no faster than "
-        + (f"{fmt(light_edge * 1e6, 2)} us for a full step in the light range" if light_edge else "the slowest edge tried in the light range")
+        + (f"{edge_text(light_edge)} for a full step in the light range" if light_edge else "the slowest edge tried in the light range")
         + " and "
-        + (f"{fmt(heavy_edge * 1e6, 2)} us in the heavy range" if heavy_edge else "the slowest edge tried in the heavy range")
+        + (f"{edge_text(heavy_edge)} in the heavy range" if heavy_edge else "the slowest edge tried in the heavy range")
         + " to stay within 3 % (ds_loadstep bench, section 7).\n\n"
         f"A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads "
         f"{fmt(range_worst)} mV (sign-off run, extracted core). Going light, the two slices left on carry a "
