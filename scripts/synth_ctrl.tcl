@@ -27,6 +27,15 @@ yosys flatten
 yosys opt_clean -purge
 yosys rename -enumerate
 
+# Output drive
+# hv switches the bleed legs, the gate switches of fourteen slices and the
+# amplifier's range, about 0.5 pF across the drawn core, above the 0.3 pF that
+# sg13g2_inv_1 may drive in the slow Liberty. Its inverter is taken at four
+# times the width, which may drive 1.2 pF.
+yosys select -set hv_driver w:hv %ci1 t:sg13g2_inv_1 %i
+yosys select -assert-count 1 @hv_driver
+yosys chtype -set sg13g2_inv_4 @hv_driver
+
 # Checks
 yosys check -assert
 yosys select -assert-none {t:$*}
