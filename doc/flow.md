@@ -88,4 +88,4 @@ The picture is drawn by KLayout from 6_final.gds of the run above (`make flow-pn
 
 The script writes build/flow/flow.done only once the flow has finished. If that stamp is newer than rtl/wr_ctrl.sv, scripts/flow.sh and every file in flow/wr_ctrl, and the routed database is not newer than the stamp, the routed result is reused and only the two timing sessions run (about 1 s). Otherwise build/flow is removed and the flow runs from the start, because the stock Makefile does not track its configuration.
 
-The regulator's benches simulate the netlist of the project's own synthesis (scripts/synth_ctrl.tcl, typical library), not the routed one. That netlist has no port buffers and drives hv from an sg13g2_inv_1, whose Liberty limit at the slow corner is 0.3 pF, below the 0.5 pF estimated above. The routed netlist was not simulated in ngspice.
+The regulator's benches simulate the netlist of the project's own synthesis (scripts/synth_ctrl.tcl, typical library), not the routed one. That netlist has no port buffers and drives hv from an sg13g2_inv_4, whose Liberty limit at the slow corner is 1.2 pF, above the 0.5 pF estimated above. The routed netlist was not simulated in ngspice.

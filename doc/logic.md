@@ -1,6 +1,6 @@
 # Control logic
 
-wr_ctrl decodes the static pins EN, RANGE and LEVEL[2:0] into the levels that run the regulator: on for the bias and the pass gates, hv for the amplifier's range, the heavy slices and the bleed, and sel[4:0] for the divider's tap mux. Every output comes with its complement (onb, hvb, selb[4:0]), because the switches that they drive need both polarities. The decoder is combinational and holds no state, so a change of RANGE moves the amplifier, the heavy slices and the bleed at once. rtl/wr_ctrl.sv is synthesised by Yosys to 17 kit cells (130.6 µm² in the typical Liberty), and each true output is one inverter behind its complement.
+wr_ctrl decodes the static pins EN, RANGE and LEVEL[2:0] into the levels that run the regulator: on for the bias and the pass gates, hv for the amplifier's range, the heavy slices and the bleed, and sel[4:0] for the divider's tap mux. Every output comes with its complement (onb, hvb, selb[4:0]), because the switches that they drive need both polarities. The decoder is combinational and holds no state, so a change of RANGE moves the amplifier, the heavy slices and the bleed at once. rtl/wr_ctrl.sv is synthesised by Yosys to 17 kit cells (136.1 µm² in the typical Liberty), and each true output is one inverter behind its complement. The inverter that drives hv is an sg13g2_inv_4, because hv carries about 0.5 pF across the drawn core (the bleed switches, the gate switches of fourteen slices and the amplifier's range switches), above the 0.3 pF that sg13g2_inv_1 may drive in the slow Liberty.
 
 ## 1 Function
 
