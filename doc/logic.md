@@ -40,6 +40,8 @@ The cells and their connections are the same as those of the earlier netlist, wh
 
 The typ run was `signoff sim signoff/wavrail.toml typ --corner tt_1v20_27 --samples 0 --at level=3 --at heavy=1 --at iload=10m`, the core's `signoff sim signoff/wr_core.toml psrr --corner tt_1v20_27 --samples 0`, and the others `signoff sim signoff/wavrail.toml BENCH --corner tt_1v20_27 --samples 0`. The differences in the three rejection benches lie within the solver's tolerance (reltol 1e-4), which the new order of the cells can move.
 
+The hv inverter was then taken at four times the width. The typ run above gave the same figures again (549.05 mV, −0.17321 %, 5718.4 µA, 15.744 mA), and the other benches were not rerun for it.
+
 ## 3 Testbench
 
 benches/rtl/wr_ctrl_tb.sv drives wr_ctrl and compares it with a reference model of the function in section 1, written from the output setting of each LEVEL code. It applies the sequences below, and after every input change it waits 1 ns and checks each of the fourteen outputs against the model and each of the seven pairs for two known, opposite levels.
