@@ -167,6 +167,37 @@ doc/wr_core_layout.png: $(CORE_GDS) scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$(CORE_GDS) -rd png=$@
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# make model fits the model at one corner from its block runs and prints its
+# figures beside the transistor PSRR; make ripple predicts the output ripple
+# from a logic aggressor at the typical corner and sets it beside the system
+# bench, which it runs first if its log is missing (about 15 minutes).
+PYTHON     ?= $(or $(PYTHON_EXE),python3)
+CORNER     ?= $(TYP)
+AGG        ?= clk100m
+MODEL_RUNS := build/model
+SYSTEM_LOG := $(MODEL_RUNS)/system/spec/system/$(TYP)/run.log
+
+.PHONY: model ripple pytest
+
+model: ctrl core
+	PYTHON_EXE=$(PYTHON) signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUNS)/$(CORNER)
+	$(PYTHON) -m model.report model $(MODEL_RUNS)/$(CORNER)/spec/model/$(CORNER)/fit.json
+
+ripple: ctrl core $(SYSTEM_LOG)
+	AGG=$(AGG) PYTHON_EXE=$(PYTHON) signoff sim $(CONFIG) ripple --corner $(TYP) --out $(MODEL_RUNS)/ripple_$(AGG)
+	$(PYTHON) -m model.report ripple $(MODEL_RUNS)/ripple_$(AGG)/spec/ripple/$(TYP)/ripple.json \
+	  $(SYSTEM_LOG) $(MODEL_RUNS)/ripple.png
+
+$(SYSTEM_LOG): | ctrl core
+	signoff sim $(CONFIG) system --corner $(TYP) --out $(MODEL_RUNS)/system
+
+pytest:
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 

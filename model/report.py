@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# report.py -- tables of the fit and of the ripple prediction
+# ------------------------------------------------------------------------------
+
+import json
+import re
+import sys
+from pathlib import Path
+
+from .decks import POINTS
+from .measure import MeasureError
+
+# Figure, label and unit of the per-point table
+POINT_ROWS = [
+    ("amp_gain_db", "amplifier DC gain", "dB"),
+    ("amp_pole1_hz", "amplifier first pole", "Hz"),
+    ("amp_gbw_hz", "amplifier gain-bandwidth", "Hz"),
+    ("amp_pole2_hz", "amplifier second pole", "Hz"),
+    ("amp_supply_in_db", "amplifier supply gain, input-referred", "dB"),
+    ("eps_100k", "unfollowed share of VDD at VG, 100 kHz", ""),
+    ("pass_gm_ms", "pass array gm", "mS"),
+    ("pass_ro_ohm", "pass array r_o", "ohm"),
+    ("pass_cdd_pf", "pass array VDD-VOUT capacitance", "pF"),
+    ("pass_gate_pole_hz", "pass gate pole", "Hz"),
+    ("core_gout_ms", "core and sink output conductance", "mS"),
+    ("core_cout_pf", "core and sink output capacitance", "pF"),
+    ("fb_supply_cap_ff", "VDD to FB capacitance in the core", "fF"),
+    ("z_ohm", "output node impedance Z at 10 Hz", "ohm"),
+    ("offset_mv", "systematic input offset", "mV"),
+    ("fu_hz", "loop crossover", "Hz"),
+    ("pm_deg", "phase margin", "deg"),
+    ("t_100k_db", "loop gain at 100 kHz", "dB"),
+    ("add_100k_db", "open-loop supply gain at 100 kHz", "dB"),
+    ("psrr_dc_db", "PSRR at 10 Hz", "dB"),
+    ("psrr_100k_db", "PSRR at 100 kHz", "dB"),
+    ("psrr_1m_db", "PSRR at 1 MHz", "dB"),
+    ("fit_worst_db", "worst fit error in band", "dB"),
+]
+
+
+def read_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing; the bench has not run")
+    return json.loads(path.read_text())
+
+
+def model_table(record):
+    figures = record["figures"]
+    names = [point.name for point in POINTS]
+    lines = [f"Model fit at {record['corner']} (block runs on the extracted core)", ""]
+    lines.append(f"{'figure':<42}{'unit':<6}" + "".join(f"{name:>16}" for name in names))
+    for key, label, unit in POINT_ROWS:
+        values = "".join(f"{figures[f'{name}_{key}']:>16.4g}" for name in names)
+        lines.append(f"{label:<42}{unit:<6}{values}")
+    lines.append("")
+    for key, value in figures.items():
+        if not any(key.startswith(name + "_") for name in names) or "noise" in key:
+            lines.append(f"{key:<42}{value:>12.5g}")
+    return "\n".join(lines)
+
+
+def system_figures(log):
+    """vmin, vmax, vddmin and vddmax that the system bench measured."""
+    text = Path(log).read_text()
+    found = {}
+    for name in ("vmin", "vmax", "vddmin", "vddmax"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"{log}: no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def ripple_table(record, system):
+    figures = record["figures"]
+    transistor_pp = 1e3 * (system["vmax"] - system["vmin"])
+    transistor_vdd = 1e3 * (system["vddmax"] - system["vddmin"])
+    rows = [
+        ("VDD ripple, peak to peak", "mV", f"{figures['vdd_pp_mv']:.2f}", f"{transistor_vdd:.2f}"),
+        ("VOUT ripple from the aggressor, light, 2 mA", "uV", f"{figures['light_agg_pp_uv']:.1f}", ""),
+        ("VOUT ripple from the aggressor, heavy, 10 mA", "uV", f"{figures['heavy_agg_pp_uv']:.1f}", ""),
+        ("VOUT ripple from the driver, light", "mV", f"{figures['light_driver_pp_mv']:.3f}", ""),
+        ("VOUT ripple, aggressor and driver, light", "mV", f"{figures['light_total_pp_mv']:.3f}",
+         f"{transistor_pp:.3f}"),
+        ("PSRR at 100 MHz, light, 2 mA", "dB", f"{figures['light_psrr_100m_db']:.1f}", ""),
+        ("PSRR at 100 MHz, heavy, 10 mA", "dB", f"{figures['heavy_psrr_100m_db']:.1f}", ""),
+    ]
+    lines = [f"Ripple from {record['agg']} at {record['corner']}: model against the system bench (transistors)", ""]
+    lines.append(f"{'figure':<48}{'unit':<6}{'model':>10}{'system':>10}")
+    for label, unit, model, transistor in rows:
+        lines.append(f"{label:<48}{unit:<6}{model:>10}{transistor:>10}")
+    return "\n".join(lines)
+
+
+def ripple_plot(record, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (spectrum, time) = plt.subplots(2, 1, figsize=(8, 7))
+    freq = [value / 1e6 for value in record["freq"]]
+    spectrum.loglog(freq[1:], [1e3 * value for value in record["vdd"][1:]], label="VDD (mV)")
+    for name, data in record["ranges"].items():
+        spectrum.loglog(freq[1:], [1e6 * value for value in data["vout"][1:]], label=f"VOUT, {name} (uV)")
+    spectrum.set_xlabel("frequency (MHz)")
+    spectrum.set_ylabel("amplitude")
+    spectrum.set_title(f"{record['agg']} at {record['corner']} (model)")
+    spectrum.legend()
+    spectrum.grid(True, which="both", alpha=0.3)
+
+    driver = record["driver"]
+    time.plot(driver["time_ns"], driver["total_mv"], label="aggressor and driver, light (model)")
+    time.plot(driver["time_ns"], driver["wave_mv"], label="driver alone, light (model)", alpha=0.7)
+    time.set_xlabel("time (ns)")
+    time.set_ylabel("VOUT ripple (mV)")
+    time.legend()
+    time.grid(True, alpha=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+
+
+def main(argv):
+    try:
+        if argv[:1] == ["model"] and len(argv) == 2:
+            print(model_table(read_figures(argv[1])))
+        elif argv[:1] == ["ripple"] and len(argv) == 4:
+            record = read_figures(argv[1])
+            print(ripple_table(record, system_figures(argv[2])))
+            ripple_plot(record, argv[3])
+            print(f"\nplot: {argv[3]}")
+        else:
+            print("usage: python -m model.report model FIT.json | ripple RIPPLE.json SYSTEM.log PLOT.png",
+                  file=sys.stderr)
+            return 2
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# spice.py -- run one ngspice deck and read what it printed
+# ------------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError
+
+# ngspice keeps going after these, so the log is searched for them
+FAILURES = re.compile(
+    r"error|timestep too small|singular matrix|transient op|source stepping failed"
+    r"|no convergence|simulation\(s\) aborted|could not find",
+    re.IGNORECASE,
+)
+
+# Lines that carry one of the words above without any fault
+HARMLESS = re.compile(r"^(Note|Warning): .*|.*errors? = 0.*", re.IGNORECASE)
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(deck_text, folder, name, minutes=10):
+    """Write and run one deck in folder; return the name = value lines it printed."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=60 * minutes,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise MeasureError(f"{name}: ngspice timed out after {minutes} min") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    for line in text.splitlines():
+        if FAILURES.search(line) and not HARMLESS.match(line.strip()):
+            raise MeasureError(f"{name}: {line.strip()} (see {log})")
+
+    printed = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return printed
