@@ -215,22 +215,22 @@ XCOUT top 0 wr_cout
 # ------------------------------------------------------------------------------
 
 
-def psrr_deck(level, header, netlist, folder):
-    """The psrr bench's case: heavy range, 10 mA, one level, whole regulator."""
-    iload = 10e-3
-    idrop = iload + 3e-3
+def psrr_deck(level, header, netlist, folder, heavy=1, iload=10e-3, grid="dec 20 10k 1meg", tag=None):
+    """The psrr bench's case on the whole regulator: by default heavy, 10 mA."""
+    tag = tag or f"psrr_{level}"
+    idrop = iload + 3e-3 * heavy
     body = f"""
-ac dec 20 10k 1meg
-write {folder}/psrr_{level}.raw v(vdd) v(vout)
+ac {grid}
+write {folder}/{tag}.raw v(vdd) v(vout)
 """
     return (
-        _head(f"wavrail model: transistor supply rejection, level {level}", header,
+        _head(f"wavrail model: transistor supply rejection, {tag}", header,
               netlist, ["spice/wavrail.spice", "benches/lib/wr_pins.spice",
                         "benches/lib/wr_sink.spice", "benches/lib/wr_agg.spice"])
         + f"""
 VSRC  src   0    {{vdd + 0.2*{idrop}}} ac 1
 XSUP  src vdd 0 wr_supply
-XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins heavy=1 level={level}
+XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins heavy={heavy} level={level}
 XDUT  vdd 0 vout vref ibias en rng l0 l1 l2 wavrail
 XLOAD vout 0 wr_sink iload={iload}
 """

@@ -83,13 +83,17 @@ def ripple_table(record, system):
         ("VOUT ripple from the driver, light", "mV", f"{figures['light_driver_pp_mv']:.3f}", ""),
         ("VOUT ripple, aggressor and driver, light", "mV", f"{figures['light_total_pp_mv']:.3f}",
          f"{transistor_pp:.3f}"),
-        ("PSRR at 100 MHz, light, 2 mA", "dB", f"{figures['light_psrr_100m_db']:.1f}", ""),
-        ("PSRR at 100 MHz, heavy, 10 mA", "dB", f"{figures['heavy_psrr_100m_db']:.1f}", ""),
     ]
-    lines = [f"Ripple from {record['agg']} at {record['corner']}: model against the system bench (transistors)", ""]
-    lines.append(f"{'figure':<48}{'unit':<6}{'model':>10}{'system':>10}")
+    for name, label in (("light", "light, 2 mA"), ("heavy", "heavy, 10 mA")):
+        for mhz in (1, 25, 100):
+            rows.append((f"PSRR at {mhz} MHz, {label}", "dB", f"{figures[f'{name}_psrr_{mhz}m_db']:.1f}",
+                         f"{figures[f'{name}_psrr_{mhz}m_transistor_db']:.1f}"))
+    lines = [f"Ripple from {record['agg']} at {record['corner']}: model against transistors", "",
+             "Transistor ripple is the system bench's VOUT and VDD peak to peak over its whole 2 us run;",
+             "transistor PSRR is the whole regulator's AC run in the ripple bench.", ""]
+    lines.append(f"{'figure':<48}{'unit':<6}{'model':>10}{'transistor':>12}")
     for label, unit, model, transistor in rows:
-        lines.append(f"{label:<48}{unit:<6}{model:>10}{transistor:>10}")
+        lines.append(f"{label:<48}{unit:<6}{model:>10}{transistor:>12}")
     return "\n".join(lines)
 
 
@@ -100,12 +104,18 @@ def ripple_plot(record, path):
     import matplotlib.pyplot as plt
 
     figure, (spectrum, time) = plt.subplots(2, 1, figsize=(8, 7))
+    # Lines of the spectrum only, up to the top of the AC runs
     freq = [value / 1e6 for value in record["freq"]]
-    spectrum.loglog(freq[1:], [1e3 * value for value in record["vdd"][1:]], label="VDD (mV)")
-    for name, data in record["ranges"].items():
-        spectrum.loglog(freq[1:], [1e6 * value for value in data["vout"][1:]], label=f"VOUT, {name} (uV)")
+    vdd = record["vdd"]
+    floor = 1e-4 * max(vdd)
+    lines = [index for index, value in enumerate(vdd) if value > floor]
+    spectrum.semilogy([freq[index] for index in lines], [1e3 * vdd[index] for index in lines], "o",
+                      label="VDD (mV)")
+    for marker, (name, data) in zip("sd", record["ranges"].items()):
+        spectrum.semilogy([freq[index] for index in lines], [1e6 * data["vout"][index] for index in lines],
+                          marker, label=f"VOUT, {name} (uV)")
     spectrum.set_xlabel("frequency (MHz)")
-    spectrum.set_ylabel("amplitude")
+    spectrum.set_ylabel("line amplitude")
     spectrum.set_title(f"{record['agg']} at {record['corner']} (model)")
     spectrum.legend()
     spectrum.grid(True, which="both", alpha=0.3)

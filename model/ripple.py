@@ -28,6 +28,9 @@ DRIVER_STOP_NS = 2000
 
 RANGES = {"light": decks.LIGHT_DRIVER, "heavy": decks.HEAVY_400}
 
+# Frequencies where the model's rejection is set beside the transistors'
+CHECK_MHZ = (1, 25, 100)
+
 
 # ------------------------------------------------------------------------------
 # Standard cells
@@ -124,6 +127,17 @@ def run_driver(corner, stdcells, setting):
     return current, step
 
 
+def run_transistor_psrr(corner, point):
+    """Whole-regulator rejection at one point, as a function of frequency."""
+    tag = f"psrr_{point.name}"
+    spice.run(decks.psrr_deck(point.level, corner.header, corner.netlist, corner.folder,
+                              heavy=point.heavy, iload=point.iload, grid="dec 10 100k 1g", tag=tag),
+              corner.folder, tag)
+    freq, traces = read_raw(corner.folder / f"{tag}.raw", ["v(vdd)", "v(vout)"])
+    rejection = Table(freq, traces["v(vdd)"] / traces["v(vout)"])
+    return lambda at: float(20 * np.log10(np.abs(rejection(np.array([at]))[0])))
+
+
 # ------------------------------------------------------------------------------
 # Prediction
 # ------------------------------------------------------------------------------
@@ -157,10 +171,14 @@ def predict(corner, agg):
     driver_freq, driver_spectrum = spectrum(driver_current, driver_step)
     for name, point in RANGES.items():
         loop = loops[point.name]
+        transistor = run_transistor_psrr(corner, point)
+        for mhz in CHECK_MHZ:
+            out[f"{name}_psrr_{mhz}m_transistor_db"] = transistor(mhz * 1e6)
         vout = filtered(freq, vdd, loop.supply_transfer, top)
         vout_wave = waveform(vout, current.size)
         out[f"{name}_agg_pp_uv"] = 1e6 * np.ptp(vout_wave)
-        out[f"{name}_psrr_100m_db"] = float(loop.psrr_db(np.array([100e6]))[0])
+        for mhz in CHECK_MHZ:
+            out[f"{name}_psrr_{mhz}m_db"] = float(loop.psrr_db(np.array([mhz * 1e6]))[0])
         record["ranges"][name] = {"vout": np.abs(vout).tolist(), "time_ns": (1e9 * step * np.arange(current.size)).tolist(),
                                   "wave_uv": (1e6 * vout_wave).tolist()}
         if name == "light":
