@@ -174,11 +174,14 @@ doc/wr_core_layout.png: $(CORE_GDS) scripts/layout_png.py
 # figures beside the transistor PSRR; make ripple predicts the output ripple
 # from a logic aggressor at the typical corner and sets it beside the system
 # bench, which it runs first if its log is missing (about 15 minutes).
+# SYSTEM_RAW may name a raw file of the system bench's VOUT, whose settled
+# ripple and aggressor lines are then added to the table.
 PYTHON     ?= $(or $(PYTHON_EXE),python3)
 CORNER     ?= $(TYP)
 AGG        ?= clk100m
 MODEL_RUNS := build/model
 SYSTEM_LOG := $(MODEL_RUNS)/system/spec/system/$(TYP)/run.log
+SYSTEM_RAW ?=
 
 .PHONY: model ripple pytest
 
@@ -189,7 +192,7 @@ model: ctrl core
 ripple: ctrl core $(SYSTEM_LOG)
 	AGG=$(AGG) PYTHON_EXE=$(PYTHON) signoff sim $(CONFIG) ripple --corner $(TYP) --out $(MODEL_RUNS)/ripple_$(AGG)
 	$(PYTHON) -m model.report ripple $(MODEL_RUNS)/ripple_$(AGG)/spec/ripple/$(TYP)/ripple.json \
-	  $(SYSTEM_LOG) $(MODEL_RUNS)/ripple.png
+	  $(SYSTEM_LOG) $(MODEL_RUNS)/ripple.png $(SYSTEM_RAW)
 
 $(SYSTEM_LOG): | ctrl core
 	signoff sim $(CONFIG) system --corner $(TYP) --out $(MODEL_RUNS)/system

@@ -35,7 +35,6 @@ class Corner:
         except KeyError as error:
             raise MeasureError(f"{error.args[0]} is not set; run through signoff") from error
         self.name = os.environ.get("SIGNOFF_CORNER", "unknown")
-        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
 # ------------------------------------------------------------------------------
@@ -211,14 +210,14 @@ def figures(corner):
     # Supply rejection at 100 kHz against the transistors
     heavy = {0: decks.HEAVY_400, 4: decks.HEAVY_600}
     model_psrr = {level: float(loops[heavy[level].name].psrr_db(np.array([1e5]))[0]) for level in heavy}
-    errors = {f"{heavy[level].name}": abs(model_psrr[level] - transistor[level]) for level in heavy}
+    errors = {heavy[level].name: abs(model_psrr[level] - transistor[level]) for level in heavy}
     worst_setting, worst_error = worst(errors, "max")
     out["psrr_100k_error_db"] = worst_error
     for level, point in heavy.items():
         tag = "400" if level == 0 else "600"
         out[f"psrr_100k_model_{tag}_db"] = model_psrr[level]
         out[f"psrr_100k_transistor_{tag}_db"] = transistor[level]
-    _, out["psrr_100k_model_db"] = worst({k: v for k, v in model_psrr.items()}, "min")
+    _, out["psrr_100k_model_db"] = worst(model_psrr, "min")
     _, out["psrr_100k_transistor_db"] = worst(transistor, "min")
 
     # Fitted blocks and loop figures at each point
@@ -263,7 +262,7 @@ def figures(corner):
         out[f"divider_{tag}_current_ua"] = 1e6 * divider[level]["current"]
     out["cout_pf"] = 1e12 * cout.capacitance()
 
-    # Load regulation, heavy range, from the 10 mA point at 500 mV's neighbours
+    # Load regulation, heavy range, from the 10 mA point at 400 mV
     out["loadreg_mv"] = 1e3 * loops[decks.HEAVY_400.name].load_regulation(LOAD_STEP)
 
     # Input pair's share of the random offset

@@ -83,8 +83,9 @@ def core_deck(point, divider, header, netlist, folder, noise=False):
     At DC the loop is closed through an exact divider ratio and a 1 GH choke,
     so the operating point is the regulator's own, and a current source draws
     the divider's current. In AC the choke is open, 100 F brings VFB onto FB
-    and 100 F ties VOUT to VHOLD down to 0.1 Hz, so every AC run sees the amplifier open from FB
-    and the output held. Three AC runs drive VOUT, VDD and FB in turn.
+    and 100 F ties VOUT to VHOLD down to 0.1 Hz, so every AC run sees the
+    amplifier open from FB and the output held. Three AC runs drive VOUT, VDD
+    and FB in turn.
     """
     tag = point.name
     ratio, current = divider

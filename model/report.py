@@ -7,8 +7,16 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .decks import POINTS
-from .measure import MeasureError
+from .measure import MeasureError, read_raw
+
+# Window of a system bench waveform read after its start, and its line grid
+SETTLED_START = 0.5e-6
+LINE_START = 1.0e-6
+LINE_STOP = 2.0e-6
+LINE_STEP = 10e-12
 
 # Figure, label and unit of the per-point table
 POINT_ROWS = [
@@ -72,7 +80,31 @@ def system_figures(log):
     return found
 
 
-def ripple_table(record, system):
+def system_wave(raw):
+    """Settled peak to peak and the 25 and 100 MHz lines of a system bench VOUT.
+
+    The lines are taken over 1 to 2 us, 25 periods of the aggressor's pattern.
+    """
+    time, traces = read_raw(raw, ["v(vout)"])
+    vout = traces["v(vout)"].real
+    settled = vout[time >= SETTLED_START]
+    if settled.size < 100 or time[-1] < LINE_STOP * (1 - 1e-6):
+        raise MeasureError(f"{raw}: the run does not reach {LINE_STOP * 1e6:g} us")
+    grid = LINE_START + LINE_STEP * np.arange(int(round((LINE_STOP - LINE_START) / LINE_STEP)))
+    samples = np.interp(grid, time, vout)
+    coefficients = np.fft.rfft(samples - samples.mean()) / samples.size
+    freq = np.fft.rfftfreq(samples.size, LINE_STEP)
+    lines = {mhz: 2 * abs(coefficients[np.argmin(abs(freq - mhz * 1e6))]) for mhz in (25, 100)}
+    return np.ptp(settled), lines
+
+
+def model_line(record, name, mhz):
+    freq = np.array(record["freq"])
+    index = int(np.argmin(abs(freq - mhz * 1e6)))
+    return 2 * record["ranges"][name]["vout"][index]
+
+
+def ripple_table(record, system, wave=None):
     figures = record["figures"]
     transistor_pp = 1e3 * (system["vmax"] - system["vmin"])
     transistor_vdd = 1e3 * (system["vddmax"] - system["vddmin"])
@@ -84,6 +116,12 @@ def ripple_table(record, system):
         ("VOUT ripple, aggressor and driver, light", "mV", f"{figures['light_total_pp_mv']:.3f}",
          f"{transistor_pp:.3f}"),
     ]
+    if wave is not None:
+        settled, lines = wave
+        rows.append(("VOUT ripple, system bench after 0.5 us", "mV", "", f"{1e3 * settled:.3f}"))
+        for mhz in (25, 100):
+            rows.append((f"VOUT line at {mhz} MHz, aggressor, light", "uV",
+                         f"{1e6 * model_line(record, 'light', mhz):.1f}", f"{1e6 * lines[mhz]:.1f}"))
     for name, label in (("light", "light, 2 mA"), ("heavy", "heavy, 10 mA")):
         for mhz in (1, 25, 100):
             rows.append((f"PSRR at {mhz} MHz, {label}", "dB", f"{figures[f'{name}_psrr_{mhz}m_db']:.1f}",
@@ -136,13 +174,14 @@ def main(argv):
     try:
         if argv[:1] == ["model"] and len(argv) == 2:
             print(model_table(read_figures(argv[1])))
-        elif argv[:1] == ["ripple"] and len(argv) == 4:
+        elif argv[:1] == ["ripple"] and len(argv) in (4, 5):
             record = read_figures(argv[1])
-            print(ripple_table(record, system_figures(argv[2])))
+            wave = system_wave(argv[4]) if len(argv) == 5 else None
+            print(ripple_table(record, system_figures(argv[2]), wave))
             ripple_plot(record, argv[3])
             print(f"\nplot: {argv[3]}")
         else:
-            print("usage: python -m model.report model FIT.json | ripple RIPPLE.json SYSTEM.log PLOT.png",
+            print("usage: python -m model.report model FIT.json | ripple RIPPLE.json SYSTEM.log PLOT.png [SYSTEM.raw]",
                   file=sys.stderr)
             return 2
     except (MeasureError, OSError, KeyError, ValueError) as error:

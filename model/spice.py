@@ -15,9 +15,6 @@ FAILURES = re.compile(
     re.IGNORECASE,
 )
 
-# Lines that carry one of the words above without any fault
-HARMLESS = re.compile(r"^(Note|Warning): .*|.*errors? = 0.*", re.IGNORECASE)
-
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -42,7 +39,7 @@ def run(deck_text, folder, name, minutes=10):
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {result.returncode} (see {log})")
     for line in text.splitlines():
-        if FAILURES.search(line) and not HARMLESS.match(line.strip()):
+        if FAILURES.search(line):
             raise MeasureError(f"{name}: {line.strip()} (see {log})")
 
     printed = {}

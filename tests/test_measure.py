@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import spice
 from model.fit import FitError, fit_rational
 from model.measure import MeasureError, crossover, pole_frequency, read_raw, value_at, worst
 
@@ -29,8 +30,7 @@ def rc_raw(tmp_path_factory):
 # ------------------------------------------------------------------------------
 
 # T(s) = A0 / ((1 + s/w1)(1 + s/w2)), A0 = 1000, poles at 1 kHz and 1 MHz.
-# |T| = 1 where x = (f/1 kHz)^2 solves x(1 + x/1e6) ... solved in closed form
-# below, and the margin is 180 - atan(f/f1) - atan(f/f2).
+# |T| = 1 is a quadratic in f^2, and the margin is 180 - atan(f/f1) - atan(f/f2).
 GAIN = 1000.0
 POLE1 = 1e3
 POLE2 = 1e6
@@ -174,3 +174,19 @@ def test_garbled_and_missing_raw_fail(tmp_path):
 def test_missing_trace_fails(rc_raw):
     with pytest.raises(MeasureError):
         read_raw(rc_raw, ["v(in)"])
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+
+def test_run_returns_printed_figures(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet ratio = v(b)/v(a)\nprint ratio\n.endc\n.end\n"
+    assert spice.run(deck, tmp_path, "good")["ratio"] == pytest.approx(0.75, rel=1e-9)
+
+
+def test_run_with_an_ngspice_error_fails(tmp_path):
+    deck = "* broken\nV1 a 0 1\nM1 a a 0 0 nosuchmodel\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(MeasureError):
+        spice.run(deck, tmp_path, "broken")
