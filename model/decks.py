@@ -47,9 +47,9 @@ def _head(title, header, netlist, extra=()):
 def _pins(heavy):
     # Control lines high sit on the VDD node, as the decoder's outputs do, so
     # that the switches' gates carry the supply ripple in the AC runs.
-    high = {"hv": heavy, "hvb": 1 - heavy}
+    ranges = {"hv": heavy, "hvb": 1 - heavy}
     lines = ["VON   on    vdd  0", "VONB  onb   0    0"]
-    for name, state in high.items():
+    for name, state in ranges.items():
         lines.append(f"V{name.upper():<4} {name:<5} {'vdd ' if state else '0   '} 0")
     controls = "\n".join(lines)
     return f"""

@@ -33,7 +33,7 @@ The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range
 
 ## 3 Fitted parameters
 
-The tables below come from `signoff sim signoff/wavrail.toml model --corner CORNER`, the command behind `make model CORNER=CORNER`, with wr_core extracted and the other blocks as schematics. Each took 66 to 95 s. The first table gives the heavy range at 10 mA and 600 mV, the worse setting for rejection at every corner.
+The tables below come from `signoff sim signoff/wavrail.toml model --corner CORNER`, the command behind `make model CORNER=CORNER`, with wr_core extracted and the other blocks as schematics. Each took 51 to 95 s. The first table gives the heavy range at 10 mA and 600 mV, the worse setting for rejection at every corner.
 
 | Parameter, heavy, 10 mA, 600 mV | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 |
 |---|---|---|---|
@@ -147,6 +147,8 @@ tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail
 | Phase margin, model | 63.4° | 28.4° |
 | Systematic input offset, model | −0.39 mV | −1.35 mV |
 
+The stability bench on the patched copy also reads pm_light_noload of 31.2° at ss_1v08_m40 and 29.8° at ff_1v32_85 (extracted), so the row fails at all three corners.
+
 ## 8 Scope
 
-The model is linear about each operating point and holds only at the four points that it is fitted at. Its noise leaves out the pass array, the bleed and the load sink, and its random offset counts the input pair alone. The ripple bench has no row, is not run in CI, and was run at tt_1v20_27 only. The whole `signoff run`, and the planted fault through it at all three corners, were not run here; the fault's row was shown failing at tt_1v20_27 alone.
+The model is linear about each operating point and holds only at the four points that it is fitted at. Its noise leaves out the pass array, the bleed and the load sink, and its random offset counts the input pair alone. The ripple bench has no row, is not run in CI, and was run at tt_1v20_27 only. The whole `signoff run`, and its faults check, were not run here; the fault's row was shown failing with `signoff sim` on a patched copy of the tree.
