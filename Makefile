@@ -206,18 +206,54 @@ datasheet: ctrl core
 	  signoff sim $(CONFIG) {} --corner $(TYP) --samples 0
 	signoff sim $(CONFIG) enlow --samples 0 -j 2
 	$(MAKE) --no-print-directory ripple AGG=clk100m
-	$(PYTHON_EXE) scripts/datasheet.py
+	$(PYTHON) scripts/datasheet.py
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# make model fits the model at one corner from its block runs and prints its
+# figures beside the transistor PSRR; make ripple predicts the output ripple
+# from a logic aggressor at the typical corner and sets it beside the system
+# bench, which it runs first if its log is missing (about 15 minutes).
+# SYSTEM_RAW may name a raw file of the system bench's VOUT, whose settled
+# ripple and aggressor lines are then added to the table.
+PYTHON     ?= $(or $(PYTHON_EXE),python3)
+CORNER     ?= $(TYP)
+AGG        ?= clk100m
+MODEL_RUNS := build/model
+SYSTEM_LOG := $(MODEL_RUNS)/system/spec/system/$(TYP)/run.log
+SYSTEM_RAW ?=
+
+.PHONY: model ripple pytest
+
+model: ctrl core
+	PYTHON_EXE=$(PYTHON) signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUNS)/$(CORNER)
+	$(PYTHON) -m model.report model $(MODEL_RUNS)/$(CORNER)/spec/model/$(CORNER)/fit.json
+
+ripple: ctrl core $(SYSTEM_LOG)
+	AGG=$(AGG) PYTHON_EXE=$(PYTHON) signoff sim $(CONFIG) ripple --corner $(TYP) --out $(MODEL_RUNS)/ripple_$(AGG)
+	$(PYTHON) -m model.report ripple $(MODEL_RUNS)/ripple_$(AGG)/spec/ripple/$(TYP)/ripple.json \
+	  $(SYSTEM_LOG) $(MODEL_RUNS)/ripple.png $(SYSTEM_RAW) > $(MODEL_RUNS)/ripple.txt
+	cat $(MODEL_RUNS)/ripple.txt
+
+$(SYSTEM_LOG): | ctrl core
+	signoff sim $(CONFIG) system --corner $(TYP) --out $(MODEL_RUNS)/system
+
+pytest:
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
 # What CI runs: the decoder and the core are built, the rule script and its
-# known cases run, then the drawn core's configuration and the regulator's.
+# known cases run, the measurement tests run, then the drawn core's
+# configuration and the regulator's.
 # Both sign-offs run even when the first fails.
 CORE_CONFIG := signoff/wr_core.toml
 
-test: ctrl core rules rules-test
+test: ctrl core rules rules-test pytest
 	@status=0; \
 	signoff run $(CORE_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \

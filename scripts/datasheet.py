@@ -436,8 +436,10 @@ def main():
         f"in the light range at 2.5 mA.\n\n.. image:: {noise_png}\n\n")
     (PLOTS / "ripple.png").write_bytes(ripple_png.read_bytes())
     text.append(f"The model's prediction of the output ripple from the clocked-logic aggressor, beside the "
-                f"system bench's transistor ripple, is given below (``make ripple AGG=clk100m``).\n\n"
-                f"{ripple}\n\n.. image:: plots/ripple.png\n\n")
+                f"system bench's transistor ripple, is given below (``make ripple AGG=clk100m``, model, and the "
+                f"system bench at {TYPICAL}, extracted core).\n\n"
+                "::\n\n" + "\n".join("    " + line for line in ripple.splitlines()) +
+                "\n\n.. image:: plots/ripple.png\n\n")
     text.append("The layout of the drawn core, from ``make layout-png``, is given below.\n\n"
                 ".. image:: wr_core_layout.png\n\n")
 

@@ -35,7 +35,7 @@ The 600 mV setting is the worse one at every corner. The table gives its figures
 
 At 400 mV the same runs gave A_dd of −4.59, −3.13 and −5.82 dB, Z/r_o of −7.24, −6.13 and −8.23 dB, and |1 + T| of 8.99, 9.62 and 8.32 dB at tt, ss and ff. A_dd and Z/r_o at 100 kHz lie within 0.1 dB of their 1 MHz values, and T(100 kHz) is 25.1 to 25.4 dB at 600 mV.
 
-Three points follow. First, Z/r_o is three quarters of A_dd, and the two terms are within 20° of each other, so they add. Second, ε measured directly and ε implied by the two benches agree, so the split is consistent. Third, |1 + T| at 1 MHz is 5.3 to 6.0 dB at 600 mV rather than the 2·sin(PM/2) of about 1 that holds at crossover, because the heavy loop crosses near 1.8 MHz. For 15 dB at ss_1v08_m40 A_dd has to fall to 0.355 (−9.0 dB), about half of its first-cut value. The quotient |1 + T| / A_dd of psrr_open reads 0.4 to 0.5 dB below the psrr bench at every corner in the first cut, and 0.7 to 1.3 dB below it after the attempts, so the split is slightly pessimistic.
+Three points follow. First, Z/r_o is three quarters of A_dd, and the two terms are within 20° of each other, so they add. Second, ε measured directly and ε implied by the two benches agree, so the split is consistent. Third, |1 + T| at 1 MHz is 5.3 to 6.0 dB at 600 mV rather than the 2·sin(PM/2) of about 1 that holds at crossover, because the heavy loop crosses near 1.8 MHz. For 15 dB at ss_1v08_m40 A_dd has to fall to 0.355 (−9.0 dB), about half of its first-cut value. The quotient |1 + T| / A_dd of psrr_open reads 0.4 to 0.5 dB below the psrr bench at every corner in the first cut, and 0.7 to 1.3 dB below it after the attempts, so the split is slightly pessimistic. These are schematic figures. On the extracted core the quotient reads 6.4 dB below the psrr bench at 400 mV and 3.2 dB below it at 600 mV at tt_1v20_27, because psrr_open holds FB still and so leaves out the supply current that the core couples into FB, about 123 fF from VDD on the extracted core against 102 fF on the schematic (model bench, tt_1v20_27). The model of the regulator includes that path (wavrail small-signal model, section 1).
 
 An operating point of the psrr_open deck at ss_1v08_m40 at 600 mV, printing device parameters (not kept as a bench), shows where ε comes from. At 100 kHz the driver's gate-source swing is 1.57 % of the ripple, and the driver's current, 1.29 mS times that swing, equals what the sinks draw from VG (18.4 µS in the heavy sink and 1.8 µS in the light sink). ε is therefore set by the sinks' conductance against the driver's gm, and the capacitance on VG adds the rest at 1 MHz.
 
