@@ -18,27 +18,31 @@ The diagram has no pacing between wr_ctrl and the pass array, because none is bu
 
 ## 1 Results
 
-The table below gives figures from `signoff run signoff/wavrail.toml` (the clean run of its faults check, on this circuit), with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. doc/crossings.rst and doc/design_review.rst give the crossings and the block runs.
+The table below gives the worst figure of every row of the specification. The analog rows come from `signoff run signoff/wavrail.toml` in the clean-clone CI run of the drawn core, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. The model, logic and flow rows come from the bench named beside them. doc/crossings.rst, doc/design_review.rst and doc/datasheet.rst give the crossings, the block runs and the curves.
 
-| Row | Limit | Result (extracted core) | Where | Bench |
-|---|---|---|---|---|
-| Output error before trim, 30 mismatch samples | at most 3 % | 1.19 % | ff_1v32_85 sample 14 | accuracy |
-| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.061 mV | ff_1v32_85 | loadreg |
-| PSRR at DC, heavy, 10 mA | at least 45 dB | 63.3 dB | ff_1v32_85 | psrr |
-| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 41.5 dB | ss_1v08_m40 | psrr |
-| Phase margin, light, no load | at least 45 deg | 62.7 deg | ss_1v08_m40 | stability |
-| Phase margin, light, 2.5 mA | at least 45 deg | 61.8 deg | ff_1v32_85 | stability |
-| Phase margin, heavy, 2.5 mA | at least 45 deg | 59.3 deg | ss_1v08_m40 | stability |
-| Phase margin, heavy, 20 mA | at least 45 deg | 47.6 deg | ff_1v32_85 | stability |
-| Ground current, light, no load, 600 mV | at most 70 uA | 42.7 uA | tt_1v20_27 | iq |
-| Start-up from a 10 us supply ramp | at most 2000 us | 24.0 us | ss_1v08_m40 | startup |
-| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.24 % | tt_1v20_27 | system |
-| PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | ss_1v08_m40 | psrr |
-| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 517.9 mV | ff_1v32_85 | rangestep |
+| Row | Limit | Result | View | Where | Bench |
+|---|---|---|---|---|---|
+| Output error before trim, 30 mismatch samples | at most 3 % | 1.19 % | extracted core | ff_1v32_85 sample 14 | accuracy |
+| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.061 mV | extracted core | ff_1v32_85 | loadreg |
+| PSRR at DC, heavy, 10 mA | at least 45 dB | 63.3 dB | extracted core | ff_1v32_85 | psrr |
+| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 41.5 dB | extracted core | ss_1v08_m40 | psrr |
+| Phase margin, light, no load | at least 45 deg | 62.7 deg | extracted core | ss_1v08_m40 | stability |
+| Phase margin, light, 2.5 mA | at least 45 deg | 61.8 deg | extracted core | ff_1v32_85 | stability |
+| Phase margin, heavy, 2.5 mA | at least 45 deg | 59.3 deg | extracted core | ss_1v08_m40 | stability |
+| Phase margin, heavy, 20 mA | at least 45 deg | 47.6 deg | extracted core | ff_1v32_85 | stability |
+| Ground current, light, no load, 600 mV | at most 70 uA | 42.7 uA | extracted core | tt_1v20_27 | iq |
+| Start-up from a 10 us supply ramp | at most 2000 us | 24.0 us | extracted core | ss_1v08_m40 | startup |
+| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.24 % | extracted core | tt_1v20_27 | system |
+| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.076 dB | model against extracted core | tt_1v20_27 | model |
+| Mismatches of the decoder's testbench | 0 | 0 | RTL and gate netlist | Icarus | logic |
+| Unknown outputs after reset | 0 | 0 | RTL and gate netlist | Icarus | logic |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 2.346 ns | routed netlist | slow | flow |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.230 ns | routed netlist | fast | flow |
+| Detailed-route violations | 0 | 0 | routed netlist | | flow |
+| PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | extracted core | ss_1v08_m40 | psrr |
+| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 517.9 mV | extracted core | ff_1v32_85 | rangestep |
 
-The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault); doc/layout.md describes the layout and its plot.
-
-Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The model, logic and flow figures come from `signoff sim signoff/wavrail.toml model`, `logic` and `flow` on this circuit. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
@@ -46,19 +50,32 @@ wr_core, the amplifier with the pass array and its switches, is drawn by one Mag
 
 ![wr_core layout](doc/wr_core_layout.png)
 
+The control decoder wr_ctrl goes through the stock OpenROAD flow on its own (doc/flow.md), and its plot is doc/wr_ctrl_layout.png.
+
 ## 3 Use
 
-Two commands do all set-up on a fresh machine.
+The commands below build and check the design. `make test` is what CI runs.
 
 | Command | What it does |
 |---|---|
 | `make typ` | the whole regulator on transistors at tt_1v20_27, five levels in both ranges at both ends of each range |
 | `make typ LEVEL=3 RANGE=heavy ILOAD=10m` | one operating point: output, error, ground current and supply current |
-| `make test` | what CI runs: the decoder's synthesis, the drawn core and its rule script, then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
+| `make corners` | every bench at the three corners (`VIEW=schematic` simulates the core's schematic instead of its extraction) |
+| `make mc` | the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set) |
+| `make core` | the drawn core's GDS from layout/wr_core.tcl |
+| `make drc` | the kit's KLayout deck on the core, on one thread |
+| `make lvs` | Magic extraction and netgen against the spice/ schematics |
+| `make pex` | Magic extraction with wire capacitance |
+| `make model CORNER=ss_1v08_m40` | the model fitted from block simulations at one corner, and its agreement with the transistors |
+| `make ripple AGG=clk100m` | the model's prediction of the output ripple from the clocked-logic aggressor, beside the transistor ripple |
+| `make datasheet` | doc/datasheet.rst and its plots in doc/plots/ |
+| `make logic` | the decoder's testbench and reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the decoder, with its slack and route figures |
+| `make test` | the decoder, the drawn core and its rule script, pytest, then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
 
-`make corners` runs every bench at the three corners, and `make mc` runs the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set). `make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. doc/crossings.rst gives their figures.
+`make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. `make datasheet` reads the specification table of the last `make test` and the runs of the last `make crossings`, and stops if either is missing.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python parts use numpy, scipy, control, spicelib, matplotlib and pytest, which .ci/run installs with pip into build/venv beside the kit's klayout module. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 4 Layout of the sources
 
@@ -66,10 +83,12 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level wavrail.spice |
 | rtl/ | the control decoder wr_ctrl in SystemVerilog |
-| scripts/ | synthesis of the decoder and its conversion to a SPICE netlist, the data pattern generator |
-| benches/ | plain ngspice decks, one a bench, and the bench circuits in benches/lib/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| model/ | the Python model, its fit from block simulations and the measurement code |
+| scripts/ | synthesis of the decoder, the flow script, the datasheet generator, the layout's helpers and the data pattern generator |
+| flow/ | the decoder's configuration and constraints for the stock flow |
+| benches/ | plain ngspice decks, one a bench, the bench circuits in benches/lib/, the datasheet's curves in benches/datasheet/ and the decoder's testbenches in benches/rtl/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, run outside CI |
 | layout/ | the Magic script of wr_core and its extraction script |
-| tests/ | planted faults in tests/faults/, small layouts for the rule script in tests/cases/ |
-| doc/ | design review table, design failures and the crossings |
+| tests/ | pytest tests, planted faults in tests/faults/, small layouts and raw files in tests/cases/ |
+| doc/ | datasheet, design review, design failures, crossings, layout, model, logic and flow notes |
