@@ -84,7 +84,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | spice/ | one hand-written subcircuit a block, and the top level wavrail.spice |
 | rtl/ | the control decoder wr_ctrl in SystemVerilog |
 | model/ | the Python model, its fit from block simulations and the measurement code |
-| scripts/ | synthesis of the decoder, the flow script, the datasheet generator, the layout's helpers and the data pattern generator |
+| scripts/ | synthesis of the decoder, the flow script, the datasheet generator, the layout's flattening, extraction, rule and plot scripts, and the data pattern generator |
 | flow/ | the decoder's configuration and constraints for the stock flow |
 | benches/ | plain ngspice decks, one a bench, the bench circuits in benches/lib/, the datasheet's curves in benches/datasheet/ and the decoder's testbenches in benches/rtl/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
