@@ -86,3 +86,7 @@ A fourth attempt must first give the operating point a clean start. The nodes he
 ## 13 Control logic core too narrow for the platform's power grid
 
 The first floorplan of wr_ctrl in the stock OpenROAD flow sized the core from a utilization of 30 %, which gave a core about 23 um wide for the 161 um2 of synthesised cells. The flow then stopped in its power grid step with PDN-0185, because the platform's grid places its TopMetal1 straps at an offset of 13.6 um with 40 um of strap width in all, and needs a core at least 54 um wide. A 50 um core failed the same way. The core is now fixed at 60 um by 60 um inside a 95 um die, with the platform's grid unchanged, and the flow routes it with no violation (flow bench).
+
+## 14 hv driven beyond its cell's load
+
+The decoder's own synthesis drove hv from an sg13g2_inv_1. hv switches the two bleed legs, the gate switches of fourteen slices and the amplifier's range switches, about 0.5 pF across the drawn core, while the slow Liberty allows sg13g2_inv_1 at most 0.3 pF. The flow's constraints showed it, and its routed netlist had buffered the net, so the netlist that the benches simulate differed from the routed one in drive. The synthesis script now maps that inverter to an sg13g2_inv_4, which may drive 1.2 pF. The typ bench at tt_1v20_27 (level 3, heavy, 10 mA) gave the same figures before and after, and the decoder's testbench and reset test still read 0.
