@@ -203,3 +203,43 @@ Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracte
      - 1
      - 46,938
      - 925
+
+5 Findings of later work
+========================
+
+The model, the control logic's flow and the datasheet's curves gave the further cases below. Each is a finding of a run, not of the plan review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Figure
+   * - L1
+     - hv is driven by an sg13g2_inv_1 with about 0.5 pF of switch gates, above the 0.3 pF that the slow Liberty allows.
+     - minor
+     - hv is driven by an sg13g2_inv_4 (Design failures, entry 14).
+     - flow bench; typ bench at tt_1v20_27; logic bench
+     - typ figures unchanged; setup slack 2.346 ns, hold slack 0.230 ns (flow, routed netlist)
+   * - L2
+     - psrr_open holds FB still in AC, so its quotient |1 + T| / A_dd leaves out the supply current that the core couples into FB and reads 6.4 and 3.2 dB below the psrr bench at 400 and 600 mV on the extracted core.
+     - minor (diagnostic bench only)
+     - The model carries the path from VDD into FB, about 123 fF on the extracted core.
+     - model bench at every corner (CI)
+     - model_agreement 0.076 dB worst (tt_1v20_27), against 3 dB
+   * - L3
+     - The power grid of the stock flow needs a core at least 54 um wide, and the first floorplans of the decoder stopped with PDN-0185.
+     - minor
+     - Core of 60 by 60 um in a 95 um die (Design failures, entry 13).
+     - flow bench
+     - 0 route violations
+   * - L4
+     - A full load step keeps VOUT within 3 % only with slow edges, because the light loop crosses over near 20 to 50 kHz on 100 pF.
+     - serious for fast loads, none for the rows
+     - None in the circuit. The datasheet states the slowest edges as a limit of use.
+     - ds_loadstep bench at tt_1v20_27 (extracted core)
+     - within 15 mV with edges of 100 ms (light, 0 to 2.5 mA) and 10 us (heavy, 2.5 to 20 mA); 15.3 mV with 30 ms light edges
