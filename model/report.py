@@ -141,7 +141,7 @@ def ripple_plot(record, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (spectrum, time) = plt.subplots(2, 1, figsize=(8, 7))
+    figure, (spectrum, time) = plt.subplots(2, 1, figsize=(6.4, 5.6))
     # Lines of the spectrum only, up to the top of the AC runs
     freq = [value / 1e6 for value in record["freq"]]
     vdd = record["vdd"]
@@ -167,7 +167,7 @@ def ripple_plot(record, path):
     time.grid(True, alpha=0.3)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=80)
 
 
 def main(argv):

@@ -84,6 +84,16 @@ def figures(bench, corner):
     return values
 
 
+def command_figures(path):
+    """Every 'name = number' line of a command bench's log."""
+    values = {}
+    for line in need(path).read_text().splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
 def wave(bench, name, trace, corner=TYPICAL):
     raw = RawRead(str(need(run_dir(bench, corner) / name)))
     axis = raw.get_trace_names()[0]
@@ -426,7 +436,7 @@ def main():
     range_png = plot_pair("ds_range", 1, ["v(rng)", "v(vout)"], ["2.5 mA"], "range.png", ["RANGE (V)", "VOUT (V)"])
     text.append(f"A range change at 2.5 mA, heavy to light at 5 us and back at 65 us, is given below (ds_range "
                 f"bench). The range handover is not paced, so VOUT leaves its setting in both directions "
-                f"(section 8).\n\n.. image:: {range_png}\n\n")
+                f"(section 9).\n\n.. image:: {range_png}\n\n")
     noise_png = plot_noise()
     text.append(
         f"The output noise density is given below (ds_noise bench). It is an estimate from ngspice's .noise "
@@ -438,15 +448,44 @@ def main():
     text.append(f"The model's prediction of the output ripple from the clocked-logic aggressor, beside the "
                 f"system bench's transistor ripple, is given below (``make ripple AGG=clk100m``, model, and the "
                 f"system bench at {TYPICAL}, extracted core).\n\n"
-                "::\n\n" + "\n".join("    " + line for line in ripple.splitlines()) +
+                "::\n\n" + "\n".join("    " + line for line in ripple.splitlines() if not line.startswith("plot:")) +
                 "\n\n.. image:: plots/ripple.png\n\n")
     text.append("The layout of the drawn core, from ``make layout-png``, is given below.\n\n"
                 ".. image:: wr_core_layout.png\n\n")
 
+    # Model
+    model = {c: command_figures(spec_csv.parent / "model" / c / "command.log") for c in CORNERS}
+    model_rows = []
+    for label, key, digits in (
+            ("PSRR at 100 kHz, 400 mV, model (dB)", "psrr_100k_model_400_db", 3),
+            ("PSRR at 100 kHz, 400 mV, transistors (dB)", "psrr_100k_transistor_400_db", 3),
+            ("PSRR at 100 kHz, 600 mV, model (dB)", "psrr_100k_model_600_db", 3),
+            ("PSRR at 100 kHz, 600 mV, transistors (dB)", "psrr_100k_transistor_600_db", 3),
+            ("Model error, worse setting (dB)", "psrr_100k_error_db", 2),
+            ("Heavy loop crossover, 10 mA, 600 mV (MHz)", "heavy_10m_600_fu_hz", 3),
+            ("Heavy phase margin, 10 mA, 600 mV (deg)", "heavy_10m_600_pm_deg", 3),
+            ("Light loop crossover, no load, 400 mV (kHz)", "light_0_400_fu_hz", 3),
+            ("Light phase margin, no load, 400 mV (deg)", "light_0_400_pm_deg", 3),
+            ("Output noise estimate, heavy, 10 mA, 10 Hz to 10 MHz (uV rms)", "heavy_10m_400_noise_est_uvrms", 3),
+            ("Output noise estimate, light, 2 mA, 10 Hz to 10 MHz (uV rms)", "light_2m_400_noise_est_uvrms", 3)):
+        scale = 1e-6 if key.endswith("fu_hz") and key.startswith("heavy") else 1e-3 if key.endswith("fu_hz") else 1
+        cells = []
+        for corner in CORNERS:
+            if key not in model[corner]:
+                raise Missing(f"the model bench at {corner} printed no {key}")
+            cells.append(fmt(model[corner][key] * scale, digits))
+        model_rows.append([label] + cells)
+    text.append(heading(8, "Model"))
+    text.append(table(["Figure"] + CORNERS, model_rows,
+        "The Python model in model/ is fitted at each corner from block simulations with the extracted core "
+        "(the model bench of the sign-off run above) and compared with the whole regulator on transistors. "
+        "The table gives its main figures. The noise figures are estimates from ngspice's .noise of the "
+        "amplifier and the divider, and leave out the pass array, the bleed and the load."))
+
     # Limits of use
     range_row = rows.get("range_step", [])
     range_worst = max((float(r["value"]) for r in range_row), default=float("nan"))
-    text.append(heading(8, "Limits of use"))
+    text.append(heading(9, "Limits of use"))
     light_edge = fastest["light"]
     heavy_edge = fastest["heavy"]
     text.append(
