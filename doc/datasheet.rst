@@ -92,7 +92,7 @@ The figures hold over the conditions below. The sign-off corners are tt_1v20_27,
 3 Specification
 ===============
 
-The table below gives every row of the specification with its worst figure over the three corners and, for the accuracy row, over 30 fixed-seed mismatch samples at each corner. The figures come from ``signoff run signoff/wavrail.toml`` (values.csv).
+The table below gives every row of the specification with its worst figure over the three corners and, for the accuracy row, over 30 fixed-seed mismatch samples at each corner. The figures come from ``signoff run signoff/wavrail.toml`` (build/signoff/wavrail/spec/values.csv).
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +177,7 @@ The table below gives every row of the specification with its worst figure over 
    * - range_step
      - largest VOUT excursion when RANGE switches either way at 2.5 mA, 500 mV setting
      - at most 40 mV
-     - 518 mV
+     - 513 mV
      - ff_1v32_85
      - extracted core
      - unmet (stretch)
@@ -198,52 +198,52 @@ The table below gives every row of the specification with its worst figure over 
    * - startup
      - from the start of a 10 us ramp of the VDD source to VOUT within 3% of setting for good; worst of light range at no load and heavy range at 20 mA, 600 mV setting
      - at most 2000 us
-     - 24.0 us
+     - 23.9 us
      - ss_1v08_m40
      - extracted core
      - met
    * - model_agreement
      - |model PSRR - transistor PSRR| at 100 kHz, heavy range, 10 mA, model fitted from block simulations at the same corner
      - at most 3 dB
-     - none
-     - 
+     - 0.0759 dB
+     - tt_1v20_27
      - model against extracted core
-     - not measured in this run
+     - met
    * - logic_bench
      - mismatches of the self-checking bench over every input combination
      - at most 0
-     - none
-     - 
+     - 0
+     - tt_1v20_27
      - RTL and gate netlist
-     - not measured in this run
+     - met
    * - logic_reset
      - outputs left unknown by the reset test in Icarus
      - at most 0
-     - none
-     - 
+     - 0
+     - tt_1v20_27
      - RTL and gate netlist
-     - not measured in this run
+     - met
    * - flow_setup
      - worst setup slack of the routed control logic at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - none
-     - 
+     - 2.35 ns
+     - tt_1v20_27
      - routed netlist
-     - not measured in this run
+     - met
    * - flow_hold
      - worst hold slack of the routed control logic at the slow and fast corners with a 5% derate
      - at least 0 ns
-     - none
-     - 
+     - 0.230 ns
+     - tt_1v20_27
      - routed netlist
-     - not measured in this run
+     - met
    * - flow_route
      - detailed-route violations left in the routed control logic
      - at most 0
-     - none
-     - 
+     - 0
+     - tt_1v20_27
      - routed netlist
-     - not measured in this run
+     - met
 
 4 Crossings
 ===========
@@ -455,9 +455,28 @@ The output noise density is given below (ds_noise bench). It is an estimate from
 
 .. image:: plots/noise.png
 
-The model's prediction of the output ripple from the clocked-logic aggressor, beside the system bench's transistor ripple, is given below (``make ripple AGG=clk100m``).
+The model's prediction of the output ripple from the clocked-logic aggressor, beside the system bench's transistor ripple, is given below (``make ripple AGG=clk100m``, model, and the system bench at tt_1v20_27, extracted core).
 
-(stub)
+::
+
+    Ripple from clk100m at tt_1v20_27: model against transistors
+    
+    Transistor ripple is the system bench's VOUT and VDD peak to peak over its whole 2 us run;
+    transistor PSRR is the whole regulator's AC run in the ripple bench.
+    
+    figure                                          unit       model  transistor
+    VDD ripple, peak to peak                        mV         24.88       25.61
+    VOUT ripple from the aggressor, light, 2 mA     uV        1653.2            
+    VOUT ripple from the aggressor, heavy, 10 mA    uV        5161.2            
+    VOUT ripple from the driver, light              mV         0.358            
+    VOUT ripple, aggressor and driver, light        mV         1.857       4.563
+    PSRR at 1 MHz, light, 2 mA                      dB           9.0         9.1
+    PSRR at 25 MHz, light, 2 mA                     dB          13.4        13.5
+    PSRR at 100 MHz, light, 2 mA                    dB          22.6        22.7
+    PSRR at 1 MHz, heavy, 10 mA                     dB          32.4        32.3
+    PSRR at 25 MHz, heavy, 10 mA                    dB           9.7         9.7
+    PSRR at 100 MHz, heavy, 10 mA                   dB          13.0        13.1
+    
 
 .. image:: plots/ripple.png
 
@@ -466,11 +485,68 @@ The layout of the drawn core, from ``make layout-png``, is given below.
 .. image:: wr_core_layout.png
 
 
-8 Limits of use
+8 Model
+=======
+
+The Python model in model/ is fitted at each corner from block simulations with the extracted core (the model bench of the sign-off run above) and compared with the whole regulator on transistors. The table gives its main figures. The noise figures are estimates from ngspice's .noise of the amplifier and the divider, and leave out the pass array, the bleed and the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27
+     - ss_1v08_m40
+     - ff_1v32_85
+   * - PSRR at 100 kHz, 400 mV, model (dB)
+     - 56.1
+     - 51.1
+     - 65.5
+   * - PSRR at 100 kHz, 400 mV, transistors (dB)
+     - 56.2
+     - 51.1
+     - 65.4
+   * - PSRR at 100 kHz, 600 mV, model (dB)
+     - 45.5
+     - 41.5
+     - 51.7
+   * - PSRR at 100 kHz, 600 mV, transistors (dB)
+     - 45.5
+     - 41.5
+     - 51.6
+   * - Model error, worse setting (dB)
+     - 0.076
+     - 0.028
+     - 0.054
+   * - Heavy loop crossover, 10 mA, 600 mV (MHz)
+     - 1.85
+     - 2.04
+     - 1.68
+   * - Heavy phase margin, 10 mA, 600 mV (deg)
+     - 65.7
+     - 69.5
+     - 62.9
+   * - Light loop crossover, no load, 400 mV (kHz)
+     - 23.0
+     - 20.9
+     - 23.0
+   * - Light phase margin, no load, 400 mV (deg)
+     - 63.4
+     - 63.0
+     - 66.6
+   * - Output noise estimate, heavy, 10 mA, 10 Hz to 10 MHz (uV rms)
+     - 294
+     - 256
+     - 312
+   * - Output noise estimate, light, 2 mA, 10 Hz to 10 MHz (uV rms)
+     - 515
+     - 410
+     - 622
+
+9 Limits of use
 ===============
 
 The light range closes its loop at a few tens of kilohertz, so above its crossover it passes supply ripple to the output with little rejection (3.19 dB at 100 kHz and 2.5 mA, ds_psrr bench). The heavy range is the one for a noisy rail.
 
 The output capacitor carries a load change until the loop answers, so loads must change no faster than 100 ms for a full step in the light range and 10 us in the heavy range to stay within 3 % (ds_loadstep bench, section 7).
 
-A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads 518 mV (sign-off run, extracted core). Going light, the two slices left on carry a sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while the light loop needs tens of microseconds. Going heavy, fourteen slices join at the light gate voltage. Three paced handovers were tried on the schematic, and the best reached 168.5 mV at tt_1v20_27 and 237.8 mV at ff_1v32_85, held back by the charge that the amplifier's own range change puts on VG. RANGE should therefore change only with the load at its least.
+A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads 513 mV (sign-off run, extracted core). Going light, the two slices left on carry a sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while the light loop needs tens of microseconds. Going heavy, fourteen slices join at the light gate voltage. Three paced handovers were tried on the schematic, and the best reached 168.5 mV at tt_1v20_27 and 237.8 mV at ff_1v32_85, held back by the charge that the amplifier's own range change puts on VG. RANGE should therefore change only with the load at its least.

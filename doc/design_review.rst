@@ -46,13 +46,13 @@ The plan was reviewed before any design work, and each serious finding was fixed
      - serious
      - Timed from the start of a 10 us ramp of the VDD source; every bench source sits above the corner's vdd by the drop at its load.
      - startup bench at every corner (CI)
-     - 24.0 us worst (ss_1v08_m40)
+     - 23.9 us worst (ss_1v08_m40)
    * - R6
      - A system bench that spans the light loop's settling needs about 5e5 time points, over 25 minutes extracted, and the CI sum left out planted faults.
      - serious
      - The system bench starts from the operating point with the aggressor powered and toggles for 2 us. Faults aim at short benches.
      - each bench timed once at ss_1v08_m40 in the CI run, section 4
-     - whole CI 42 min on a clean clone, of which the wavrail check 1923 s, above the 30 min aim; the system bench alone 925 s at ss_1v08_m40
+     - whole CI 41.5 min on a clean clone, of which the spec check of signoff/wavrail.toml 2289 s, above the 30 min aim; the system bench alone 1152 s at ss_1v08_m40
 
 2 Cases of the second review
 ============================
@@ -74,7 +74,7 @@ After the first transistor cut, a second reading of the plan found the range-cha
      - serious for range changes under load, none for the binding rows
      - Open after three attempts. range_step stays on the pending list as a stretch row with its best figure.
      - rangestep bench, both directions, every corner (CI)
-     - this circuit 500.1, 500.2 and 517.9 mV (tt, ss, ff); best attempt 168.5 mV (tt_1v20_27) and 237.8 mV (ff_1v32_85), no figure at ss_1v08_m40, against 40 mV
+     - this circuit 500.1, 500.2 and 512.6 mV (tt, ss, ff); best attempt 168.5 mV (tt_1v20_27) and 237.8 mV (ff_1v32_85), no figure at ss_1v08_m40, against 40 mV
    * - T1
      - A slice whose VDD tie and gate switch follow one ramp conducts through both for microseconds at ff_1v32_85, so fourteen slices push more than the 80 uA sink into VG.
      - serious for a paced handover
@@ -104,7 +104,7 @@ After the first transistor cut, a second reading of the plan found the range-cha
      - serious for a paced handover
      - In this circuit every slice follows the range from the first moment, so the case does not arise. An attempt must preset its pacing to RANGE while EN is low.
      - startup bench, heavy range at 20 mA and light at no load, every corner (CI)
-     - 24.0 us worst (ss_1v08_m40), against 2000 us
+     - 23.9 us worst (ss_1v08_m40), against 2000 us
 
 3 Crossings
 ===========
@@ -162,7 +162,7 @@ Each block's shortest bench ran once at the six crossings of the specification's
 4 Bench time
 ============
 
-Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracted core, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The whole CI run took 42 minutes, of which the check of signoff/wavrail.toml took 1923 s, so CI misses its 30-minute aim. The system bench is the longest single run.
+Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracted core, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The whole CI run took 41.5 minutes, of which the spec check of signoff/wavrail.toml took 2289 s and its faults check 135 s, so CI misses its 30-minute aim. The system bench is the longest single run.
 
 .. list-table::
    :header-rows: 1
@@ -174,35 +174,47 @@ Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracte
    * - accuracy
      - 30 samples, 20 operating points each
      - none
-     - 94 a sample (83 to 114)
+     - 92 a sample (77 to 112)
    * - loadreg
      - 1
      - none
-     - 7
+     - 8
    * - psrr
      - 1
      - none
-     - 9
+     - 10
    * - stability
      - 1, ten loop-gain pairs
      - none
-     - 68
+     - 130
    * - iq
      - 1 at tt_1v20_27 only
      - 2,008
-     - 16 (tt_1v20_27)
+     - 22 (tt_1v20_27)
    * - rangestep
      - 1
-     - 6,696
-     - 57
+     - 6,698
+     - 78
    * - startup
      - 1, two ramps
-     - 30,571
-     - 210
+     - 30,564
+     - 300
    * - system
      - 1
-     - 46,938
-     - 925
+     - 46,956
+     - 1152
+   * - model
+     - 1, its block runs and the psrr case
+     - none
+     - 77
+   * - logic
+     - once, no corner
+     - none
+     - under 1
+   * - flow
+     - once, no corner
+     - none
+     - 55
 
 5 Findings of later work
 ========================

@@ -18,7 +18,7 @@ The diagram has no pacing between wr_ctrl and the pass array, because none is bu
 
 ## 1 Results
 
-The table below gives the worst figure of every row of the specification. The analog rows come from `signoff run signoff/wavrail.toml` in the clean-clone CI run of the drawn core, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. The model, logic and flow rows come from the bench named beside them. doc/crossings.rst, doc/design_review.rst and doc/datasheet.rst give the crossings, the block runs and the curves.
+The table below gives the worst figure of every row of the specification. The analog rows come from `signoff run signoff/wavrail.toml` in the clean-clone CI run of the drawn core, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. doc/crossings.rst, doc/design_review.rst and doc/datasheet.rst give the crossings, the block runs and the curves.
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The table below gives the worst figure of every row of the specification. The an
 | Phase margin, heavy, 2.5 mA | at least 45 deg | 59.3 deg | extracted core | ss_1v08_m40 | stability |
 | Phase margin, heavy, 20 mA | at least 45 deg | 47.6 deg | extracted core | ff_1v32_85 | stability |
 | Ground current, light, no load, 600 mV | at most 70 uA | 42.7 uA | extracted core | tt_1v20_27 | iq |
-| Start-up from a 10 us supply ramp | at most 2000 us | 24.0 us | extracted core | ss_1v08_m40 | startup |
+| Start-up from a 10 us supply ramp | at most 2000 us | 23.9 us | extracted core | ss_1v08_m40 | startup |
 | Deviation while powering the driver under clk100m ripple | at most 3 % | 1.24 % | extracted core | tt_1v20_27 | system |
 | Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.076 dB | model against extracted core | tt_1v20_27 | model |
 | Mismatches of the decoder's testbench | 0 | 0 | RTL and gate netlist | Icarus | logic |
@@ -40,9 +40,9 @@ The table below gives the worst figure of every row of the specification. The an
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.230 ns | routed netlist | fast | flow |
 | Detailed-route violations | 0 | 0 | routed netlist | | flow |
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | extracted core | ss_1v08_m40 | psrr |
-| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 517.9 mV | extracted core | ff_1v32_85 | rangestep |
+| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 512.6 mV | extracted core | ff_1v32_85 | rangestep |
 
-The model, logic and flow figures come from `signoff sim signoff/wavrail.toml model`, `logic` and `flow` on this circuit. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The model, logic and flow rows come from the same run, through the model, logic and flow benches. The run took 41.5 minutes in all, above the 30 minutes that CI aims at. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
