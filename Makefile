@@ -188,9 +188,10 @@ flow:
 
 flow-png: doc/wr_ctrl_layout.png
 
-doc/wr_ctrl_layout.png: build/flow/flow.done scripts/flow_png.py
-	klayout -zz -r scripts/flow_png.py \
-	  -rd gds=build/flow/results/ihp-sg13g2/wr_ctrl/base/6_final.gds -rd png=$@
+# Drawn 600 pixels wide, because the block is small.
+doc/wr_ctrl_layout.png: build/flow/flow.done scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py \
+	  -rd gds=build/flow/results/ihp-sg13g2/wr_ctrl/base/6_final.gds -rd png=$@ -rd width=600 -rd margin=2
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -74,20 +74,10 @@ def cases(bench, count, corner=TYPICAL):
     return [found[k] for k in range(count)]
 
 
-def figures(bench, corner):
+def figures(log):
     """Every 'name = number' line of a run's log."""
     values = {}
-    for line in run_log(bench, corner).splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def command_figures(path):
-    """Every 'name = number' line of a command bench's log."""
-    values = {}
-    for line in need(path).read_text().splitlines():
+    for line in need(log).read_text().splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
             values[match.group(1)] = float(match.group(2))
@@ -268,7 +258,7 @@ def main():
     loop = cases("ds_loop", 4)
     noise = cases("ds_noise", 2)
     supply = cases("ds_supply", 2)
-    enlow = {corner: figures("enlow", corner) for corner in CORNERS}
+    enlow = {corner: figures(run_dir("enlow", corner) / "run.log") for corner in CORNERS}
     crossing = {}
     for bench in ["loadreg", "accuracy", "psrr", "stability", "startup"]:
         for row, records in values(BUILD / "crossings" / bench / "spec" / "values.csv").items():
@@ -454,7 +444,7 @@ def main():
                 ".. image:: wr_core_layout.png\n\n")
 
     # Model
-    model = {c: command_figures(spec_csv.parent / "model" / c / "command.log") for c in CORNERS}
+    model = {c: figures(spec_csv.parent / "model" / c / "command.log") for c in CORNERS}
     model_rows = []
     for label, key, digits in (
             ("PSRR at 100 kHz, 400 mV, model (dB)", "psrr_100k_model_400_db", 3),

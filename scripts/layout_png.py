@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# layout_png.py -- picture of the drawn core for the documents
+# layout_png.py -- picture of a layout for the documents
 # ------------------------------------------------------------------------------
 
 # Run as: klayout -zz -r scripts/layout_png.py -rd gds=IN.gds -rd png=OUT.png
+#         [-rd width=PIXELS] [-rd margin=MICRONS]
 # The kit's layer properties give the colours; the picture is drawn from the
 # GDS alone and names no run.
 
@@ -10,7 +11,8 @@ import os
 
 import pya
 
-WIDTH_PX = 1400
+width_px = int(globals().get("width", 1400))
+margin_um = float(globals().get("margin", 5))
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -23,8 +25,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-box = view.active_cellview().cell.dbbox().enlarged(5, 5)
-height_px = int(WIDTH_PX * box.height() / box.width()) + 1
+box = view.active_cellview().cell.dbbox().enlarged(margin_um, margin_um)
+height_px = int(width_px * box.height() / box.width()) + 1
 view.zoom_box(box)
-view.save_image(png, WIDTH_PX, height_px)
-print(f"layout_png: {png} {WIDTH_PX}x{height_px}")
+view.save_image(png, width_px, height_px)
+print(f"layout_png: {png} {width_px}x{height_px}")

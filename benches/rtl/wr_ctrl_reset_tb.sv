@@ -20,17 +20,7 @@ module wr_ctrl_reset_tb;
     logic [4:0] sel;
     logic [4:0] selb;
 
-    wr_ctrl dut (
-        .en          (en),
-        .range_heavy (range_heavy),
-        .level       (level),
-        .on          (on),
-        .onb         (onb),
-        .hv          (hv),
-        .hvb         (hvb),
-        .sel         (sel),
-        .selb        (selb)
-    );
+    wr_ctrl dut (.*);
 
     // Count of output bits that are neither 0 nor 1
     function automatic int unknown_bits(string name, logic [4:0] value, int width);

@@ -23,17 +23,7 @@ module wr_ctrl_tb;
     int checks   = 0;
     int changes  = 0;
 
-    wr_ctrl dut (
-        .en          (en),
-        .range_heavy (range_heavy),
-        .level       (level),
-        .on          (on),
-        .onb         (onb),
-        .hv          (hv),
-        .hvb         (hvb),
-        .sel         (sel),
-        .selb        (selb)
-    );
+    wr_ctrl dut (.*);
 
     // ------------------------------------------------------------------------------
     // Reference model
