@@ -162,7 +162,7 @@ Each block's shortest bench ran once at the six crossings of the specification's
 4 Bench time
 ============
 
-Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracted core, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The whole CI run took 41.5 minutes, of which the spec check of signoff/wavrail.toml took 2289 s and its faults check 135 s, so CI misses its 30-minute aim. The system bench is the longest single run.
+Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracted core, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The whole CI run took 41.5 minutes, of which the spec check of signoff/wavrail.toml took 2289 s and its faults check 135 s, so CI misses its 30-minute aim. A later clean-clone run, after changes to scripts and documents only, gave the same figures in 38.5 minutes (spec check 2131 s, faults check 124 s). The system bench is the longest single run.
 
 .. list-table::
    :header-rows: 1

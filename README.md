@@ -42,7 +42,7 @@ The table below gives the worst figure of every row of the specification. The an
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | extracted core | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 512.6 mV | extracted core | ff_1v32_85 | rangestep |
 
-The model, logic and flow rows come from the same run, through the model, logic and flow benches. The run took 41.5 minutes in all, above the 30 minutes that CI aims at. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The model, logic and flow rows come from the same run, through the model, logic and flow benches. That run took 41.5 minutes in all, and a later clean-clone run, after changes to scripts and documents only, gave the same figures in 38.5 minutes. Both are above the 30 minutes that CI aims at. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
