@@ -46,8 +46,8 @@ XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.6
 XN6H X     D1H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
 XN4H D2H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
 XN5H D5H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
-XP7H D5H   D5H   VDD  VDD sg13_lv_pmos w=16u l=4u  ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u   ; V_SG of the driver, so D5H sits at X
-XP8H X     D5H   VDD  VDD sg13_lv_pmos w=16u l=4u  ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u   ; 64 um2 for offset
+XP7H D5H   D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; driver's current density, so D5H sits at X
+XP8H X     D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; short, mirror pole near 50 MHz
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -64,7 +64,7 @@ XNHP NBH   HVB   NB   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd
 XNHO NBH   HVB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the heavy sink off
 
 * Compensation
-XRZ  VG    ZC    VSS  rppd w=1u l=6u b=0                                                       ; 1.8 kohm puts the zero near the heavy output pole
+XRZ  VG    ZC    VSS  rppd w=1u l=12u b=0                                                      ; 3.2 kohm, heavy zero near 4 MHz for phase at 20 mA
 XCH1 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
 XCH2 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
 XCH3 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
