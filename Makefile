@@ -145,7 +145,9 @@ drc: $(CORE_GDS)
 	  echo "drc: $$count errors ($$report)" && test "$$count" -eq 0
 
 # Wire estimates (CW...) and inline comments leave the schematic copy, and
-# shorted dummies (drain, gate and source on one net) the layout's.
+# shorted dummies (drain, gate and source on one net) the layout's. netgen
+# can end "Circuits match uniquely" and still report property or pin errors
+# above or below that line, so any such line fails the match.
 lvs: $(CORE_GDS)
 	rm -rf build/lvs && mkdir -p build/lvs
 	sed -e 's/;.*//' -e '/^CW/d' $(CORE_SPICE) > build/lvs/schematic.spice
@@ -154,8 +156,14 @@ lvs: $(CORE_GDS)
 	awk '!(/^X/ && $$2 == $$3 && $$3 == $$4)' build/lvs/wr_core.spice > build/lvs/layout.spice
 	cd build/lvs && netgen -batch lvs "layout.spice wr_core" "schematic.spice wr_core" \
 	  $(NETGEN_SET) lvs.report > netgen.log 2>&1
-	@grep -q "Final result: Circuits match uniquely" build/lvs/lvs.report && echo "lvs: match" || \
-	  { grep -i "final result\|mismatch" build/lvs/lvs.report | head; echo "lvs: no match"; exit 1; }
+	@report=build/lvs/lvs.report; \
+	if grep -q "^Final result: Circuits match uniquely\.$$" $$report && \
+	   ! grep -Eiq "property errors|mismatch|pin matching|do not match" $$report; then \
+	  echo "lvs: match"; \
+	else \
+	  grep -Ei "final result|property errors|mismatch|pin matching" $$report | head; \
+	  echo "lvs: no match"; exit 1; \
+	fi
 
 pex: $(CORE_GDS)
 	rm -rf build/pex && mkdir -p build/pex
