@@ -6,10 +6,30 @@
 # generators; every wire below is drawn by hand on a fixed layer plan: Metal1
 # fingers, Metal2 device straps, Metal3 drops from rows below a channel,
 # Metal5 drops from rows above it, Metal4 channel tracks, Metal5 and
-# TopMetal1 for the Miller array.
+# TopMetal1 for the Miller array. The load path (VDD, VOUT and the bleed's
+# VSS) has its own straps and via arrays, sized for its current.
 
 set out_dir  [pwd]
 set repo_dir [file dirname [file dirname [file normalize [info script]]]]
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+# Sizes that follow the schematics, in um; w is per finger. A size change in
+# spice/ is one edit here.
+set size [dict create \
+    pass_w         6      pass_l         0.3    pass_fingers   20 \
+    rz_w           1      rz_l           6 \
+    miller_side    57.7   miller_heavy   3      miller_light   3 \
+    bleed_rw       10     bleed_rl       7 \
+    bleed_w        10     bleed_l        0.13   bleed_fingers  8 \
+]
+
+proc size {key} {
+    global size
+    return [dict get $size $key]
+}
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -61,6 +81,40 @@ proc stack {from to x y {along vert} {padx 0.2}} {
             rect m$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
     }
+}
+
+# Two cuts a level, one above the other, from Metal(from) to Metal(to): the
+# stack of one pass finger.
+proc pair_stack {from to x y} {
+    for {set k $from} {$k < $to} {incr k} {
+        at [expr {$x - 0.1}] [expr {$y - 0.32}] [expr {$x + 0.1}] [expr {$y + 0.32}]
+        paint via$k
+        if {$k == 1} {
+            rect m1 [expr {$x - 0.105}] [expr {$y - 0.37}] [expr {$x + 0.105}] [expr {$y + 0.37}]
+        }
+        foreach layer [list $k [expr {$k + 1}]] {
+            if {$layer > 1} {
+                rect m$layer [expr {$x - 0.15}] [expr {$y - 0.37}] [expr {$x + 0.15}] [expr {$y + 0.37}]
+            }
+        }
+    }
+}
+
+# A via region of width by height centred at (x, y) between Metal(k) and
+# Metal(k+1), with its metal pads; Magic fills it with as many cuts as fit.
+# TopVia1 needs 0.32 um more of TopMetal1 around its region.
+proc via_array {k x y width height} {
+    set hx [expr {$width / 2.0}]
+    set hy [expr {$height / 2.0}]
+    at [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    paint via$k
+    set lower [expr {$k <= 4 ? 0.1 : 0.0}]
+    set upper [expr {$k <= 4 ? 0.1 : ($k == 5 ? 0.32 : 0.0)}]
+    rect m$k [expr {$x - $hx - $lower}] [expr {$y - $hy - $lower}] \
+             [expr {$x + $hx + $lower}] [expr {$y + $hy + $lower}]
+    set top [expr {$k + 1}]
+    rect m$top [expr {$x - $hx - $upper}] [expr {$y - $hy - $upper}] \
+               [expr {$x + $hx + $upper}] [expr {$y + $hy + $upper}]
 }
 
 proc label_port {name layer x y} {
@@ -278,6 +332,7 @@ proc connect {cname name term net {barwidth 0.3}} {
     set ty [track_y $cname $net]
     set layer [droplayer $name]
     vwire m$layer $x $y $ty 0.3
+    if {$layer == 5} { lappend ::metal5_drops [list $cname $x $y $ty] }
     if {$layer == 3} {
         stack 3 4 $x $ty
     } else {
@@ -320,24 +375,13 @@ proc draw_tracks {cname {reach {}}} {
     }
 }
 
-# Place devices left to right from x0 with a fixed gap, at row height y. No
-# device may cover a keep-out x (a riser passes there): it moves past it.
-proc row {x0 y side gap specs {keepout {}}} {
+# Place devices left to right from x0 with a fixed gap, at row height y.
+proc row {x0 y side gap specs} {
     set x $x0
     foreach spec $specs {
         lassign $spec name type w l nf rot
         if {$rot eq ""} { set rot 0 }
         device $name $type $w $l $nf $x $y $side left $rot
-        foreach k $keepout {
-            if {$k > $x - 2.5 && $k < $x + 2 * [d $name hw] + 2.5} {
-                set shift [expr {$k + 3.0 - $x}]
-                select cell $name
-                move e [grid $shift]
-                select clear
-                dict set ::dev $name x [expr {[d $name x] + $shift}]
-                set x [expr {$x + $shift}]
-            }
-        }
         set x [expr {$x + 2 * [d $name hw] + $gap}]
     }
     return $x
@@ -375,19 +419,20 @@ proc row_right {names} {
 # Amplifier
 # ------------------------------------------------------------------------------
 
-# Pairs and mirrors are split in halves and placed A B B A between dummies.
-proc ota {keepout} {
+# Pairs and mirrors are split in halves and placed A B B A between dummies,
+# each group contiguous at one gap.
+proc ota {} {
     global dev ota_nets
 
-    set nrow {
+    set nrow [subst {
         {DNL1 nmos 4 20 1} {N3La nmos 4 20 1} {N6La nmos 1 20 1} {N4La nmos 4 20 1} {N5La nmos 1 20 1}
         {N5Lb nmos 1 20 1} {N4Lb nmos 4 20 1} {N6Lb nmos 1 20 1} {N3Lb nmos 4 20 1} {DNL2 nmos 4 20 1}
         {DNH1 nmos 1 8 1}  {N3Ha nmos 1 8 1}  {N6Ha nmos 1 8 1}  {N4Ha nmos 1 8 1}  {N5Ha nmos 1 8 1}
         {N5Hb nmos 1 8 1}  {N4Hb nmos 1 8 1}  {N6Hb nmos 1 8 1}  {N3Hb nmos 1 8 1}  {DNH2 nmos 1 8 1}
         {NSL nmos 3.2 4 1} {NSH nmos 10 8 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
         {TLG nmos 1 0.13 1} {THG nmos 1 0.13 1} {CSN nmos 2 0.13 2} {CLX nmos 1 0.13 1}
-        {RZ rppd 1 6 1} {RB rppd 10 7 1} {MB nmos 10 0.13 8} {RB2 rppd 10 7 1} {MB2 nmos 10 0.13 8}
-    }
+        {RZ rppd [size rz_w] [size rz_l] 1}
+    }]
     set prow {
         {TLD pmos 2 4 1} {TL pmos 2 4 1} {TLO pmos 1 0.13 1} {TLH pmos 1 0.13 1}
         {THD pmos 8 2 1} {TH pmos 8 2 1} {THO pmos 1 0.13 1}
@@ -398,13 +443,13 @@ proc ota {keepout} {
         {PD pmos 5 0.3 16} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
     }
     set gap 2.0
-    set nright [row 0 0 up $gap $nrow $keepout]
+    set nright [row 0 0 up $gap $nrow]
     set nnames [lmap s $nrow {lindex $s 0}]
     set pright [row 0 0 down $gap $prow]
     set pnames [lmap s $prow {lindex $s 0}]
 
     # Channel between the rows
-    set ota_nets {{VSS 1.0} {BLEED 1.0} {BLEED2 1.0} {VOUT 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
+    set ota_nets {{VSS 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
                   D1L D2L D5L D1H D2H D5H X VG ZC CL VREF FB {VDD 1.0}}
     set base [expr {[row_top $nnames] + 2.0}]
     set chtop [channel ota $base $ota_nets]
@@ -419,8 +464,7 @@ proc ota {keepout} {
         N3Hb {D1H D1H VSS VSS}  DNH2 {VSS VSS VSS VSS}
         NSL {VG NB VSS VSS}     NSH {VG NBH VSS VSS}   NHN {NBH HV NB VSS}    NHO {NBH HVB VSS VSS}
         TLG {TAILL HV VSS VSS}  THG {TAILH HVB VSS VSS} CSN {CL HVB ZC VSS}   CLX {CL HV X VSS}
-        RZ {ZC VG}              RB {BLEED VOUT}        MB {BLEED HV VSS VSS}
-        RB2 {BLEED2 VOUT}       MB2 {BLEED2 HV VSS VSS}
+        RZ {ZC VG}
         TLD {TLREF TLREF VDD VDD} TL {TAILL TLREF VDD VDD} TLO {TLREF ON VDD VDD} TLH {TLREF HVB VDD VDD}
         THD {THREF THREF VDD VDD} TH {TAILH THREF VDD VDD} THO {THREF HV VDD VDD}
         DPL1 {VDD VDD VDD VDD}  P1La {D1L VREF TAILL VDD} P2La {D2L FB TAILL VDD} P2Lb {D2L FB TAILL VDD}
@@ -434,8 +478,7 @@ proc ota {keepout} {
         PD {VG X VDD VDD}       NHP {NBH HVB NB VDD}   CSP {CL HV ZC VDD}
     }
     dict for {name list} $nets {
-        set bar [expr {$name in {RB MB RB2 MB2} ? 1.0 : 0.3}]
-        wire_device ota $name $list $bar
+        wire_device ota $name $list
     }
     return [list [expr {max($nright, $pright)}] [row_top $pnames] [row_bottom $nnames] $base $chtop]
 }
@@ -444,23 +487,17 @@ proc ota {keepout} {
 # Pass slice
 # ------------------------------------------------------------------------------
 
-# Paint a via region and the metal pads a stack of wide vias needs.
-proc wide_via {k x y size} {
-    set h [expr {$size / 2.0}]
-    at [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    paint via$k
-    set pad [expr {$k == 5 ? $h + 0.32 : ($k == 6 ? $h : $h + 0.1)}]
-    set lower [expr {$k == 5 ? $h : $pad}]
-    rect m$k [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
-    set upper [expr {$k + 1}]
-    rect m$upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-}
-
 # Switches below, the pass device above, one channel between. The VSS, VG and
-# VDD tracks, the VOUT strap on Metal3, the pass device's Metal2 straps and the
+# VDD tracks, the pass device's Metal2 straps, the VOUT strap on Metal3 and the
 # supply straps on TopMetal1 (VDD) and TopMetal2 (VOUT) run the full width, so
 # neighbouring slices join by abutment. Control lines leave on Metal5 stubs at
 # the bottom edge.
+#
+# Load path: every source finger has its own two-cut stack to a 0.5 um Metal5
+# drop and one TopVia1 into the VDD strap; every drain finger a two-cut stack
+# and a Metal3 drop into the VOUT strap, which two via arrays take up to
+# TopMetal2. The gate leaves on the middle (drain) finger, between two source
+# drops.
 proc slice {} {
     global dev chan slice_width slice_pins slice_tracks
     load wr_core_slice
@@ -475,7 +512,7 @@ proc slice {} {
     set base [expr {[row_top $snames] + 2.0}]
     set vdd_y [channel slice $base [concat $pins {VSS GATE VG {VDD 1.2}}]]
 
-    device MP pmos 6 0.3 20 0 0 down
+    device MP pmos [size pass_w] [size pass_l] [size pass_fingers] 0 0 down
     set width [expr {max(2 * [d MP hw], $sright) + 2.0}]
     set slice_width $width
     lift MP [expr {$vdd_y + 2.5 - [row_bottom MP]}]
@@ -488,7 +525,7 @@ proc slice {} {
     connect slice MP G GATE
     connect slice MP B VDD
 
-    # Pass device straps
+    # Pass device straps and finger stacks
     set x  [d MP x]
     set y  [d MP y]
     set nf [d MP nf]
@@ -499,35 +536,31 @@ proc slice {} {
     rect m2 0 [expr {$yd - 0.5}] $width [expr {$yd + 0.5}]
     rect m2 0 [expr {$ys - 0.5}] $width [expr {$ys + 0.5}]
     rect m3 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
-    set outer {}
     for {set k 0} {$k <= $nf} {incr k} {
         set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         if {$k % 2 == 0} {
-            stack 1 2 $fx $yd vert 0.13
-            stack 2 3 $fx $yd
+            pair_stack 1 3 $fx $yd
             vwire m3 $fx $yd $vout_y 0.3
         } else {
-            stack 1 2 $fx $ys vert 0.13
-            if {abs($fx - $x) > 1.5} {
-                stack 2 5 $fx $ys
-                vwire m5 $fx $ys $vdd_y 0.3
-                at [expr {$fx - 0.1}] [expr {$vdd_y - 0.1}] [expr {$fx + 0.1}] [expr {$vdd_y + 0.1}]
-                paint via4
-                if {$k == 1 || $k == $nf - 1} { lappend outer $fx }
-            }
+            pair_stack 1 5 $fx $ys
+            vwire m5 $fx $ys $vdd_y 0.5
+            via_array 5 $fx $vdd_y 0.62 0.62
+            at [expr {$fx - 0.1}] [expr {$vdd_y - 0.1}] [expr {$fx + 0.1}] [expr {$vdd_y + 0.1}]
+            paint via4
         }
     }
 
     # Supply straps: VDD on TopMetal1 over the channel, VOUT on TopMetal2
-    # over the VOUT strap, each fed at two points of every slice.
-    rect m6 0 [expr {$vdd_y - 2.0}] $width [expr {$vdd_y + 2.0}]
-    foreach fx $outer { wide_via 5 $fx $vdd_y 0.62 }
-    rect m7 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
-    foreach fx [list [expr {$width * 0.25}] [expr {$width * 0.75}]] {
-        wide_via 3 $fx $vout_y 1.0
-        wide_via 4 $fx $vout_y 1.0
-        wide_via 5 $fx $vout_y 1.5
-        wide_via 6 $fx $vout_y 1.9
+    # over the VOUT strap, which two via arrays of the slice feed. Their
+    # centres sit on the 5 nm grid, so each array keeps its drawn size.
+    rect m6 0 [expr {$vdd_y - 4.0}] $width [expr {$vdd_y + 4.0}]
+    rect m7 0 [expr {$vout_y - 4.0}] $width [expr {$vout_y + 4.0}]
+    foreach fraction {0.25 0.75} {
+        set fx [expr {round($width * $fraction / 0.005) * 0.005}]
+        via_array 3 $fx $vout_y 2.0 2.0
+        via_array 4 $fx $vout_y 2.0 2.0
+        via_array 5 $fx $vout_y 2.4 2.4
+        via_array 6 $fx $vout_y 6.0 4.0
     }
 
     # Tracks
@@ -554,7 +587,7 @@ proc slice {} {
         hwire m4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [track_y slice $net] 0.3
     }
     set slice_tracks [dict create VSS [track_y slice VSS] VG [track_y slice VG] VDD $vdd_y \
-        VOUT $vout_y bottom $bottom top [expr {$vout_y + 2.0}] \
+        VOUT $vout_y bottom $bottom top [expr {$vout_y + 4.0}] \
         GATE [list [tcl::mathfunc::min {*}[dict get $chan slice GATE xs]] [track_y slice GATE]]]
 }
 
@@ -562,39 +595,49 @@ proc slice {} {
 # Miller array
 # ------------------------------------------------------------------------------
 
-# Six 57.7 um units in two rows of three: the light units (CL) in the bottom
-# row, the heavy ones (ZC) in the top row. The bottom plates on Metal5 are
-# bridged into one X plate, each row's top plates on TopMetal1, and every net
-# leaves on the left edge.
+# Units in two rows: the light units (CL) in the bottom row, the heavy ones
+# (ZC) in the top row, from the left. The bottom plates on Metal5 are bridged
+# into one X plate, each row's top plates on TopMetal1, and every net leaves
+# on the left edge.
 proc miller {x0 y0} {
-    set pitch 61.0
-    set units {CL0 0 0 CL  CL1 1 0 CL  CL2 2 0 CL  CH1 0 1 ZC  CH2 1 1 ZC  CH3 2 1 ZC}
-    foreach {name col rw net} $units {
-        set cx [expr {$x0 + $pitch * ($col + 0.5)}]
-        set cy [expr {$y0 + $pitch * ($rw + 0.5)}]
-        at 0 0 0 0
-        magic::gencell sg13g2::cap_cmim $name w 57.7 l 57.7 wmax 75 lmax 75
-        select cell $name
-        set bb [box values]
-        move to [grid [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
-                [grid [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
-        select clear
+    set side  [size miller_side]
+    set pitch [expr {$side + 3.3}]
+    set counts [list CL [size miller_light] ZC [size miller_heavy]]
+    set columns [expr {max([size miller_light], [size miller_heavy])}]
+    set rw 0
+    dict for {net count} $counts {
+        for {set col 0} {$col < $count} {incr col} {
+            set name [expr {$net eq "CL" ? "CL$col" : "CH[expr {$col + 1}]"}]
+            set cx [expr {$x0 + $pitch * ($col + 0.5)}]
+            set cy [expr {$y0 + $pitch * ($rw + 0.5)}]
+            at 0 0 0 0
+            magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75
+            select cell $name
+            set bb [box values]
+            move to [grid [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
+                    [grid [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
+            select clear
+        }
+        dict set last $net [expr {$x0 + $pitch * ($count - 0.5)}]
+        incr rw
     }
 
     set c0 [expr {$x0 + $pitch * 0.5}]
-    set c1 [expr {$x0 + $pitch * 1.5}]
-    set c2 [expr {$x0 + $pitch * 2.5}]
+    set cend [expr {$x0 + $pitch * ($columns - 0.5)}]
     set r0 [expr {$y0 + $pitch * 0.5}]
     set r1 [expr {$y0 + $pitch * 1.5}]
 
     # Bottom plate bridges
-    hwire m5 $c0 $c2 $r0 5.0
-    hwire m5 $c0 $c2 $r1 5.0
-    foreach cx [list $c0 $c1 $c2] { vwire m5 $cx $r0 $r1 5.0 }
+    hwire m5 $c0 [dict get $last CL] $r0 5.0
+    hwire m5 $c0 [dict get $last ZC] $r1 5.0
+    for {set col 0} {$col < $columns} {incr col} {
+        set cx [expr {$x0 + $pitch * ($col + 0.5)}]
+        if {$col < [size miller_light] && $col < [size miller_heavy]} { vwire m5 $cx $r0 $r1 5.0 }
+    }
 
     # Top plate bridges, one row a net
-    hwire m6 $c0 $c2 $r0 3.0
-    hwire m6 $c0 $c2 $r1 3.0
+    hwire m6 $c0 [dict get $last CL] $r0 3.0
+    hwire m6 $c0 [dict get $last ZC] $r1 3.0
 
     # Exits on the left edge
     set exits {}
@@ -604,23 +647,94 @@ proc miller {x0 y0} {
     dict set exits X [list $xx $xm]
     foreach net {CL ZC} xe [list [expr {$x0 - 7.0}] [expr {$x0 - 11.0}]] ye [list $r0 $r1] {
         hwire m6 $xe $c0 $ye 3.0
-        wide_via 5 $xe $ye 1.5
+        via_array 5 $xe $ye 1.5 1.5
         dict set exits $net [list $xe $ye]
     }
     return $exits
 }
 
 # ------------------------------------------------------------------------------
+# Bleed
+# ------------------------------------------------------------------------------
+
+# The bleed resistor above its switch, in a cell of its own whose origin is the
+# centre of the VOUT via arrays. Every level from the resistor's head to
+# TopMetal2 has at least 20 cuts (4 mA at 0.2 mA a cut). The switch's fingers
+# carry Metal2 strips, drains up into a plate that meets the resistor's lower
+# head and sources down into the VSS bus, with Via1 cuts along each strip.
+# The gate leaves at the lower left end of its bar, clear of the bus.
+proc bleed {} {
+    global bleed_box bleed_gate bleed_bus
+    load wr_core_bleed
+
+    via_array 2 0 0 2.3 2.3
+    via_array 3 0 0 2.3 2.3
+    via_array 4 0 0 2.3 2.3
+    via_array 5 0 0 4.2 4.2
+    via_array 6 0 0 10.0 8.0
+
+    # Resistor, its upper head under the arrays
+    set head 2.0
+    device RB rppd [size bleed_rw] [size bleed_rl] 1 0 0 up
+    set ry [expr {[d RB hh] - 0.37}]
+    set rb_y [expr {-$head - $ry}]
+    lift RB $rb_y
+    set half [expr {[size bleed_rw] / 2.0 - 0.05}]
+    rect m2 [expr {-$half}] [expr {-$head - 0.2}] $half 1.25
+
+    # Switch
+    device MB nmos [size bleed_w] [size bleed_l] [size bleed_fingers] 0 0 up
+    set mb_y [expr {$rb_y - [d RB hh] - 1.5 - [d MB hh]}]
+    lift MB $mb_y
+    set nf    [d MB nf]
+    set pitch [expr {[d MB l] + 0.38}]
+    set edge  [expr {[d MB w] / 2.0}]
+    set low_head [expr {$rb_y - $ry}]
+    rect m2 [expr {-$half}] [expr {$mb_y + $edge}] $half [expr {$low_head + 0.2}]
+    set first [expr {-($nf / 2.0) * $pitch}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set fx [expr {$first + $k * $pitch}]
+        set sign [expr {$k % 2 == 0 ? 1 : -1}]
+        set inner [expr {$mb_y + $sign * 0.3}]
+        set outer [expr {$mb_y + $sign * $edge}]
+        rect m2 [expr {$fx - 0.13}] $inner [expr {$fx + 0.13}] $outer
+        at [expr {$fx - 0.1}] [expr {$mb_y + $sign * 0.4}] [expr {$fx + 0.1}] [expr {$mb_y + $sign * ($edge - 0.2)}]
+        paint via1
+    }
+
+    # VSS bus below, tied to the guard ring along its lower side
+    set bus_left [expr {$first + $pitch - 0.07}]
+    set right [expr {max([d RB hw], 5.0)}]
+    set bus_top [expr {$mb_y - $edge}]
+    set bus_bottom [expr {$bus_top - 4.5}]
+    rect m2 $bus_left $bus_bottom $right $bus_top
+    set ring_y [expr {$mb_y - $edge - 0.67}]
+    foreach fx {0.0 1.0 2.0} { stack 1 2 $fx $ring_y horz }
+
+    # Gate
+    set gy [expr {$mb_y - $edge - 0.22}]
+    stack 1 2 $first $gy horz 0.13
+    set gx [expr {$first - 0.6}]
+    hwire m2 $gx $first $gy 0.3
+    stack 2 3 $gx $gy
+
+    select top cell
+    set bleed_box [box values]
+    set bleed_gate [list $gx $gy]
+    set bleed_bus [list $right [expr {($bus_top + $bus_bottom) / 2.0}] [expr {$bus_top - $bus_bottom}]]
+}
+
+# ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
 
-proc place_slice {inst x y} {
-    global slice_box
+# Place an instance of a cell so that the cell's origin lands at (x, y).
+proc place_cell {cell inst box x y} {
     at 0 0 0 0
-    getcell wr_core_slice
+    getcell $cell
     identify $inst
     select cell $inst
-    move to [format %.3fum [expr {$x + [lindex $slice_box 0]}]] [format %.3fum [expr {$y + [lindex $slice_box 1]}]]
+    move to [format %.3fum [expr {$x + [lindex $box 0]}]] [format %.3fum [expr {$y + [lindex $box 1]}]]
     select clear
 }
 
@@ -632,33 +746,50 @@ proc m5_to_track {x y1 ty} {
     rect m5 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
 }
 
-proc m3_to_track {x y1 ty} {
-    vwire m3 $x $y1 $ty 0.3
-    stack 3 4 $x $ty
+# One closed ring of tap diffusion with a row of contacts and Metal1 on it,
+# centred on the outline x1 y1 x2 y2; an N-well ring also gets its well.
+proc tap_ring {kind x1 y1 x2 y2} {
+    set sides [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] \
+                    [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign $side ax ay bx by
+        if {$kind eq "nwell"} { rect nwell [expr {$ax - 1.0}] [expr {$ay - 1.0}] [expr {$bx + 1.0}] [expr {$by + 1.0}] }
+        set diffusion [expr {$kind eq "nwell" ? "nsd" : "psd"}]
+        set contact   [expr {$kind eq "nwell" ? "nsc" : "psc"}]
+        rect $diffusion [expr {$ax - 0.3}] [expr {$ay - 0.3}] [expr {$bx + 0.3}] [expr {$by + 0.3}]
+        rect $contact   [expr {$ax - 0.15}] [expr {$ay - 0.15}] [expr {$bx + 0.15}] [expr {$by + 0.15}]
+        rect m1         [expr {$ax - 0.25}] [expr {$ay - 0.25}] [expr {$bx + 0.25}] [expr {$by + 0.25}]
+    }
 }
 
 proc core {} {
-    global slice_width slice_pins slice_tracks slice_box chan
+    global slice_width slice_pins slice_tracks slice_box chan bleed_box bleed_gate bleed_bus \
+        metal5_drops
 
     slice
     select top cell
     set slice_box [box values]
+    bleed
 
-    # The amplifier on top with VG's riser at the middle of the pass row below
+    # The amplifier on top
     load wr_core
+    set metal5_drops {}
     set middle [expr {8 * $slice_width}]
-    lassign [ota [list $middle]] ota_right ota_top ota_bottom chan_base chan_top
+    lassign [ota] ota_right ota_top ota_bottom chan_base chan_top
 
-    # Pass row and its control buses
-    set row_y [expr {$ota_bottom - 4.0 - [dict get $slice_tracks top]}]
+    # Pass row and its control buses, inside the rings
+    set row_y [expr {$ota_bottom - 9.0 - [dict get $slice_tracks top]}]
+    set row_right [expr {16 * $slice_width}]
     set bus_nets {HV HVB ON ONB}
     set bus_top [expr {$row_y + [dict get $slice_tracks bottom] - 1.5}]
+    set bus_bottom [expr {$bus_top - 0.8 * ([llength $bus_nets] - 1)}]
     set controls {}
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {$i * $slice_width}]
-        place_slice slice$i $x $row_y
+        place_cell wr_core_slice slice$i $slice_box $x $row_y
         # The gate net carries the schematic's name, so that a bench reads
-        # each pass gate by the same probe on either netlist.
+        # each pass gate by the same probe on either netlist. The label is
+        # no port: it has no pin shape.
         lassign [dict get $slice_tracks GATE] gx gy
         rect m4 [expr {$x + $gx - 0.15}] [expr {$row_y + $gy - 0.15}] [expr {$x + $gx + 0.15}] [expr {$row_y + $gy + 0.15}]
         at [expr {$x + $gx - 0.05}] [expr {$row_y + $gy - 0.05}] [expr {$x + $gx + 0.05}] [expr {$row_y + $gy + 0.05}]
@@ -673,33 +804,46 @@ proc core {} {
             dict lappend controls $net [expr {$x + $px}]
         }
     }
-    set row_right [expr {16 * $slice_width}]
 
-    # VG: Metal3 down from the amplifier's track, then Metal5 into the row
+    # Substrate ring to VSS inside an N-well ring to VDD, around the row and
+    # its buses
+    set inner_x1 -1.0
+    set inner_y1 [expr {$bus_bottom - 1.5}]
+    set inner_x2 [expr {$row_right + 1.0}]
+    set inner_y2 [expr {$row_y + [dict get $slice_tracks top] + 1.0}]
+    tap_ring psub  [expr {$inner_x1 - 0.8}] [expr {$inner_y1 - 0.8}] [expr {$inner_x2 + 0.8}] [expr {$inner_y2 + 0.8}]
+    tap_ring nwell [expr {$inner_x1 - 3.3}] [expr {$inner_y1 - 3.3}] [expr {$inner_x2 + 3.3}] [expr {$inner_y2 + 3.3}]
+    set ring_vss [expr {$inner_x1 - 0.8}]
+    set ring_vdd [expr {$inner_x1 - 3.3}]
+
+    # VG: Metal5 from the amplifier's track straight down to the row's track,
+    # over the NMOS row, at the first point near the middle clear of the
+    # PMOS row's Metal5 drops that cross the VG track
     set vg_top   [track_y ota VG]
-    set vg_turn  [expr {$ota_bottom - 2.0}]
     set vg_track [expr {$row_y + [dict get $slice_tracks VG]}]
-    vwire m3 $middle $vg_top $vg_turn 0.3
-    stack 3 4 $middle $vg_top
-    stack 3 5 $middle $vg_turn
-    m5_to_track $middle $vg_turn $vg_track
-    dict set reach VG $middle
+    set vg_x $middle
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach drop $metal5_drops {
+            lassign $drop cname dx dy dty
+            if {$cname eq "ota" && $dty < $vg_top && abs($dx - $vg_x) < 1.0} { set clear 0 }
+        }
+        if {!$clear} { set vg_x [expr {$vg_x + 0.5}] }
+    }
+    m5_to_track $vg_x $vg_track $vg_top
+    m5_to_track $vg_x $vg_top $vg_track
+    dict set reach VG $vg_x
 
-    # Risers on the left edge, VOUT innermost
-    set risers {VOUT VDD VSS HV HVB ON ONB}
-    set i 0
-    set rx -3.0
+    # Risers on the left edge, VSS outermost
+    set risers {VDD HV HVB ON ONB VSS}
+    set rx [expr {$ring_vdd - 2.0}]
     foreach net $risers {
-        set width [expr {$net in {VOUT VDD VSS} ? 1.0 : 0.3}]
+        set width [expr {$net in {VDD VSS} ? 1.0 : 0.3}]
         set rx [expr {$rx - $width / 2.0}]
         dict set reach $net $rx
         set ty [track_y ota $net]
-        if {$net eq "VOUT"} {
-            set low [expr {$row_y + [dict get $slice_tracks VOUT]}]
-            vwire m3 $rx $ty $low $width
-            stack 3 4 $rx $ty
-            rect m3 $rx [expr {$low - 2.0}] 0 [expr {$low + 2.0}]
-        } elseif {$net in {VDD VSS}} {
+        if {$net in {VDD VSS}} {
             set low [expr {$row_y + [dict get $slice_tracks $net]}]
             vwire m3 $rx $ty $low $width
             stack 3 4 $rx $ty
@@ -713,13 +857,37 @@ proc core {} {
             hwire m4 $rx [tcl::mathfunc::max {*}[dict get $controls $net]] $low 0.3
         }
         set rx [expr {$rx - $width / 2.0 - 0.6}]
-        incr i
     }
+    stack 1 4 $ring_vss [expr {$row_y + [dict get $slice_tracks VSS]}]
+    stack 1 4 $ring_vdd [expr {$row_y + [dict get $slice_tracks VDD]}]
     set port_x [expr {$rx - 0.5}]
     foreach net {VREF FB NB TLREF THREF} { dict set reach $net $port_x }
 
+    # Bleed beyond the risers: VOUT from the TopMetal2 strap, VSS on its own
+    # Metal2 strap to the foot of the VSS riser, which is the VSS pin, and the
+    # gate on the HV bus
+    set vss_x [dict get $reach VSS]
+    set vout_y [expr {$row_y + [dict get $slice_tracks VOUT]}]
+    lassign $bleed_bus bus_right bus_y bus_height
+    set bleed_x [expr {$vss_x - 3.2 - $bus_right}]
+    place_cell wr_core_bleed bleed $bleed_box $bleed_x $vout_y
+    rect m7 [expr {$bleed_x - 5.0}] [expr {$vout_y - 4.0}] 0 [expr {$vout_y + 4.0}]
+    set strap_y [expr {$vout_y + $bus_y}]
+    set pin_x [expr {$vss_x - 0.75}]
+    rect m2 [expr {$bleed_x + $bus_right}] [expr {$strap_y - $bus_height / 2.0}] \
+        [expr {$pin_x + 1.25}] [expr {$strap_y + $bus_height / 2.0}]
+    via_array 2 $pin_x $strap_y 2.3 2.3
+    set vss_top [expr {$row_y + [dict get $slice_tracks VSS]}]
+    vwire m3 $vss_x [expr {min($vss_top, $strap_y)}] [expr {max($vss_top, $strap_y)}] 1.0
+    lassign $bleed_gate gx gy
+    set gx [expr {$bleed_x + $gx}]
+    set gy [expr {$vout_y + $gy}]
+    vwire m3 $gx $gy $bus_top 0.3
+    stack 3 4 $gx $bus_top
+    hwire m4 $gx [dict get $reach HV] $bus_top 0.3
+
     # Miller array beside the amplifier and the pass row
-    set exits [miller [expr {max($ota_right, 16 * $slice_width) + 14.0}] \
+    set exits [miller [expr {max($ota_right, $row_right) + 14.0}] \
         [expr {$row_y + [dict get $slice_tracks bottom] - 4.0}]]
     dict for {net point} $exits {
         lassign $point ex ey
@@ -728,10 +896,11 @@ proc core {} {
     }
     draw_tracks ota $reach
 
-    # Ports: supplies and VOUT on their straps at the row's middle
+    # Ports: VDD and VOUT on their straps at the row's middle, VSS where the
+    # bleed's strap meets the amplifier's riser
     label_port VDD  m6 $middle [expr {$row_y + [dict get $slice_tracks VDD]}]
-    label_port VOUT m7 $middle [expr {$row_y + [dict get $slice_tracks VOUT]}]
-    label_port VSS  m3 [dict get $reach VSS] [expr {$row_y + [dict get $slice_tracks VSS]}]
+    label_port VOUT m7 $middle $vout_y
+    label_port VSS  m3 $vss_x $strap_y
     foreach net {HV HVB ON ONB} {
         label_port $net m4 [dict get $reach $net] [expr {$bus_top - [lsearch $bus_nets $net] * 0.8}]
     }
