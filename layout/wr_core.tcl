@@ -494,10 +494,10 @@ proc ota {} {
 # the bottom edge.
 #
 # Load path: every source finger has its own two-cut stack to a 0.5 um Metal5
-# drop and one TopVia1 into the VDD strap; every drain finger a two-cut stack
-# and a Metal3 drop into the VOUT strap, which two via arrays take up to
-# TopMetal2. The gate leaves on the middle (drain) finger, between two source
-# drops.
+# drop and two TopVia1 cuts into the VDD strap; every drain finger a two-cut
+# stack and a 0.5 um Metal3 drop into the VOUT strap, which two via arrays take
+# up to TopMetal2. The gate leaves at the middle (drain) finger, between two
+# source drops.
 proc slice {} {
     global dev chan slice_width slice_pins slice_tracks
     load wr_core_slice
@@ -522,8 +522,18 @@ proc slice {} {
     dict set dev MP x [expr {$width / 2.0}]
 
     dict for {name nets} $wiring { wire_device slice $name $nets }
-    connect slice MP G GATE
     connect slice MP B VDD
+
+    # The gate's drop is narrow, so the two-cut TopVia1 pads beside it keep
+    # the wide-metal space.
+    lassign [terminal MP G] gx gy
+    set ty [track_y slice GATE]
+    vwire m5 $gx $gy $ty 0.2
+    at [expr {$gx - 0.1}] [expr {$ty - 0.1}] [expr {$gx + 0.1}] [expr {$ty + 0.1}]
+    paint via4
+    rect m4 [expr {$gx - 0.2}] [expr {$ty - 0.2}] [expr {$gx + 0.2}] [expr {$ty + 0.2}]
+    rect m5 [expr {$gx - 0.2}] [expr {$ty - 0.2}] [expr {$gx + 0.2}] [expr {$ty + 0.2}]
+    dict set chan slice GATE xs [concat [dict get $chan slice GATE xs] $gx]
 
     # Pass device straps and finger stacks
     set x  [d MP x]
@@ -540,11 +550,11 @@ proc slice {} {
         set fx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         if {$k % 2 == 0} {
             pair_stack 1 3 $fx $yd
-            vwire m3 $fx $yd $vout_y 0.3
+            vwire m3 $fx $yd $vout_y 0.5
         } else {
             pair_stack 1 5 $fx $ys
             vwire m5 $fx $ys $vdd_y 0.5
-            via_array 5 $fx $vdd_y 0.62 0.62
+            via_array 5 $fx $vdd_y 0.62 1.46
             at [expr {$fx - 0.1}] [expr {$vdd_y - 0.1}] [expr {$fx + 0.1}] [expr {$vdd_y + 0.1}]
             paint via4
         }
@@ -560,7 +570,7 @@ proc slice {} {
         via_array 3 $fx $vout_y 2.0 2.0
         via_array 4 $fx $vout_y 2.0 2.0
         via_array 5 $fx $vout_y 2.4 2.4
-        via_array 6 $fx $vout_y 6.0 4.0
+        via_array 6 $fx $vout_y 6.0 6.0
     }
 
     # Tracks
@@ -671,7 +681,7 @@ proc bleed {} {
     via_array 3 0 0 2.3 2.3
     via_array 4 0 0 2.3 2.3
     via_array 5 0 0 4.2 4.2
-    via_array 6 0 0 10.0 8.0
+    via_array 6 0 0 10.0 10.0
 
     # Resistor, its upper head under the arrays
     set head 2.0
