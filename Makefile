@@ -250,7 +250,7 @@ $(SYSTEM_LOG): | ctrl core
 	signoff sim $(CONFIG) system --corner $(TYP) --out $(MODEL_RUNS)/system
 
 pytest:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py tests/test_lvs.py
 
 # ------------------------------------------------------------------------------
 # Sign-off
