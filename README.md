@@ -2,7 +2,7 @@
 
 wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
 
-Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes near 20 kHz below the output pole of the unloaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, two 190 ohm bleed legs (about 99 ohm in all) join the output, and the loop closes near 2 MHz for supply rejection at 100 kHz.
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes near 20 kHz below the output pole of the unloaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 190 ohm bleed leg joins the output, and the loop closes near 2 MHz for supply rejection at 100 kHz.
 
 ```
  VDD ──────────┬────────────────────────┬────────────────────────────┐
@@ -46,7 +46,7 @@ The model, logic and flow rows come from the same run, through the model, logic 
 
 ## 2 Layout
 
-wr_core, the amplifier with the pass array and its switches, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 700.7 by 121.1 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row with VG and VOUT strapped from the middle, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. doc/layout.md gives the floorplan, the commands and the checks (DRC 0 and an LVS match, from `signoff run signoff/wr_core.toml`).
+wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 663.5 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. doc/layout.md gives the floorplan, the load path's widths, cuts and drops, the commands and the checks.
 
 ![wr_core layout](doc/wr_core_layout.png)
 
@@ -64,14 +64,15 @@ The commands below build and check the design. `make test` is what CI runs.
 | `make mc` | the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set) |
 | `make core` | the drawn core's GDS from layout/wr_core.tcl |
 | `make drc` | the kit's KLayout deck on the core, on one thread |
-| `make lvs` | Magic extraction and netgen against the spice/ schematics |
+| `make lvs` | Magic extraction and netgen against the spice/ schematics, failing on any pin, device or property error |
 | `make pex` | Magic extraction with wire capacitance |
 | `make model CORNER=ss_1v08_m40` | the model fitted from block simulations at one corner, and its agreement with the transistors |
 | `make ripple AGG=clk100m` | the model's prediction of the output ripple from the clocked-logic aggressor, beside the transistor ripple |
 | `make datasheet` | doc/datasheet.rst and its plots in doc/plots/ |
 | `make logic` | the decoder's testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the decoder, with its slack and route figures |
-| `make test` | the decoder, the drawn core and its rule script, pytest, then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
+| `make rules` | the rule script on the core: LU.b, wide-metal spacing and the load path's widths, cuts and drops |
+| `make test` | the decoder, the drawn core and its rule script, pytest (with the LVS test), then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
 
 `make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. `make datasheet` reads the specification table of the last `make test` and the runs of the last `make crossings`, and stops if either is missing.
 
