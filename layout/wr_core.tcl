@@ -145,15 +145,15 @@ proc device {name type w l nf x y side {anchor centre} {rot 0}} {
     }
     select cell $name
     if {$rot} { rotate 90 }
-    set bb [box values]
-    set hw [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    set hh [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    if {$anchor eq "left"} { set x [expr {$x + $hw}] }
-    move to [format %.3fum [expr {$x - $hw}]] [format %.3fum [expr {$y - $hh}]]
+    set bounds [box values]
+    set half_width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]
+    set half_height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]
+    if {$anchor eq "left"} { set x [expr {$x + $half_width}] }
+    move to [format %.3fum [expr {$x - $half_width}]] [format %.3fum [expr {$y - $half_height}]]
     select clear
 
     dict set dev $name [dict create type $type w $w l $l nf $nf x $x y $y side $side \
-        hw $hw hh $hh rot $rot]
+        half_width $half_width half_height $half_height rot $rot]
 }
 
 # Magic writes rppd without EXTBlock (111/0). The generated resistor goes out
@@ -177,43 +177,43 @@ proc resistor_cell {name w l} {
     return $cell
 }
 
-proc d {name key} {
+proc attribute {name key} {
     global dev
     return [dict get $dev $name $key]
 }
 
 proc sidesign {name} {
-    return [expr {[d $name side] eq "up" ? 1 : -1}]
+    return [expr {[attribute $name side] eq "up" ? 1 : -1}]
 }
 
 proc droplayer {name} {
-    return [expr {[d $name side] eq "up" ? 3 : 5}]
+    return [expr {[attribute $name side] eq "up" ? 3 : 5}]
 }
 
 # Where a terminal leaves its device: x, y of the drop start.
 proc terminal {name term {barwidth 0.3}} {
-    set x  [d $name x]
-    set y  [d $name y]
-    set w  [d $name w]
-    set l  [d $name l]
-    set nf [d $name nf]
+    set x  [attribute $name x]
+    set y  [attribute $name y]
+    set w  [attribute $name w]
+    set l  [attribute $name l]
+    set nf [attribute $name nf]
     set s  [sidesign $name]
     set top [droplayer $name]
     set pitch [expr {$l + 0.38}]
 
     # The generator already puts Metal2 on both heads.
-    if {[d $name type] eq "rppd"} {
-        set ry [expr {[d $name hh] - 0.33}]
+    if {[attribute $name type] eq "rppd"} {
+        set ry [expr {[attribute $name half_height] - 0.33}]
         if {$term eq "R1"} {
             set py [expr {$y + $s * $ry}]
             stack 2 $top $x $py
             return [list $x $py]
         }
         set py [expr {$y - $s * $ry}]
-        set xo [expr {$x - [d $name hw] - 0.6}]
-        hwire m2 $x $xo $py 0.3
-        stack 2 $top $xo $py
-        return [list $xo $py]
+        set x_out [expr {$x - [attribute $name half_width] - 0.6}]
+        hwire m2 $x $x_out $py 0.3
+        stack 2 $top $x_out $py
+        return [list $x_out $py]
     }
 
     # Turned a quarter clockwise (long gates): D on top, S below, gate bars
@@ -223,8 +223,8 @@ proc terminal {name term {barwidth 0.3}} {
     # straight, the other on a Metal2 bar to the left. The gate leaves on a
     # bar to the right, the ring on its right side. Under 0.3 um the contacts
     # sit 30 nm further out, and under 0.2 um the gate bar and ring 10 nm.
-    if {[d $name rot]} {
-        set hw [d $name hw]
+    if {[attribute $name rot]} {
+        set half_width [attribute $name half_width]
         set narrow [expr {$w < 0.2 ? 0.01 : 0.0}]
         set end [expr {$pitch / 2.0 + ($w < 0.3 ? 0.03 : 0.0)}]
         if {$term eq "B"} {
@@ -237,11 +237,11 @@ proc terminal {name term {barwidth 0.3}} {
         }
         if {$term eq "G"} {
             set gx [expr {$x + $w / 2.0 + 0.22 + $narrow}]
-            set xo [expr {$x + $hw + 0.6}]
+            set x_out [expr {$x + $half_width + 0.6}]
             stack 1 2 $gx $y vert
-            hwire m2 $gx $xo $y 0.3
-            stack 2 $top $xo $y
-            return [list $xo $y]
+            hwire m2 $gx $x_out $y 0.3
+            stack 2 $top $x_out $y
+            return [list $x_out $y]
         }
         set sgn [expr {$term eq "D" ? 1 : -1}]
         set yc [expr {$y + $sgn * $end}]
@@ -252,10 +252,10 @@ proc terminal {name term {barwidth 0.3}} {
             stack 2 $top $x $vy
             return [list $x $vy]
         }
-        set xo [expr {$x - $hw - 0.6}]
-        hwire m2 $x $xo $vy 0.3
-        stack 2 $top $xo $vy
-        return [list $xo $vy]
+        set x_out [expr {$x - $half_width - 0.6}]
+        hwire m2 $x $x_out $vy 0.3
+        stack 2 $top $x_out $vy
+        return [list $x_out $vy]
     }
 
     if {$term eq "G"} {
@@ -287,15 +287,15 @@ proc terminal {name term {barwidth 0.3}} {
         stack 1 2 $fx $by vert 0.13
     }
     if {$term eq "D"} {
-        set xo [expr {$x - [d $name hw] - 0.6}]
+        set x_out [expr {$x - [attribute $name half_width] - 0.6}]
         set xe [lindex $xs end]
     } else {
-        set xo [expr {$x + [d $name hw] + 0.6}]
+        set x_out [expr {$x + [attribute $name half_width] + 0.6}]
         set xe [lindex $xs 0]
     }
-    hwire m2 $xo $xe $by $barwidth
-    stack 2 $top $xo $by
-    return [list $xo $by]
+    hwire m2 $x_out $xe $by $barwidth
+    stack 2 $top $x_out $by
+    return [list $x_out $by]
 }
 
 # ------------------------------------------------------------------------------
@@ -346,17 +346,17 @@ proc connect {cname name term net {barwidth 0.3}} {
 
 # A device with its terminals on nets, in D G S B order (R1 R2 for rppd).
 proc wire_device {cname name nets {barwidth 0.3}} {
-    if {[d $name type] eq "rppd"} {
+    if {[attribute $name type] eq "rppd"} {
         foreach term {R1 R2} net $nets { connect $cname $name $term $net }
         return
     }
 
     # Short gate pads are under the Metal1 minimum area (M1.d), so both are
     # widened, the unused one included.
-    set x [d $name x]
-    if {[d $name rot]} { set s_list {} } else { set s_list {1 -1} }
+    set x [attribute $name x]
+    if {[attribute $name rot]} { set s_list {} } else { set s_list {1 -1} }
     foreach s $s_list {
-        set gy [expr {[d $name y] + $s * ([d $name w] / 2.0 + 0.22)}]
+        set gy [expr {[attribute $name y] + $s * ([attribute $name w] / 2.0 + 0.22)}]
         rect m1 [expr {$x - 0.3}] [expr {$gy - 0.08}] [expr {$x + 0.3}] [expr {$gy + 0.08}]
     }
     foreach term {D G S B} net $nets { connect $cname $name $term $net $barwidth }
@@ -382,7 +382,7 @@ proc row {x0 y side gap specs} {
         lassign $spec name type w l nf rot
         if {$rot eq ""} { set rot 0 }
         device $name $type $w $l $nf $x $y $side left $rot
-        set x [expr {$x + 2 * [d $name hw] + $gap}]
+        set x [expr {$x + 2 * [attribute $name half_width] + $gap}]
     }
     return $x
 }
@@ -393,25 +393,25 @@ proc lift {names dy} {
         select cell $name
         move n [format %.3fum $dy]
         select clear
-        dict set dev $name y [expr {[d $name y] + $dy}]
+        dict set dev $name y [expr {[attribute $name y] + $dy}]
     }
 }
 
 proc row_top {names} {
     set top -1e9
-    foreach name $names { set top [expr {max($top, [d $name y] + [d $name hh])}] }
+    foreach name $names { set top [expr {max($top, [attribute $name y] + [attribute $name half_height])}] }
     return $top
 }
 
 proc row_bottom {names} {
     set bottom 1e9
-    foreach name $names { set bottom [expr {min($bottom, [d $name y] - [d $name hh])}] }
+    foreach name $names { set bottom [expr {min($bottom, [attribute $name y] - [attribute $name half_height])}] }
     return $bottom
 }
 
 proc row_right {names} {
     set right -1e9
-    foreach name $names { set right [expr {max($right, [d $name x] + [d $name hw])}] }
+    foreach name $names { set right [expr {max($right, [attribute $name x] + [attribute $name half_width])}] }
     return $right
 }
 
@@ -513,7 +513,7 @@ proc slice {} {
     set vdd_y [channel slice $base [concat $pins {VSS GATE VG {VDD 1.2}}]]
 
     device MP pmos [size pass_w] [size pass_l] [size pass_fingers] 0 0 down
-    set width [expr {max(2 * [d MP hw], $sright) + 2.0}]
+    set width [expr {max(2 * [attribute MP half_width], $sright) + 2.0}]
     set slice_width $width
     lift MP [expr {$vdd_y + 2.5 - [row_bottom MP]}]
     select cell MP
@@ -536,13 +536,13 @@ proc slice {} {
     dict set chan slice GATE xs [concat [dict get $chan slice GATE xs] $gx]
 
     # Pass device straps and finger stacks
-    set x  [d MP x]
-    set y  [d MP y]
-    set nf [d MP nf]
-    set pitch [expr {[d MP l] + 0.38}]
-    set yd [expr {$y + [d MP w] / 4.0}]
-    set ys [expr {$y - [d MP w] / 4.0}]
-    set vout_y [expr {$y + [d MP hh] + 2.5}]
+    set x  [attribute MP x]
+    set y  [attribute MP y]
+    set nf [attribute MP nf]
+    set pitch [expr {[attribute MP l] + 0.38}]
+    set yd [expr {$y + [attribute MP w] / 4.0}]
+    set ys [expr {$y - [attribute MP w] / 4.0}]
+    set vout_y [expr {$y + [attribute MP half_height] + 2.5}]
     rect m2 0 [expr {$yd - 0.5}] $width [expr {$yd + 0.5}]
     rect m2 0 [expr {$ys - 0.5}] $width [expr {$ys + 0.5}]
     rect m3 0 [expr {$vout_y - 2.0}] $width [expr {$vout_y + 2.0}]
@@ -623,9 +623,9 @@ proc miller {x0 y0} {
             at 0 0 0 0
             magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75
             select cell $name
-            set bb [box values]
-            move to [grid [expr {$cx - ([lindex $bb 2] - [lindex $bb 0]) / 2.0}]] \
-                    [grid [expr {$cy - ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]]
+            set bounds [box values]
+            move to [grid [expr {$cx - ([lindex $bounds 2] - [lindex $bounds 0]) / 2.0}]] \
+                    [grid [expr {$cy - ([lindex $bounds 3] - [lindex $bounds 1]) / 2.0}]]
             select clear
         }
         dict set last $net [expr {$x0 + $pitch * ($count - 0.5)}]
@@ -686,7 +686,7 @@ proc bleed {} {
     # Resistor, its upper head under the arrays
     set head 2.0
     device RB rppd [size bleed_rw] [size bleed_rl] 1 0 0 up
-    set ry [expr {[d RB hh] - 0.37}]
+    set ry [expr {[attribute RB half_height] - 0.37}]
     set rb_y [expr {-$head - $ry}]
     lift RB $rb_y
     set half [expr {[size bleed_rw] / 2.0 - 0.05}]
@@ -694,11 +694,11 @@ proc bleed {} {
 
     # Switch
     device MB nmos [size bleed_w] [size bleed_l] [size bleed_fingers] 0 0 up
-    set mb_y [expr {$rb_y - [d RB hh] - 1.5 - [d MB hh]}]
+    set mb_y [expr {$rb_y - [attribute RB half_height] - 1.5 - [attribute MB half_height]}]
     lift MB $mb_y
-    set nf    [d MB nf]
-    set pitch [expr {[d MB l] + 0.38}]
-    set edge  [expr {[d MB w] / 2.0}]
+    set nf    [attribute MB nf]
+    set pitch [expr {[attribute MB l] + 0.38}]
+    set edge  [expr {[attribute MB w] / 2.0}]
     set low_head [expr {$rb_y - $ry}]
     rect m2 [expr {-$half}] [expr {$mb_y + $edge}] $half [expr {$low_head + 0.2}]
     set first [expr {-($nf / 2.0) * $pitch}]
@@ -714,7 +714,7 @@ proc bleed {} {
 
     # VSS bus below, tied to the guard ring along its lower side
     set bus_left [expr {$first + $pitch - 0.07}]
-    set right [expr {max([d RB hw], 5.0)}]
+    set right [expr {max([attribute RB half_width], 5.0)}]
     set bus_top [expr {$mb_y - $edge}]
     set bus_bottom [expr {$bus_top - 4.5}]
     rect m2 $bus_left $bus_bottom $right $bus_top
