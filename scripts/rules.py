@@ -68,7 +68,6 @@ CUT_GROUP_UM = {"Via1": 0.2, "Via2": 0.2, "Via3": 0.2, "Via4": 0.2, "TopVia1": 0
 WIDTH_LAYERS  = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 UM_PER_MA     = 1.0
 MA_PER_CUT    = 0.2
-GATPOLY_LAYER = GATPOLY
 PIECE_MIN_UM  = 0.2
 BUCKET_UM     = 2.0
 
@@ -203,7 +202,8 @@ def check_spacing(layout, top):
 # is held to the cut rule only.
 
 class Pieces:
-    def __init__(self):
+    def __init__(self, dbu):
+        self.step = int(round(BUCKET_UM / dbu))
         self.boxes = []
         self.layer = []
         self.buckets = {}
@@ -324,8 +324,7 @@ def solve_path(layout, top, l2n, layers, sinks_region, path):
         raise CheckError(f"load path {key}: the {pin} pin text lies on no {conductor}")
 
     # Pieces of the net
-    pieces = Pieces()
-    pieces.step = int(round(BUCKET_UM / dbu))
+    pieces = Pieces(dbu)
     by_layer = {}
     for name, _ in CONDUCTORS:
         shapes = l2n.shapes_of_net(net, layers[name], True)
@@ -379,6 +378,8 @@ def solve_path(layout, top, l2n, layers, sinks_region, path):
 
     # Solve with the pin pieces held at 0 V
     pin_nodes = [i for i in by_layer[conductor] if pieces.boxes[i].contains(point)]
+    if not pin_nodes:
+        raise CheckError(f"load path {key}: no piece of {conductor} holds the {pin} pin text")
     for node in pin_nodes:
         rows.append(node)
         cols.append(node)
@@ -390,6 +391,8 @@ def solve_path(layout, top, l2n, layers, sinks_region, path):
     # Parts of the net that no current reaches stay at 0 V through a leak
     matrix = matrix + sparse.identity(count) * 1e-9
     voltage = linalg.spsolve(matrix.tocsc(), load)
+    if not np.all(np.isfinite(voltage)):
+        raise CheckError(f"load path {key}: the network has no solution")
 
     # Currents across pieces, in mA
     inflow = np.zeros(count)
@@ -408,7 +411,7 @@ def solve_path(layout, top, l2n, layers, sinks_region, path):
         target[a] += abs(flow)
         target[b] += abs(flow)
 
-    return pieces, voltage, inflow, outflow, along_x, along_y, cuts, sink_nodes, net
+    return pieces, voltage, inflow, outflow, along_x, along_y, cuts, sink_nodes
 
 
 def check_load_paths(layout, top, keys, report):
@@ -430,7 +433,7 @@ def check_load_paths(layout, top, keys, report):
 
     activ   = region(flat, flat_top, ACTIV)
     psd     = region(flat, flat_top, PSD)
-    gatpoly = region(flat, flat_top, GATPOLY_LAYER)
+    gatpoly = region(flat, flat_top, GATPOLY)
     cont    = db.Region(flat_top.begin_shapes_rec(flat.find_layer(*CONT))) \
         if flat.find_layer(*CONT) is not None else db.Region()
     landings = {"p+": activ & psd, "n+": activ - psd, "poly": gatpoly - activ}
@@ -442,8 +445,7 @@ def check_load_paths(layout, top, keys, report):
             area.insert(box)
         sinks_region[(cell, landing)] = cont.interacting(area.merged()).interacting(landings[landing])
 
-    device_metal = Pieces()
-    device_metal.step = int(round(BUCKET_UM / flat.dbu))
+    device_metal = Pieces(flat.dbu)
     for box in rectangles(activ):
         device_metal.add("Activ", box)
 
@@ -452,7 +454,7 @@ def check_load_paths(layout, top, keys, report):
         key, pin, current_ma, cell, landing, limit_mv = path
         if key not in keys:
             continue
-        pieces, voltage, inflow, outflow, along_x, along_y, cuts, sinks, net = \
+        pieces, voltage, inflow, outflow, along_x, along_y, cuts, sinks = \
             solve_path(flat, flat_top, l2n, layers, sinks_region, path)
         dbu = flat.dbu
 
