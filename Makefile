@@ -171,6 +171,7 @@ pex: $(CORE_GDS)
 	cd build/pex && PEX=1 $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
 	grep -c "^C" build/pex/wr_core.spice
 
+# LU.b, the wide-metal spacing and the load path's widths, cuts and drops.
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) scripts/rules.py $(CORE_GDS)
 
@@ -257,7 +258,7 @@ pytest:
 # ------------------------------------------------------------------------------
 
 # What CI runs: the decoder and the core are built, the rule script and its
-# known cases run, the measurement tests run, then the drawn core's
+# known cases run, the measurement and LVS tests run, then the drawn core's
 # configuration and the regulator's.
 # Both sign-offs run even when the first fails.
 CORE_CONFIG := signoff/wr_core.toml
