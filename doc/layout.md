@@ -20,7 +20,7 @@ The Miller units (57.7 um by 57.7 um, cap_cmim drawn with `wmax 75 lmax 75`) for
 
 ## 2 Matching
 
-Both input pairs, the NMOS mirrors of both sections and the PMOS mirrors of both sections are split in halves and placed A B B A, with one dummy of the same size at each end of each group. Each group is contiguous at one gap, so the centroids of its halves coincide. In the light NMOS mirror, for example, the halves of N3L, N6L, N4L and N5L sit at 24.32 um pitch between DNL1 and DNL2, with every centroid at the group's centre. The dummies have drain, gate, source and body on the supply of their type, so the comparison drops them. The tail mirrors sit side by side. The sixteen slices are identical instances in one row, and the Miller units are identical instances in one array.
+Both input pairs, the NMOS mirrors of both sections and the PMOS mirrors of both sections are split in halves and placed A B B A, with one dummy of the same size at each end of each group. Each group is contiguous at one gap, so the centroids of its halves coincide. In the light NMOS mirror, for example, the halves of N3L, N6L, N4L and N5L sit at 24.32 um pitch between DNL1 and DNL2, with every centroid at the group's centre (placements in build/layout/magic/wr_core.mag from `make core`). The dummies have drain, gate, source and body on the supply of their type, so the comparison drops them. The tail mirrors sit side by side. The sixteen slices are identical instances in one row, and the Miller units are identical instances in one array.
 
 ## 3 Load path
 
@@ -47,7 +47,7 @@ The drop limit applies to the VDD and VOUT paths only. Extraction keeps capacita
 
 ## 4 Checks
 
-The targets below build the core and check it; each writes under build/.
+The targets below build the core and check it, and each writes under build/.
 
 | Target | What it does |
 |---|---|
