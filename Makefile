@@ -145,7 +145,9 @@ drc: $(CORE_GDS)
 	  echo "drc: $$count errors ($$report)" && test "$$count" -eq 0
 
 # Wire estimates (CW...) and inline comments leave the schematic copy, and
-# shorted dummies (drain, gate and source on one net) the layout's.
+# shorted dummies (drain, gate and source on one net) the layout's. netgen
+# can end "Circuits match uniquely" and still report property or pin errors
+# above or below that line, so any such line fails the match.
 lvs: $(CORE_GDS)
 	rm -rf build/lvs && mkdir -p build/lvs
 	sed -e 's/;.*//' -e '/^CW/d' $(CORE_SPICE) > build/lvs/schematic.spice
@@ -154,8 +156,14 @@ lvs: $(CORE_GDS)
 	awk '!(/^X/ && $$2 == $$3 && $$3 == $$4)' build/lvs/wr_core.spice > build/lvs/layout.spice
 	cd build/lvs && netgen -batch lvs "layout.spice wr_core" "schematic.spice wr_core" \
 	  $(NETGEN_SET) lvs.report > netgen.log 2>&1
-	@grep -q "Final result: Circuits match uniquely" build/lvs/lvs.report && echo "lvs: match" || \
-	  { grep -i "final result\|mismatch" build/lvs/lvs.report | head; echo "lvs: no match"; exit 1; }
+	@report=build/lvs/lvs.report; \
+	if grep -q "^Final result: Circuits match uniquely\.$$" $$report && \
+	   ! grep -Eiq "property errors|mismatch|pin matching|do not match" $$report; then \
+	  echo "lvs: match"; \
+	else \
+	  grep -Ei "final result|property errors|mismatch|pin matching" $$report | head; \
+	  echo "lvs: no match"; exit 1; \
+	fi
 
 pex: $(CORE_GDS)
 	rm -rf build/pex && mkdir -p build/pex
@@ -163,6 +171,7 @@ pex: $(CORE_GDS)
 	cd build/pex && PEX=1 $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
 	grep -c "^C" build/pex/wr_core.spice
 
+# LU.b, the wide-metal spacing and the load path's widths, cuts and drops.
 rules: $(CORE_GDS)
 	$(PYTHON_EXE) scripts/rules.py $(CORE_GDS)
 
@@ -242,14 +251,14 @@ $(SYSTEM_LOG): | ctrl core
 	signoff sim $(CONFIG) system --corner $(TYP) --out $(MODEL_RUNS)/system
 
 pytest:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py tests/test_lvs.py
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
 # What CI runs: the decoder and the core are built, the rule script and its
-# known cases run, the measurement tests run, then the drawn core's
+# known cases run, the measurement and LVS tests run, then the drawn core's
 # configuration and the regulator's.
 # Both sign-offs run even when the first fails.
 CORE_CONFIG := signoff/wr_core.toml
