@@ -20,7 +20,7 @@ set repo_dir [file dirname [file dirname [file normalize [info script]]]]
 # spice/ is one edit here.
 set size [dict create \
     pass_w         6      pass_l         0.3    pass_fingers   20 \
-    rz_w           1      rz_l           6 \
+    rz_w           1      rz_l           12 \
     miller_side    57.7   miller_heavy   3      miller_light   3 \
     bleed_rw       10     bleed_rl       7 \
     bleed_w        10     bleed_l        0.13   bleed_fingers  8 \
@@ -427,8 +427,8 @@ proc ota {} {
     set nrow [subst {
         {DNL1 nmos 4 20 1} {N3La nmos 4 20 1} {N6La nmos 1 20 1} {N4La nmos 4 20 1} {N5La nmos 1 20 1}
         {N5Lb nmos 1 20 1} {N4Lb nmos 4 20 1} {N6Lb nmos 1 20 1} {N3Lb nmos 4 20 1} {DNL2 nmos 4 20 1}
-        {DNH1 nmos 1 8 1}  {N3Ha nmos 1 8 1}  {N6Ha nmos 1 8 1}  {N4Ha nmos 1 8 1}  {N5Ha nmos 1 8 1}
-        {N5Hb nmos 1 8 1}  {N4Hb nmos 1 8 1}  {N6Hb nmos 1 8 1}  {N3Hb nmos 1 8 1}  {DNH2 nmos 1 8 1}
+        {DNH1 nmos 1 4 1}  {N3Ha nmos 1 4 1}  {N6Ha nmos 1 4 1}  {N4Ha nmos 1 4 1}  {N5Ha nmos 1 4 1}
+        {N5Hb nmos 1 4 1}  {N4Hb nmos 1 4 1}  {N6Hb nmos 1 4 1}  {N3Hb nmos 1 4 1}  {DNH2 nmos 1 4 1}
         {NSL nmos 3.2 4 1} {NSH nmos 10 8 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
         {TLG nmos 1 0.13 1} {THG nmos 1 0.13 1} {CSN nmos 2 0.13 2} {CLX nmos 1 0.13 1}
         {RZ rppd [size rz_w] [size rz_l] 1}
@@ -439,7 +439,7 @@ proc ota {} {
         {DPL1 pmos 10 2 1} {P1La pmos 10 2 1} {P2La pmos 10 2 1} {P2Lb pmos 10 2 1} {P1Lb pmos 10 2 1} {DPL2 pmos 10 2 1}
         {DPH1 pmos 10 1 1} {P1Ha pmos 10 1 1} {P2Ha pmos 10 1 1} {P2Hb pmos 10 1 1} {P1Hb pmos 10 1 1} {DPH2 pmos 10 1 1}
         {DPM1 pmos 1 20 1} {P7La pmos 1 20 1} {P8La pmos 1 20 1} {P8Lb pmos 1 20 1} {P7Lb pmos 1 20 1} {DPM2 pmos 1 20 1}
-        {DPN1 pmos 8 4 1}  {P7Ha pmos 8 4 1}  {P8Ha pmos 8 4 1}  {P8Hb pmos 8 4 1}  {P7Hb pmos 8 4 1}  {DPN2 pmos 8 4 1}
+        {DPN1 pmos 4 2 1}  {P7Ha pmos 4 2 1}  {P8Ha pmos 4 2 1}  {P8Hb pmos 4 2 1}  {P7Hb pmos 4 2 1}  {DPN2 pmos 4 2 1}
         {PD pmos 5 0.3 16} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
     }
     set gap 2.0

@@ -42,10 +42,10 @@ XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8
 XP2H D2H   FB    TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm 60 uS sets the heavy crossover
 
 * Mirrors, ratio 1
-XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
-XN6H X     D1H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
-XN4H D2H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
-XN5H D5H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=8u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, small node
+XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
+XN6H X     D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
+XN4H D2H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
+XN5H D5H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
 XP7H D5H   D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; driver's current density, so D5H sits at X
 XP8H X     D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; short, mirror pole near 50 MHz
 
