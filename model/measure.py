@@ -104,10 +104,14 @@ def crossover(freq, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase_at = np.interp(math.log10(unity), np.log10(freq), phase)
 
-    # The loop gain starts near 0 deg, so the margin is its distance from -180
-    # after the low-frequency phase is brought into (-180, 180].
+    # The loop gain of negative feedback starts near 0 deg, so the margin is its
+    # distance from -180 after the low-frequency phase is brought into
+    # (-180, 180]. A start further than 90 deg from 0 is positive feedback or a
+    # swapped sign, whose crossover would give a meaningless margin.
     start = phase[0]
     offset = 360.0 * round(start / 360.0)
+    if abs(start - offset) > 90.0:
+        raise MeasureError(f"loop phase starts at {start - offset:.1f} deg, not near 0: positive feedback")
     return unity, 180.0 + (phase_at - offset)
 
 

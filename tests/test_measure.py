@@ -72,6 +72,13 @@ def test_two_pole_doubled_gain_is_seen():
     assert margin < expected_margin - 8
 
 
+def test_two_pole_with_reversed_sign_is_rejected():
+    # -T starts at 180 deg and still crosses unity near 786 kHz
+    freq = np.logspace(0, 9, 901)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        crossover(freq, -two_pole(freq))
+
+
 def test_loop_that_never_crosses_fails():
     freq = np.logspace(0, 3, 31)
     with pytest.raises(MeasureError):
