@@ -253,6 +253,11 @@ def figures(corner):
         out[f"{tag}_psrr_1m_db"] = float(loop.psrr_db(np.array([1e6]))[0])
         out[f"{tag}_fit_worst_db"] = max(blocks[key].error_db for key in ("gain", "gm", "y_dd", "y_out"))
 
+    # Light loop at no load and 400 mV, in the unit of its row
+    light = loops[decks.LIGHT_NOLOAD.name].margins()
+    out["light_fu_khz"] = light[0] / 1e3
+    out["light_pm_deg"] = light[1]
+
     # Divider ratio, spread and output capacitor
     for level in (0, 4):
         tag = "400" if level == 0 else "600"
