@@ -14,7 +14,7 @@ import numpy as np
 from . import decks, spice
 from .equations import Loop, integrated_rms, pelgrom_sigma
 from .fit import Banded, Table, fit_first, fit_rational
-from .measure import MeasureError, read_raw, value_at, worst
+from .measure import MeasureError, pole_frequency, read_raw, value_at, worst
 
 SAMPLES = 30
 FIT_TOP_HEAVY = 30e6
@@ -253,10 +253,13 @@ def figures(corner):
         out[f"{tag}_psrr_1m_db"] = float(loop.psrr_db(np.array([1e6]))[0])
         out[f"{tag}_fit_worst_db"] = max(blocks[key].error_db for key in ("gain", "gm", "y_dd", "y_out"))
 
-    # Light loop at no load and 400 mV, in the unit of its row
-    light = loops[decks.LIGHT_NOLOAD.name].margins()
+    # Light loop at no load and 400 mV beside its output pole, in kHz
+    light_loop = loops[decks.LIGHT_NOLOAD.name]
+    light = light_loop.margins()
+    grid = np.logspace(0, 9, 2000)
     out["light_fu_khz"] = light[0] / 1e3
     out["light_pm_deg"] = light[1]
+    out["light_pole_khz"] = pole_frequency(grid, light_loop.impedance(grid)) / 1e3
 
     # Divider ratio, spread and output capacitor
     for level in (0, 4):
