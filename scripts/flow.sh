@@ -109,7 +109,33 @@ for corner in slow fast; do
     hold=$(printf '%s\n' $hold "$corner_hold" | sort -g | head -n 1)
 done
 
+# ------------------------------------------------------------------------------
+# Routed netlist in Icarus
+# ------------------------------------------------------------------------------
+
+# The flow synthesises rtl/wr_ctrl.sv itself, so its routed netlist runs the
+# decoder's testbench and reset test with the kit's cell models. A run that
+# fails prints no figure, so its row fails rather than reading zero.
+cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+routed=$results/6_final.v
+models=("$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
+simulated=1
+routed_failures=""
+routed_reset=""
+if [[ ! -f $routed ]]; then
+    echo "flow: no routed netlist $routed" >&2
+    simulated=0
+else
+    routed_failures=$(sh benches/rtl/testbench.sh "$work/sim" bench_routed \
+        benches/rtl/wr_ctrl_tb.sv failures "$routed" "${models[@]}") || simulated=0
+    routed_reset=$(sh benches/rtl/testbench.sh "$work/sim" reset_routed \
+        benches/rtl/wr_ctrl_reset_tb.sv reset_unknowns "$routed" "${models[@]}") || simulated=0
+fi
+
 echo "flow: $((SECONDS - start)) s in all" >&2
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $violations"
+[[ -n $routed_failures ]] && echo "routed_failures = $routed_failures"
+[[ -n $routed_reset ]] && echo "routed_reset_unknowns = $routed_reset"
+[[ $simulated -eq 1 ]] || fail "the routed netlist could not be simulated"
