@@ -54,7 +54,7 @@ foreach lv 0 4
   meas ac dcdb find rej at=10
   meas ac kdb find rej at=100k
   meas ac mdb find rej at=1meg
-  if kdb = 0
+  if (dcdb = 0) | (kdb = 0) | (mdb = 0)
     set lost = 1
   end
   echo "level $lv dc $&dcdb 100k $&kdb 1M $&mdb"

@@ -14,8 +14,13 @@ set num_threads=1
 save v(vout) i(vgnd)
 tran 20n 40u
 meas tran vout_set avg v(vout) from=30u to=40u
+let ground = 0
 meas tran ground avg i(vgnd) from=30u to=40u
-let ground_ua = ground*1e6
-echo "ground_ua = $&ground_ua"
+if ground = 0
+  echo "iq: the ground current was not measured"
+else
+  let ground_ua = ground*1e6
+  echo "ground_ua = $&ground_ua"
+end
 .endc
 .end

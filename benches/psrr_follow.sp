@@ -51,6 +51,7 @@ set num_threads=1
 foreach lv 0 4
   alterparam level = $lv
   reset
+  set lost = 0
   if $lv = 0
     set tag = lv400
   else
@@ -82,10 +83,17 @@ foreach lv 0 4
   let zr = v(vout)/v(vdd)
   let zrdb = db(zr)
   let zrph = 180*cph(zr)/pi
+  let zr_dc_db = 0
+  let zr_100k_db = 0
+  let zr_1m_db = 0
+  let zr_1m_deg = 0
   meas ac zr_dc_db find zrdb at=10
   meas ac zr_100k_db find zrdb at=100k
   meas ac zr_1m_db find zrdb at=1meg
   meas ac zr_1m_deg find zrph at=1meg
+  if (zr_dc_db = 0) | (zr_100k_db = 0) | (zr_1m_db = 0) | (zr_1m_deg = 0)
+    set lost = 1
+  end
   set s1 = "$&zr_dc_db"
   set s2 = "$&zr_100k_db"
   set s3 = "$&zr_1m_db"
@@ -98,21 +106,32 @@ foreach lv 0 4
   let ap = v(vout)/(v(vdd) - v(vg))
   let apdb = db(ap)
   let apph = 180*cph(ap)/pi
+  let ap_dc_db = 0
+  let ap_100k_db = 0
+  let ap_1m_db = 0
+  let ap_1m_deg = 0
   meas ac ap_dc_db find apdb at=10
   meas ac ap_100k_db find apdb at=100k
   meas ac ap_1m_db find apdb at=1meg
   meas ac ap_1m_deg find apph at=1meg
+  if (ap_dc_db = 0) | (ap_100k_db = 0) | (ap_1m_db = 0) | (ap_1m_deg = 0)
+    set lost = 1
+  end
 
-  echo "vsg_$tag = $sgate"
-  echo "vout_shift_mv_$tag = $sshift"
-  echo "zr_dc_db_$tag = $s1"
-  echo "zr_100k_db_$tag = $s2"
-  echo "zr_1m_db_$tag = $s3"
-  echo "zr_1m_deg_$tag = $s4"
-  echo "ap_dc_db_$tag = $&ap_dc_db"
-  echo "ap_100k_db_$tag = $&ap_100k_db"
-  echo "ap_1m_db_$tag = $&ap_1m_db"
-  echo "ap_1m_deg_$tag = $&ap_1m_deg"
+  if $lost = 0
+    echo "vsg_$tag = $sgate"
+    echo "vout_shift_mv_$tag = $sshift"
+    echo "zr_dc_db_$tag = $s1"
+    echo "zr_100k_db_$tag = $s2"
+    echo "zr_1m_db_$tag = $s3"
+    echo "zr_1m_deg_$tag = $s4"
+    echo "ap_dc_db_$tag = $&ap_dc_db"
+    echo "ap_100k_db_$tag = $&ap_100k_db"
+    echo "ap_1m_db_$tag = $&ap_1m_db"
+    echo "ap_1m_deg_$tag = $&ap_1m_deg"
+  else
+    echo "psrr_follow: a figure at $tag was not measured"
+  end
   alter VFOLLOW ac = 0
 end
 .endc

@@ -47,6 +47,7 @@ set num_threads=1
 foreach lv 0 4
   alterparam level = $lv
   reset
+  set lost = 0
   if $lv = 0
     set tag = lv400
   else
@@ -63,6 +64,12 @@ foreach lv 0 4
   let eps = 1 - v(xcore.vg)/v(vdd)
   let epsmag = mag(eps)
   let epsph = 180*cph(eps)/pi
+  let add_100k_db = 0
+  let add_1m_db = 0
+  let add_1m_deg = 0
+  let eps_100k = 0
+  let eps_1m = 0
+  let eps_1m_deg = 0
   meas ac add_dc_db find adddb at=10
   meas ac add_100k_db find adddb at=100k
   meas ac add_1m_db find adddb at=1meg
@@ -72,6 +79,12 @@ foreach lv 0 4
   meas ac eps_1m find epsmag at=1meg
   meas ac eps_100k_deg find epsph at=100k
   meas ac eps_1m_deg find epsph at=1meg
+  if (add_100k_db = 0) | (add_1m_db = 0) | (add_1m_deg = 0)
+    set lost = 1
+  end
+  if (eps_100k = 0) | (eps_1m = 0) | (eps_1m_deg = 0)
+    set lost = 1
+  end
   set s1 = "$&add_100k_db"
   set s2 = "$&add_1m_db"
   set s3 = "$&add_1m_deg"
@@ -89,6 +102,14 @@ foreach lv 0 4
   let tph = 180*cph(tloop)/pi
   let onetdb = db(1 + tloop)
   let rej = onetdb - {$splot}.adddb
+  let t_100k_db = 0
+  let t_1m_db = 0
+  let onet_1m_db = 0
+  let rej_100k_db = 0
+  let rej_1m_db = 0
+  let fu = 0
+  let phu = 0
+  let gate_pole = 0
   meas ac t_100k_db find tdb at=100k
   meas ac t_1m_db find tdb at=1meg
   meas ac t_1m_deg find tph at=1meg
@@ -102,21 +123,31 @@ foreach lv 0 4
   let pm = 180 + phu
   let gate = mag(v(xcore.xpass_x15_gate)/v(xcore.vg))
   meas ac gate_pole when gate=0.7071 fall=1
+  if (t_100k_db = 0) | (t_1m_db = 0) | (onet_1m_db = 0) | (rej_100k_db = 0) | (rej_1m_db = 0)
+    set lost = 1
+  end
+  if (fu = 0) | (phu = 0) | (gate_pole = 0)
+    set lost = 1
+  end
 
-  echo "add_100k_db_$tag = $s1"
-  echo "add_1m_db_$tag = $s2"
-  echo "add_1m_deg_$tag = $s3"
-  echo "eps_100k_$tag = $s4"
-  echo "eps_1m_$tag = $s5"
-  echo "eps_1m_deg_$tag = $s6"
-  echo "t_100k_db_$tag = $&t_100k_db"
-  echo "t_1m_db_$tag = $&t_1m_db"
-  echo "onet_1m_db_$tag = $&onet_1m_db"
-  echo "fu_hz_$tag = $&fu"
-  echo "pm_deg_$tag = $&pm"
-  echo "gate_pole_hz_$tag = $&gate_pole"
-  echo "rej_100k_db_$tag = $&rej_100k_db"
-  echo "rej_1m_db_$tag = $&rej_1m_db"
+  if $lost = 0
+    echo "add_100k_db_$tag = $s1"
+    echo "add_1m_db_$tag = $s2"
+    echo "add_1m_deg_$tag = $s3"
+    echo "eps_100k_$tag = $s4"
+    echo "eps_1m_$tag = $s5"
+    echo "eps_1m_deg_$tag = $s6"
+    echo "t_100k_db_$tag = $&t_100k_db"
+    echo "t_1m_db_$tag = $&t_1m_db"
+    echo "onet_1m_db_$tag = $&onet_1m_db"
+    echo "fu_hz_$tag = $&fu"
+    echo "pm_deg_$tag = $&pm"
+    echo "gate_pole_hz_$tag = $&gate_pole"
+    echo "rej_100k_db_$tag = $&rej_100k_db"
+    echo "rej_1m_db_$tag = $&rej_1m_db"
+  else
+    echo "psrr_open: a figure at $tag was not measured"
+  end
 end
 .endc
 .end

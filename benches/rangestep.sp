@@ -27,14 +27,22 @@ set num_threads=1
 save v(vout)
 tran 20n 125u
 meas tran vstart find v(vout) at=4.9u
+* A failed measure keeps its value and one over an empty window reads 0, so
+* both extremes start at 0 and an exact 0 counts as not measured
+let vlow = 0
+let vhigh = 0
 meas tran vlow min v(vout) from=5u to=125u
 meas tran vhigh max v(vout) from=5u to=125u
-let target = 0.5
-let down = (target - vlow)*1000
-let up = (vhigh - target)*1000
-let step = max(down, up)
-echo "down_mv = $&down"
-echo "up_mv = $&up"
-echo "step_mv = $&step"
+if (vlow = 0) | (vhigh = 0)
+  echo "rangestep: an extreme of VOUT was not measured"
+else
+  let target = 0.5
+  let down = (target - vlow)*1000
+  let up = (vhigh - target)*1000
+  let step = max(down, up)
+  echo "down_mv = $&down"
+  echo "up_mv = $&up"
+  echo "step_mv = $&step"
+end
 .endc
 .end

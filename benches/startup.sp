@@ -42,7 +42,12 @@ foreach rv 0 1
     set lost = 1
     echo "range $rv: VOUT not within 3 % at the end of the run, $&v(vout)[tend] V"
   else
+    let tset = 0
     meas tran tset when band=0 cross=last
+    if tset = 0
+      set lost = 1
+      echo "range $rv: no settling time measured"
+    end
     let settle = tset*1e6
     echo "range $rv settle $&settle us"
     if settle > $worst

@@ -32,13 +32,19 @@ XAGG  vdd 0 clk wr_agg_clk100m
 set num_threads=1
 save v(vout) v(vdd)
 tran 1n 2u
+let vmin = 0
+let vmax = 0
 meas tran vmin min v(vout)
 meas tran vmax max v(vout)
 meas tran vavg avg v(vout)
 meas tran vddmin min v(vdd)
 meas tran vddmax max v(vdd)
-let setting = 0.4
-let dev = 100*max(setting - vmin, vmax - setting)/setting
-echo "deviation_pct = $&dev"
+if (vmin = 0) | (vmax = 0)
+  echo "system: an extreme of VOUT was not measured"
+else
+  let setting = 0.4
+  let dev = 100*max(setting - vmin, vmax - setting)/setting
+  echo "deviation_pct = $&dev"
+end
 .endc
 .end

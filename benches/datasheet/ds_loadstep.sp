@@ -29,6 +29,7 @@ ISTEP vout 0 PWL(0 0 5u 0 {5u + tr} {istep} {5u + tr + thold} {istep} {5u + 2*tr
 
 .control
 set num_threads=1
+set lost = 0
 
 * Edges for each range, fastest first
 compose rng_set  values 0    0   0   0    1      1      1      1
@@ -53,11 +54,20 @@ foreach k 0 1 2 3 4 5 6 7
   save v(vout)
   tran $&tstep $&tend
   let dev = abs(v(vout) - 0.5)
+  let devmax = 0
   meas tran devmax max dev
-  let dev_mv = devmax*1000
-  echo "case $k range $&rv edge $&te deviation $&dev_mv mV"
+  if devmax = 0
+    set lost = 1
+  else
+    let dev_mv = devmax*1000
+    echo "case $k range $&rv edge $&te deviation $&dev_mv mV"
+  end
   write ds_loadstep_{$k}.raw v(vout)
 end
-echo "cases = 8"
+if $lost = 0
+  echo "cases = 8"
+else
+  echo "ds_loadstep: a figure was not measured"
+end
 .endc
 .end

@@ -34,6 +34,7 @@ IPRB  0    fbo dc 0 ac 0
 .control
 set num_threads=1
 set units=degrees
+set lost = 0
 
 * Light at 0 and 2.5 mA, heavy at 2.5 and 20 mA
 compose rng_set  values 0 0      1      1
@@ -56,12 +57,22 @@ foreach k 0 1 2 3
   let tloop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   let tmag = mag(tloop)
   let tph = cph(tloop)
+  let fu = 0
+  let phu = 0
   meas ac fu when tmag=1 fall=1
   meas ac phu find tph at=fu
-  let pm = 180 + phu
-  echo "case $k range $&rv load $&il fu $&fu pm $&pm"
+  if (fu = 0) | (phu = 0)
+    set lost = 1
+  else
+    let pm = 180 + phu
+    echo "case $k range $&rv load $&il fu $&fu pm $&pm"
+  end
   write ds_loop_{$k}.raw tloop
 end
-echo "cases = 4"
+if $lost = 0
+  echo "cases = 4"
+else
+  echo "ds_loop: a figure was not measured"
+end
 .endc
 .end

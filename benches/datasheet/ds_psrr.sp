@@ -11,6 +11,7 @@
 
 .control
 set num_threads=1
+set lost = 0
 
 * Heavy at 2.5, 10 and 20 mA, light at 0 and 2.5 mA
 compose rng_set  values 1      1     1     0   0
@@ -25,10 +26,19 @@ foreach k 0 1 2 3 4
   save v(vdd) v(vout)
   ac dec 20 10 100meg
   let rej = db(v(vdd)/v(vout))
+  let rej100k = 0
   meas ac rej100k find rej at=100k
-  echo "case $k range $&rv load $&il rej100k $&rej100k"
+  if rej100k = 0
+    set lost = 1
+  else
+    echo "case $k range $&rv load $&il rej100k $&rej100k"
+  end
   write ds_psrr_{$k}.raw v(vdd) v(vout)
 end
-echo "cases = 5"
+if $lost = 0
+  echo "cases = 5"
+else
+  echo "ds_psrr: a figure was not measured"
+end
 .endc
 .end

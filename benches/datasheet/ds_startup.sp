@@ -21,6 +21,7 @@ XLOAD vout 0 wr_sink iload={iload}
 
 .control
 set num_threads=1
+set lost = 0
 
 * Light at no load, then heavy at 20 mA
 compose rng_set  values 0 1
@@ -34,13 +35,23 @@ foreach k 0 1
   save v(vout) v(vdd)
   tran 100n 300u uic
   let band = abs(v(vout) - 0.6) - 0.018
+  let tset = 0
+  let vpeak = 0
   meas tran tset when band=0 cross=last
   meas tran vpeak max v(vout)
-  let settle_us = tset*1e6
-  let over_pct = (vpeak - 0.6)/0.6*100
-  echo "case $k range $&rv load $&il settle $&settle_us us overshoot $&over_pct %"
+  if (tset = 0) | (vpeak = 0)
+    set lost = 1
+  else
+    let settle_us = tset*1e6
+    let over_pct = (vpeak - 0.6)/0.6*100
+    echo "case $k range $&rv load $&il settle $&settle_us us overshoot $&over_pct %"
+  end
   write ds_startup_{$k}.raw v(vout) v(vdd)
 end
-echo "cases = 2"
+if $lost = 0
+  echo "cases = 2"
+else
+  echo "ds_startup: a figure was not measured"
+end
 .endc
 .end

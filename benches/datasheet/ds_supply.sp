@@ -27,6 +27,7 @@ XLOAD vout 0 wr_sink iload={iload}
 
 .control
 set num_threads=1
+set lost = 0
 compose rng_set  values 1     0
 compose load_set values 10e-3 2.5e-3
 compose hold_set values 2e-5  1.5e-4
@@ -44,11 +45,20 @@ foreach k 0 1
   save v(vout) v(vdd)
   tran $&ts $&tend
   let dev = abs(v(vout) - 0.5)
+  let devmax = 0
   meas tran devmax max dev
-  let dev_mv = devmax*1000
-  echo "case $k range $&rv load $&il deviation $&dev_mv mV"
+  if devmax = 0
+    set lost = 1
+  else
+    let dev_mv = devmax*1000
+    echo "case $k range $&rv load $&il deviation $&dev_mv mV"
+  end
   write ds_supply_{$k}.raw v(vout) v(vdd)
 end
-echo "cases = 2"
+if $lost = 0
+  echo "cases = 2"
+else
+  echo "ds_supply: a figure was not measured"
+end
 .endc
 .end
