@@ -70,10 +70,12 @@ foreach h 1 0
   set gdb = "$&again"
 
   * Gain from VDD, referred to the input
+  * The pass array sees VDD - VG, so the share of the supply that VG fails to
+  * follow, 1 - VG/VDD, is what reaches the output.
   alter VFB ac = 0
   alter VSRC ac = 1
   ac lin 1 1 1
-  let sdb = db(v(xcore.vg)/v(vdd)) - $gdb
+  let sdb = db(1 - v(xcore.vg)/v(vdd)) - $gdb
   if $h = 1
     echo "gain_heavy_db = $gdb"
     echo "supply_heavy_db = $&sdb"
