@@ -62,6 +62,15 @@ The bench prints the worst of the two corners, which the specification's rows fl
 | hold_slack_ns | 0.230 | at least 0 |
 | route_violations | 0 | at most 0 |
 
+The flow synthesises rtl/wr_ctrl.sv itself, so its routed netlist (6_final.v) also runs the decoder's testbench and reset test (Control logic, sections 3 and 4) in Icarus with the kit's cell Verilog models, after the timing sessions. The bench prints their counts beside the slack, and a compile or run that fails, or a count that is missing, leaves its figure unprinted and the bench failed. The rows flow_routed_bench and flow_routed_reset, which the project adds to the specification, hold both at zero. `signoff sim signoff/wavrail.toml flow` on an empty build folder ran the flow and both simulations in 53 s and gave the figures below.
+
+| Figure | Value | Limit |
+|---|---|---|
+| routed_failures | 0 (44016 checks) | at most 0 |
+| routed_reset_unknowns | 0 | at most 0 |
+
+On a scratch copy of that routed netlist with the port buffers of sel[3] and sel[4] swapped, the testbench counted 1056 mismatches.
+
 The slowest path takes 1.65 ns through the decoder at the slow corner, most of it in the buffer that drives the 0.5 pF on hv. The flow's own final report, which times both corners in one session, gave the same worst setup slack (2.35 ns). The antenna checker of the flow found no violation.
 
 The kit's minimal KLayout deck that the flow carries (`make drc` in `$FLOW_HOME` with the same variables) was run once on the final GDS outside the bench. It flagged 15 items, all of them density rules (AFil, GFil, M1 to M5 and TopMetal1 to TopMetal2 density) judged over the 95 µm die alone, and no width, spacing or enclosure rule. These rules apply to the whole chip after metal fill, which the flow does not add to this block.
@@ -88,4 +97,4 @@ The picture is drawn by KLayout from 6_final.gds of the run above (`make flow-pn
 
 The script writes build/flow/flow.done only once the flow has finished. If that stamp is newer than rtl/wr_ctrl.sv, scripts/flow.sh and every file in flow/wr_ctrl, and the routed database is not newer than the stamp, the routed result is reused and only the two timing sessions run (about 1 s). Otherwise build/flow is removed and the flow runs from the start, because the stock Makefile does not track its configuration.
 
-The regulator's benches simulate the netlist of the project's own synthesis (scripts/synth_ctrl.tcl, typical library), not the routed one. That netlist has no port buffers and drives hv from an sg13g2_inv_4, whose Liberty limit at the slow corner is 1.2 pF, above the 0.5 pF estimated above. The routed netlist was not simulated in ngspice.
+The regulator's benches simulate the netlist of the project's own synthesis (scripts/synth_ctrl.tcl, typical library), not the routed one. That netlist has no port buffers and drives hv from an sg13g2_inv_4, whose Liberty limit at the slow corner is 1.2 pF, above the 0.5 pF estimated above. The routed netlist is simulated in Icarus for its function only, and not in ngspice.

@@ -60,7 +60,7 @@ At power-up the chip holds EN low while RANGE and LEVEL are still unknown. bench
 
 ## 5 Runs
 
-benches/rtl/logic.sh compiles and runs both testbenches in Icarus Verilog 13.0 (`iverilog -g2012`), once on the RTL and once on the gate netlist with the kit's cell Verilog models. It prints the sum over both views of each figure, and fails if a compile or a run fails or a figure is missing. It is the logic bench of signoff/wavrail.toml, which has no process corner, so its rows are judged at tt_1v20_27 alone. `make logic` builds the netlists and runs the same script. The results of `signoff sim signoff/wavrail.toml logic` are given below.
+benches/rtl/logic.sh compiles and runs both testbenches in Icarus Verilog 13.0 (`iverilog -g2012`), once on the RTL and once on the gate netlist with the kit's cell Verilog models. Each run goes through benches/rtl/testbench.sh, which the flow bench also uses on the routed netlist. logic.sh prints the sum over both views of each figure, and fails if a compile or a run fails or a figure is missing. It is the logic bench of signoff/wavrail.toml, which has no process corner, so its rows are judged at tt_1v20_27 alone. `make logic` builds the netlists and runs the same script. The results of `signoff sim signoff/wavrail.toml logic` are given below.
 
 | Figure | RTL | Gate netlist | Printed | Row |
 |---|---|---|---|---|
@@ -70,4 +70,4 @@ benches/rtl/logic.sh compiles and runs both testbenches in Icarus Verilog 13.0 (
 
 The planted fault ctrl_level_taps_swapped swaps the tap codes of LEVEL 3 and 4. On a scratch copy with the patch applied and `make ctrl` rerun, the same command printed logic.failures = 2112 (1056 in each view) and logic.reset_unknowns = 0, and the logic_bench row was missed. The copy without the patch printed 0 and 0. A second scratch change, not kept, took EN out of hv, and the reset test then counted 4 unknown bits (hv and hvb in each view).
 
-The OpenROAD flow of wr_ctrl and its timing rows are not built here.
+The routed netlist of the stock OpenROAD flow runs the same two testbenches in the flow bench (Control logic flow, section 3).
