@@ -1,6 +1,6 @@
 # wavrail small-signal model
 
-The model describes the regulator loop at one operating point from the responses of its blocks, each simulated on its own in ngspice at the corner in question, with wr_core extracted by Magic (capacitance only) and the other blocks as schematics. It gives the loop gain, the supply rejection against frequency and the output impedance in both ranges, the systematic input offset, the divider's ratio and spread, the load regulation, and an output noise estimate. The `model` bench of signoff/wavrail.toml fits it at each corner and compares its 100 kHz rejection with the whole regulator on transistors, which the model_agreement row holds to the specification's 3 dB. The code is the Python package in model/.
+The model describes the regulator loop at one operating point from the responses of its blocks, each simulated on its own in ngspice at the corner in question, with wr_core extracted by Magic (capacitance only) and the other blocks as schematics. It gives the loop gain, the supply rejection against frequency and the output impedance in both ranges, the systematic input offset, the divider's ratio and spread, the load regulation, and an output noise estimate. The `model` bench of signoff/wavrail.toml fits it at each corner and compares its 100 kHz rejection with the whole regulator on transistors, which the model_agreement row holds to the specification's 3 dB. The bench also prints the light loop's crossover, which the project's own row model_light_crossover holds (section 7). The code is the Python package in model/.
 
 ## 1 Equations
 
@@ -29,7 +29,7 @@ The bench writes its own ngspice decks into the run folder, each including the c
 | core, four points | wr_bias and wr_core with the DC load sink, the loop closed at DC only through an exact divider ratio and a 1 GH choke, VOUT held in AC by 100 F and FB driven in AC through 100 F; AC runs from VOUT, VDD and FB in turn, and .noise at VG | A, eps, gm, y_dd, Y_out, Y_in, i_fd, systematic offset, amplifier noise |
 | transistor rejection | the psrr bench's case on the whole regulator: heavy range, 10 mA, 400 and 600 mV | PSRR at 100 kHz |
 
-The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range at no load and light range at 2 mA, both at 400 mV. A, gm, y_dd and Y_out are fitted with rational functions from 0.1 Hz to 30 MHz in the heavy range and to 2 MHz in the light range, and a fit that misses its data by more than 0.5 dB or 5 degrees anywhere in that band stops the bench. The supply paths eps, i_fd, v_div and Y_in, and every response above the fit band, are used as simulated, interpolated in log frequency. The bench exits non-zero when a deck fails, when ngspice reports an error or a transient fallback, when a raw file is short or unreadable, when a figure is not printed or when a fit misses.
+The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range at no load and light range at 2 mA, both at 400 mV. A, gm, y_dd and Y_out are fitted with rational functions from 0.1 Hz to 30 MHz in the heavy range and to 2 MHz in the light range, and a fit that misses its data by more than 0.5 dB or 5 degrees anywhere in that band stops the bench. The supply paths eps, i_fd, v_div and Y_in, and every response above the fit band, are used as simulated, interpolated in log frequency. The bench exits non-zero when a deck fails, when ngspice reports an error or a transient fallback, when a raw file is short or unreadable, when a figure is not printed or when a fit misses. The crossover measurement also refuses a loop gain whose phase starts more than 90° from 0, such as a loop with its sign reversed, which would otherwise give a crossover and a margin near 232° for the known two-pole loop of the measurement tests.
 
 ## 3 Fitted parameters
 
@@ -134,21 +134,30 @@ The transistor side comes from the system bench (`signoff sim signoff/wavrail.to
 
 The VDD ripple from the aggressor alone agrees with the 24.9 mV of the aggressor run's own VDD node, and with the system bench, whose VDD also carries the regulator and the driver. Most of the output ripple sits at 100 MHz and its harmonics, where the loop is open in both ranges. There the rejection is the split between the pass array's VDD-to-VOUT capacitance and the output node, with the pass gates' imperfect following of VDD, and the heavy range has more of both, so it passes more of the aggressor than the light range. The system bench's highest VOUT comes 14 ns after its start, so its whole-run figure holds the start. The light loop crosses near 60 kHz, so the start has not fully settled by 0.5 µs either, and this residue and the dropped lines above 1 GHz were not separated in the 0.43 mV between the settled transistor figure and the model.
 
-## 7 Planted fault
+## 7 Light crossover and its planted fault
 
-tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 1.4 µm long instead of 14 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:pm_light_noload to fail. With the patch applied to a copy of the tree, the stability bench and the model bench gave the figures below at tt_1v20_27 (extracted), beside the clean tree.
+The light loop must close well below the light output pole, so that the pass array and the output capacitor add little phase at the crossover. The bench prints the light loop's crossover (light_fu_khz), its margin (light_pm_deg) and the light output pole (light_pole_khz), the −3 dB frequency of Z, all at no load and 400 mV. The project's own row model_light_crossover holds the crossover to at most 55 kHz at the four sign-off corners. That bound lies under the lowest light output pole of the four corners and about 24 % above the highest crossover. The table gives the figures of `signoff sim signoff/wavrail.toml model --samples 0` (model against the extracted core).
 
-| Figure, light, no load, 400 mV | Clean | Patched |
-|---|---|---|
-| pm_light_noload (stability bench, worst of two settings) | 63.1° | 28.1° (row fails, limit 45°) |
-| Loop crossover, stability bench | 23.0 kHz | 79.0 kHz |
-| Amplifier gain-bandwidth, model | 4.55 kHz | 23.2 kHz |
-| Loop crossover, model | 23.0 kHz | 79.5 kHz |
-| Phase margin, model | 63.4° | 28.4° |
-| Systematic input offset, model | −0.39 mV | −1.35 mV |
+| Figure, light, no load, 400 mV | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Loop crossover | 23.0 kHz | 20.9 kHz | 23.0 kHz | 44.4 kHz |
+| Phase margin | 63.4° | 63.0° | 66.6° | 46.0° |
+| Output pole | 66.8 kHz | 56.9 kHz | 81.2 kHz | 68.8 kHz |
+| Amplifier gain-bandwidth | 4.55 kHz | 3.25 kHz | 5.50 kHz | 8.00 kHz |
 
-The stability bench on the patched copy also reads pm_light_noload of 31.2° at ss_1v08_m40 and 29.8° at ff_1v32_85 (extracted), so the row fails at all three corners.
+At ff_1v32_m40 the crossover is nearly twice that of the other corners and reaches 0.65 of the output pole, which the same run's 46.0° margin reflects.
+
+tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 1.4 µm long instead of 14 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:model_light_crossover to fail. With the patch applied to a copy of the tree, the same command gave the figures below (model against the extracted core), so the row fails at every corner.
+
+| Figure, light, no load, 400 mV, patched | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Loop crossover | 79.5 kHz | 65.0 kHz | 87.2 kHz | 121.7 kHz |
+| Phase margin | 28.4° | 31.5° | 30.3° | 16.1° |
+| Output pole | 67.1 kHz | 57.0 kHz | 82.3 kHz | 69.0 kHz |
+| Amplifier gain-bandwidth | 23.2 kHz | 14.5 kHz | 29.7 kHz | 37.5 kHz |
+
+An earlier run of the stability bench on the patched copy read pm_light_noload of 28.1° at tt_1v20_27, 31.2° at ss_1v08_m40 and 29.8° at ff_1v32_85 (extracted), against 63.1° on the clean tree at tt_1v20_27, so the transistor row fails with it too.
 
 ## 8 Scope
 
-The model is linear about each operating point and holds only at the four points that it is fitted at. Its noise leaves out the pass array, the bleed and the load sink, and its random offset counts the input pair alone. The ripple bench has no row, is not run in CI, and was run at tt_1v20_27 only. The whole `signoff run`, and its faults check, were not run here; the fault's row was shown failing with `signoff sim` on a patched copy of the tree.
+The model is linear about each operating point and holds only at the four points that it is fitted at. Its noise leaves out the pass array, the bleed and the load sink, and its random offset counts the input pair alone. The ripple bench has no row, is not run in CI, and was run at tt_1v20_27 only. The whole `signoff run`, and its faults check, were not run here. The fault's row was shown failing with `signoff sim` on a patched copy of the tree.
