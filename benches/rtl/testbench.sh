@@ -3,13 +3,12 @@
 # testbench.sh -- one wr_ctrl testbench in Icarus
 # ------------------------------------------------------------------------------
 
-# testbench.sh FOLDER NAME TESTBENCH FIGURE SOURCES...
-# Prints the one value that the testbench printed under FIGURE, and sends its
-# other lines to stderr. The kit's cell models draw "sorry" notes about
-# specify paths from the compiler, so its output goes to a log. Exits non-zero
-# on a failed compile or run, or a figure printed other than exactly once.
-
 set -eu
+
+# Arguments: FOLDER NAME TESTBENCH FIGURE SOURCES...
+# Only the value printed under FIGURE goes to stdout. The kit's cell models
+# draw "sorry" notes about specify paths from the compiler, so its output goes
+# to a log.
 
 out=$1
 name=$2
