@@ -197,13 +197,16 @@ doc/wr_ctrl_layout.png: build/flow/flow.done scripts/layout_png.py
 # Datasheet
 # ------------------------------------------------------------------------------
 
-# The curve benches run at the typical corner, four at a time, and enlow at the
-# three corners. The specification table comes from the last full sign-off run
-# (make test) and the crossings from make crossings, which are not rerun here.
-DATASHEET_BENCHES := ds_loadstep ds_startup ds_enrise ds_supply ds_range ds_psrr ds_loop ds_noise ds_ground
+# The curve benches run at the typical corner, two at a time, and enlow at
+# every corner. The specification table and the stability sweep come from the
+# last full sign-off run (make test) and the crossings from make crossings,
+# which are not rerun here. The script stops if any input is older than the
+# design.
+DATASHEET_BENCHES := ds_loadstep ds_startup ds_enrise ds_supply ds_range ds_psrr ds_loop ds_noise ds_ground \
+                     ds_efficiency
 
 datasheet: ctrl core
-	printf '%s\n' $(DATASHEET_BENCHES) | xargs -P 4 -I{} \
+	printf '%s\n' $(DATASHEET_BENCHES) | xargs -P 2 -I{} \
 	  signoff sim $(CONFIG) {} --corner $(TYP) --samples 0
 	signoff sim $(CONFIG) enlow --samples 0 -j 2
 	$(MAKE) --no-print-directory ripple AGG=clk100m
@@ -226,6 +229,9 @@ MODEL_RUNS := build/model
 SYSTEM_LOG := $(MODEL_RUNS)/system/spec/system/$(TYP)/run.log
 SYSTEM_RAW ?=
 
+# Every simulation of the regulator depends on these.
+DESIGN := $(wildcard spice/*.spice benches/lib/*.spice) build/spice/wr_ctrl.spice $(CORE_GDS)
+
 .PHONY: model ripple pytest
 
 model: ctrl core
@@ -238,11 +244,12 @@ ripple: ctrl core $(SYSTEM_LOG)
 	  $(SYSTEM_LOG) $(MODEL_RUNS)/ripple.png $(SYSTEM_RAW) > $(MODEL_RUNS)/ripple.txt
 	cat $(MODEL_RUNS)/ripple.txt
 
-$(SYSTEM_LOG): | ctrl core
+# The system bench's log is rerun whenever the design or its deck is newer.
+$(SYSTEM_LOG): $(DESIGN) benches/system.sp
 	signoff sim $(CONFIG) system --corner $(TYP) --out $(MODEL_RUNS)/system
 
 pytest:
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_model.py tests/test_datasheet.py
 
 # ------------------------------------------------------------------------------
 # Sign-off

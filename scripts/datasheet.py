@@ -6,16 +6,22 @@
 
 The inputs are the last ``signoff run signoff/wavrail.toml`` (spec/values.csv),
 the ``make crossings`` runs, the datasheet benches that ``make datasheet`` runs
-at the typical corner, the enlow bench at the three corners and the model's
-ripple prediction. A missing input stops the script with a message.
+at the typical corner, the enlow bench at every corner and the model's ripple
+prediction. A missing input, or one older than the design it describes, stops
+the script with a message. Each figure's view is read from the record of
+netlists that signoff keeps in the run's folder.
 """
 
 import csv
+import io
 import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+import docutils.core
+import docutils.utils
 
 import matplotlib
 matplotlib.use("Agg")
@@ -27,14 +33,97 @@ ROOT      = Path(__file__).resolve().parent.parent
 BUILD     = ROOT / "build" / "signoff"
 PLOTS     = ROOT / "doc" / "plots"
 TYPICAL   = "tt_1v20_27"
-CORNERS   = ["tt_1v20_27", "ss_1v08_m40", "ff_1v32_85"]
 CROSSINGS = ["ss_1v08_85", "ss_1v32_m40", "ff_1v08_85", "ff_1v32_m40",
              "ss_1v08_m40_bcs", "ff_1v32_85_wcs"]
 SETTING   = 0.5
 
+# Loads of the stability bench's sweep, each at levels 0 and 4
+SWEEP_LIGHT = [0, 10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 2.5e-3]
+SWEEP_HEAVY = [2.5e-3, 5e-3, 10e-3, 20e-3]
+SWEEP_LEVELS = [0, 4]
+
+# A failed operating point falls back to a transient one without an error
+FALLBACK = re.compile(r"source stepping failed|transient op|transient operating point", re.IGNORECASE)
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
 
 class Missing(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Freshness and views
+# ------------------------------------------------------------------------------
+
+def design_files():
+    """The files that every simulation of the regulator depends on."""
+    files = sorted((ROOT / "spice").glob("*.spice")) + sorted((ROOT / "benches" / "lib").glob("*.spice"))
+    files += [ROOT / "build" / "spice" / "wr_ctrl.spice", ROOT / "build" / "layout" / "wr_core.gds"]
+    return files
+
+
+def fresh(path, inputs=(), rerun="make datasheet"):
+    """path, after checking that it is newer than the design and the inputs."""
+    path = need(path)
+    for source in list(design_files()) + [Path(item) for item in inputs]:
+        if not source.exists():
+            raise Missing(f"{relative(source)} is missing, so {relative(path)} cannot be checked")
+        if source.stat().st_mtime > path.stat().st_mtime:
+            raise Missing(f"{relative(path)} is older than {relative(source)}; rerun {rerun}")
+    return path
+
+
+def relative(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def deck(bench):
+    for folder in ("benches", "benches/datasheet"):
+        path = ROOT / folder / f"{bench}.sp"
+        if path.is_file():
+            return path
+    raise Missing(f"no deck for bench {bench}")
+
+
+def run_view(folder):
+    """View of wr_core in one run, from the record of the netlists it used."""
+    record = need(Path(folder) / "cells.spice")
+    extracted = schematic = False
+    for line in record.read_text().splitlines():
+        if re.fullmatch(r"\*\s*wr_core,\s*extracted\b.*", line.strip()):
+            extracted = True
+        elif re.fullmatch(r"\*\s*wr_core", line.strip()):
+            schematic = True
+    if extracted == schematic:
+        raise Missing(f"{relative(record)} does not say how wr_core was simulated")
+    return "extracted core" if extracted else "schematic"
+
+
+def bench_view(folder):
+    """View shared by every run under folder; mixed views stop the script."""
+    records = sorted(Path(folder).rglob("cells.spice"))
+    if not records:
+        raise Missing(f"{relative(folder)} holds no record of its netlists")
+    found = {run_view(record.parent) for record in records}
+    if len(found) != 1:
+        raise Missing(f"the runs under {relative(folder)} mix views: {', '.join(sorted(found))}")
+    return found.pop()
+
+
+def row_view(figure, spec_dir):
+    bench = figure.split(".")[0]
+    if bench == "logic":
+        return "RTL and gate netlist"
+    if bench == "flow":
+        return "routed netlist"
+    folder = spec_dir / bench
+    if not folder.is_dir():
+        return "none"
+    if bench == "model":
+        return f"model against {bench_view(folder)}"
+    return bench_view(folder)
 
 
 # ------------------------------------------------------------------------------
@@ -44,7 +133,7 @@ class Missing(Exception):
 def need(path):
     path = Path(path)
     if not path.is_file():
-        raise Missing(f"{path.relative_to(ROOT)} is missing")
+        raise Missing(f"{relative(path)} is missing")
     return path
 
 
@@ -53,7 +142,11 @@ def run_dir(bench, corner=TYPICAL):
 
 
 def run_log(bench, corner=TYPICAL):
-    return need(run_dir(bench, corner) / "run.log").read_text()
+    log = fresh(run_dir(bench, corner) / "run.log", [deck(bench)])
+    text = log.read_text()
+    if FALLBACK.search(text):
+        raise Missing(f"{relative(log)} fell back to a transient operating point")
+    return text
 
 
 def cases(bench, count, corner=TYPICAL):
@@ -92,8 +185,54 @@ def wave(bench, name, trace, corner=TYPICAL):
 
 
 def limits():
+    """Rows of the locked limits, then the project's own rows."""
+    locked = tomllib.loads(need(ROOT / "signoff" / "wavrail.limits.toml").read_text())
+    own = tomllib.loads(need(ROOT / "signoff" / "wavrail.toml").read_text())
+    return locked["spec"] + own.get("spec", [])
+
+
+def corners():
     data = tomllib.loads(need(ROOT / "signoff" / "wavrail.limits.toml").read_text())
-    return data["spec"]
+    return [corner["name"] for corner in data["corner"]]
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def sweep(text, where):
+    """The 'level L range R load I fu F pm P' lines of the stability bench.
+
+    Returns {(range, level, load): (fu, pm)} with range 'light' or 'heavy'.
+    """
+    found = {}
+    pattern = re.compile(r"\s*level\s+(\S+)\s+range\s+(\S+)\s+load\s+(\S+)\s+fu\s+(\S+)\s+pm\s+(\S+)\s*$")
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        level, name, load, unity, margin = match.groups()
+        name = {"0": "light", "1": "heavy"}.get(name, name.lower())
+        if name not in ("light", "heavy"):
+            raise Missing(f"{where}: unknown range {match.group(2)!r}")
+        try:
+            key = (name, int(spice_number(level)), spice_number(load))
+            value = (spice_number(unity), spice_number(margin))
+        except ValueError as error:
+            raise Missing(f"{where}: unreadable sweep line {line.strip()!r} ({error})") from error
+        if key in found:
+            raise Missing(f"{where}: the case {key} is printed twice")
+        found[key] = value
+    for name, loads in (("light", SWEEP_LIGHT), ("heavy", SWEEP_HEAVY)):
+        for level in SWEEP_LEVELS:
+            for load in loads:
+                if not any(k[0] == name and k[1] == level and math.isclose(k[2], load, rel_tol=1e-6, abs_tol=1e-12)
+                           for k in found):
+                    raise Missing(f"{where}: no sweep case for {name} range, level {level}, load {load:g} A")
+    return found
 
 
 def values(path):
@@ -108,12 +247,32 @@ def values(path):
 # Text
 # ------------------------------------------------------------------------------
 
+def escape(text):
+    """Cell text with reStructuredText's inline markup characters escaped."""
+    text = re.sub(r"([\\|*`])", r"\\\1", str(text))
+    return re.sub(r"_(?=\s|$|[.,;:)])", r"\\_", text)
+
+
 def table(header, rows, intro):
     lines = [intro, "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
+        lines.append(f"   * - {escape(row[0])}".rstrip())
+        lines += [f"     - {escape(cell)}".rstrip() for cell in row[1:]]
+    return "\n".join(lines) + "\n\n"
+
+
+def check_rst(text, name="doc/datasheet.rst"):
+    """Parse text with docutils and stop on any warning or error."""
+    messages = io.StringIO()
+    try:
+        docutils.core.publish_doctree(
+            text, source_path=name,
+            settings_overrides={"report_level": 2, "halt_level": 2, "warning_stream": messages,
+                                "file_insertion_enabled": False, "raw_enabled": False})
+    except docutils.utils.SystemMessage as error:
+        raise Missing(f"docutils: {error}") from error
+    if messages.getvalue().strip():
+        raise Missing(f"docutils: {messages.getvalue().strip()}")
 
 
 def heading(number, title):
@@ -136,11 +295,19 @@ def edge_text(seconds):
     return f"{fmt(seconds * 1e6, 2)} us"
 
 
-def view(figure):
-    kind = figure.split(".")[0]
-    return {"model":  "model against extracted core",
-            "logic":  "RTL and gate netlist",
-            "flow":   "routed netlist"}.get(kind, "extracted core")
+
+def same_view(views, *benches):
+    found = {views[bench] for bench in benches}
+    if len(found) != 1:
+        return ", ".join(f"{bench} {views[bench]}" for bench in benches)
+    return found.pop()
+
+
+def crossing_text(views):
+    found = set(views.values())
+    if len(found) == 1:
+        return found.pop()
+    return ", ".join(f"{bench} {view}" for bench, view in views.items())
 
 
 # ------------------------------------------------------------------------------
@@ -192,19 +359,30 @@ def plot_loop():
     return save(fig, "loop.png")
 
 
+def data_range(traces, marks=(), pad=0.05):
+    """y-limits that hold every trace and mark, with a little room."""
+    values = np.concatenate([np.ravel(trace) for trace in traces] + [np.ravel(marks)])
+    low, high = float(np.min(values)), float(np.max(values))
+    room = pad * (high - low) if high > low else 1.0
+    return low - room, high + room
+
+
 def plot_loadstep(steps):
     plots = {}
     for name, first in (("light", 0), ("heavy", 4)):
         fig, (ax,) = figure_axes()
+        traces = []
         for k in range(first, first + 4):
             time, vout = wave("ds_loadstep", f"ds_loadstep_{k}.raw", "v(vout)")
             edge = steps[k]["edge"]
-            ax.plot((time - 5e-6) / edge, np.real(vout) * 1e3, lw=0.9, label=f"edge {edge_text(edge)}")
-        for bound in (SETTING * 0.97, SETTING * 1.03):
-            ax.axhline(bound * 1e3, color="grey", lw=0.8, ls="--")
+            traces.append(np.real(vout) * 1e3)
+            ax.plot((time - 5e-6) / edge, traces[-1], lw=0.9, label=f"edge {edge_text(edge)}")
+        bounds = [SETTING * 0.97 * 1e3, SETTING * 1.03 * 1e3]
+        for bound in bounds:
+            ax.axhline(bound, color="grey", lw=0.8, ls="--")
         ax.set_xlabel("time from the first edge, in edge lengths")
         ax.set_ylabel("VOUT (mV)")
-        ax.set_ylim(SETTING * 1e3 - 60, SETTING * 1e3 + 60)
+        ax.set_ylim(*data_range(traces, bounds))
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=8)
         plots[name] = save(fig, f"loadstep_{name}.png")
@@ -227,6 +405,38 @@ def plot_pair(bench, count, traces, labels, name, ylabels, scale_us=True):
     return save(fig, name)
 
 
+def plot_sweep(sweeps):
+    """Phase margin against load, light and heavy, both levels at each corner."""
+    fig, axes = figure_axes(2, 2.8)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for ax, name, loads in zip(axes, ("light", "heavy"), (SWEEP_LIGHT, SWEEP_HEAVY)):
+        places = range(len(loads))
+        for index, (corner, found) in enumerate(sweeps.items()):
+            for level, style in zip(SWEEP_LEVELS, ("-", "--")):
+                margins = [next(value[1] for key, value in found.items()
+                                if key[0] == name and key[1] == level
+                                and math.isclose(key[2], load, rel_tol=1e-6, abs_tol=1e-12))
+                           for load in loads]
+                setting = 400 + 50 * level
+                ax.plot(places, margins, style, marker="o", ms=3, lw=0.9, color=colours[index % len(colours)],
+                        label=f"{corner}, {setting} mV")
+        ax.axhline(45, color="grey", lw=0.8, ls="--")
+        ax.set_xticks(list(places), [load_text(load) for load in loads])
+        ax.set_xlabel(f"load, {name} range")
+        ax.set_ylabel("phase margin (deg)")
+        ax.grid(True, lw=0.3)
+    axes[0].legend(fontsize=7, ncol=2)
+    return save(fig, "pm_sweep.png")
+
+
+def load_text(amps):
+    if amps == 0:
+        return "0"
+    if amps < 1e-3:
+        return f"{fmt(amps * 1e6, 2)} uA"
+    return f"{fmt(amps * 1e3, 2)} mA"
+
+
 def plot_noise():
     labels = ["heavy, 10 mA", "light, 2.5 mA"]
     fig, (ax,) = figure_axes()
@@ -246,9 +456,12 @@ def plot_noise():
 
 def main():
     spec_csv = Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD / "wavrail" / "spec" / "values.csv"
-    PLOTS.mkdir(parents=True, exist_ok=True)
+    spec_dir = spec_csv.parent
+    every_deck = sorted((ROOT / "benches").rglob("*.sp")) + sorted((ROOT / "model").glob("*.py"))
+    fresh(spec_csv, every_deck, "make test")
     rows = values(spec_csv)
     spec = limits()
+    signoff_corners = corners()
 
     steps = cases("ds_loadstep", 8)
     ground = cases("ds_ground", 4)
@@ -258,13 +471,36 @@ def main():
     loop = cases("ds_loop", 4)
     noise = cases("ds_noise", 2)
     supply = cases("ds_supply", 2)
-    enlow = {corner: figures(run_dir("enlow", corner) / "run.log") for corner in CORNERS}
+    efficiency = cases("ds_efficiency", 8)
+    efficiency_idle = figures(run_dir("ds_efficiency") / "run.log")
+    enlow = {corner: figures(fresh(run_dir("enlow", corner) / "run.log", [deck("enlow")]))
+             for corner in signoff_corners}
     crossing = {}
     for bench in ["loadreg", "accuracy", "psrr", "stability", "startup"]:
-        for row, records in values(BUILD / "crossings" / bench / "spec" / "values.csv").items():
+        crossing_csv = fresh(BUILD / "crossings" / bench / "spec" / "values.csv", [deck(bench)], "make crossings")
+        for row, records in values(crossing_csv).items():
             crossing[row] = {r["where"]: r for r in records}
-    ripple = need(ROOT / "build" / "model" / "ripple.txt").read_text().strip()
-    ripple_png = need(ROOT / "build" / "model" / "ripple.png")
+    sweeps = {}
+    sweep_figures = {}
+    for corner in signoff_corners:
+        log = fresh(spec_dir / "stability" / corner / "run.log", [deck("stability")], "make test")
+        sweeps[corner] = sweep(log.read_text(), relative(log))
+        sweep_figures[corner] = figures(log)
+    system_log = ROOT / "build" / "model" / "system" / "spec" / "system" / TYPICAL / "run.log"
+    model_code = sorted((ROOT / "model").glob("*.py"))
+    fresh(system_log, [deck("system")], "make ripple")
+    ripple = fresh(ROOT / "build" / "model" / "ripple.txt", model_code + [system_log], "make ripple").read_text().strip()
+    ripple_png = fresh(ROOT / "build" / "model" / "ripple.png", model_code, "make ripple")
+    views = {bench: bench_view(run_dir(bench).parent) for bench in
+             ("ds_loadstep", "ds_ground", "ds_startup", "ds_enrise", "ds_psrr", "ds_loop", "ds_noise",
+              "ds_supply", "ds_efficiency", "ds_range", "enlow")}
+    views["stability"] = bench_view(spec_dir / "stability")
+    views["system"] = bench_view(system_log.parent)
+    views["ripple"] = bench_view(ROOT / "build" / "model" / f"ripple_clk100m" / "spec" / "ripple")
+    views["model"] = bench_view(spec_dir / "model")
+    crossing_views = {bench: bench_view(BUILD / "crossings" / bench / "spec" / bench)
+                      for bench in ["loadreg", "accuracy", "psrr", "stability", "startup"]}
+    PLOTS.mkdir(parents=True, exist_ok=True)
 
     text = ["=================\nwavrail datasheet\n=================\n\n"]
     text.append(
@@ -273,7 +509,8 @@ def main():
         "shares, and carries 0 to 2.5 mA in its light range and 2.5 to 20 mA in its heavy range. A two-stage "
         "Miller amplifier drives sixteen PMOS pass slices, and a 100 pF MIM capacitor holds the output. "
         "This file is written by ``make datasheet`` (scripts/datasheet.py) and is not edited by hand. Every figure "
-        "names its run and says whether it comes from the model, from schematics or from the extracted core. "
+        "names its run and says whether it comes from the model, from schematics or from the extracted core, as "
+        "the run's own record of its netlists gives it. "
         "Extracted core means that wr_core (the amplifier and the pass array) is simulated from its drawn layout "
         "as Magic extracts it with capacitance only, and every other block from its schematic.\n")
 
@@ -301,7 +538,8 @@ def main():
         ["Load, heavy range", "2.5", "", "20", "mA"],
         ["Output setting", "400", "", "600", "mV"],
     ], "The figures hold over the conditions below. The sign-off corners are tt_1v20_27, ss_1v08_m40 "
-       "(slow transistors, 1.08 V, -40 C) and ff_1v32_85 (fast transistors, 1.32 V, 85 C)."))
+       "(slow transistors, 1.08 V, -40 C), ff_1v32_85 (fast transistors, 1.32 V, 85 C) and ff_1v32_m40 (fast "
+       "transistors, 1.32 V, -40 C, with the most resistance and the least capacitance)."))
 
     # Specification
     table_rows = []
@@ -319,13 +557,14 @@ def main():
             status = ("met" if met else "unmet") + (" (stretch)" if entry.get("stretch") else "")
             table_rows.append([entry["name"], entry.get("about", ""), limit,
                                f"{fmt(float(worst['value']))} {unit}".strip(), worst["where"],
-                               view(figure), status])
+                               row_view(figure, spec_dir), status])
         else:
             table_rows.append([entry["name"], entry.get("about", ""), limit, "none", "",
-                               view(figure), "not measured in this run"])
+                               row_view(figure, spec_dir), "not measured in this run"])
     text.append(heading(3, "Specification"))
     text.append(table(["Row", "Condition", "Limit", "Worst", "Where", "View", "Status"], table_rows,
-        f"The table below gives every row of the specification with its worst figure over the three corners "
+        f"The table below gives every row of the specification, and the rows that the project adds, with its "
+        f"worst figure over the corners "
         f"and, for the accuracy row, over 30 fixed-seed mismatch samples at each corner. The figures come from "
         f"``signoff run signoff/wavrail.toml`` ({spec_csv.relative_to(ROOT) if spec_csv.is_relative_to(ROOT) else spec_csv.name})."))
 
@@ -342,8 +581,8 @@ def main():
     text.append(table(["Row"] + CROSSINGS, cross_rows,
         "The specification's ranges also allow slow and fast transistors at the other ends of supply and "
         "temperature, and the resistors and capacitors against the transistors (bcs the least, wcs the most). "
-        "The table gives each row at those crossings from ``make crossings`` on the extracted core, without "
-        "mismatch."))
+        f"The table gives each row at those crossings from ``make crossings`` ({crossing_text(crossing_views)}), "
+        "without mismatch."))
 
     # Currents
     current_rows = [
@@ -355,15 +594,36 @@ def main():
     text.append(heading(5, "Supply and ground current"))
     text.append(table(["Range", "Load (mA)", "Ground current (uA)", "Supply current (mA)"], current_rows,
         "The ground current is the current returned through VSS, which excludes the load. The table gives it "
-        f"at 500 mV from operating points of the ds_ground bench ({TYPICAL}, extracted core). The heavy range "
-        "includes its two bleed legs, which carry about 5 mA at 500 mV."))
+        f"at 500 mV from operating points of the ds_ground bench ({TYPICAL}, {views['ds_ground']}). The heavy "
+        "range includes its two bleed legs, which carry about 5 mA at 500 mV."))
     off_rows = [[c, fmt(enlow[c]["supply_light_ua"]), fmt(enlow[c]["supply_heavy_ua"]),
                  fmt(enlow[c]["vout_light_mv"]), fmt(max(enlow[c]["gate_vsg_light_mv"], enlow[c]["gate_vsg_heavy_mv"]) * 1e3)]
-                for c in CORNERS]
+                for c in signoff_corners]
     text.append(table(["Corner", "Supply, RANGE light (uA)", "Supply, RANGE heavy (uA)", "VOUT (mV)",
                        "Largest pass V_SG (uV)"], off_rows,
         "With EN low the regulator draws the currents below from VDD with no load, from operating points of the "
-        "enlow bench at each corner (extracted core). The pass gates are read on the drawn core's labelled nets."))
+        f"enlow bench at each corner ({views['enlow']}). The pass gates are read on the drawn core's labelled "
+        "nets."))
+
+    # Efficiency
+    efficiency_rows = []
+    for load in (2.5e-3, 10e-3, 20e-3):
+        cells = [fmt(load * 1e3, 2)]
+        for level in (0, 4):
+            case = next((c for c in efficiency if c["level"] == level and math.isclose(c["load"], load)), None)
+            if case is None:
+                raise Missing(f"ds_efficiency printed no case at level {level} and {load * 1e3:g} mA")
+            cells += [fmt(case["supply"]), fmt(case["efficiency"])]
+        efficiency_rows.append(cells)
+    for key in ("supply_noload_400_ma", "supply_noload_600_ma"):
+        if key not in efficiency_idle:
+            raise Missing(f"ds_efficiency printed no {key}")
+    text.append(table(["Load (mA)", "Supply, 400 mV (mA)", "Efficiency, 400 mV (%)",
+                       "Supply, 600 mV (mA)", "Efficiency, 600 mV (%)"], efficiency_rows,
+        "The current efficiency of the heavy range, the load current over the supply current, is given below "
+        f"from operating points of the ds_efficiency bench ({TYPICAL}, {views['ds_efficiency']}). With no load "
+        f"the heavy range draws {fmt(efficiency_idle['supply_noload_400_ma'])} mA at 400 mV and "
+        f"{fmt(efficiency_idle['supply_noload_600_ma'])} mA at 600 mV, most of it in the bleed legs."))
 
     # Start-up
     start_rows = [
@@ -376,24 +636,40 @@ def main():
     text.append(table(["Event", "Range and load", "Time to within 3 % (us)", "Overshoot (%)"], start_rows,
         f"The table gives the time from the start of the supply ramp, or from the EN edge, to VOUT within 3 % "
         f"of the 600 mV setting for good, and the overshoot above the setting. The figures come from the "
-        f"ds_startup and ds_enrise benches at {TYPICAL} (extracted core)."))
+        f"ds_startup and ds_enrise benches at {TYPICAL} ({same_view(views, 'ds_startup', 'ds_enrise')})."))
 
     # Curves
     text.append(heading(7, "Curves"))
-    text.append(f"Every curve below is a transistor simulation at {TYPICAL} with the extracted core, at the "
-                "500 mV setting unless the caption says otherwise.\n\n")
+    text.append(f"Every curve below is a transistor simulation at {TYPICAL}, at the 500 mV setting unless the "
+                "caption says otherwise. Each caption names its bench and its view.\n\n")
     psrr_png = plot_psrr()
     text.append(
-        f"Supply rejection against frequency is given below (ds_psrr bench). At 100 kHz it is "
+        f"Supply rejection against frequency is given below (ds_psrr bench, {views['ds_psrr']}). At 100 kHz it is "
         f"{fmt(psrr[0]['rej100k'])}, {fmt(psrr[1]['rej100k'])} and {fmt(psrr[2]['rej100k'])} dB in the heavy "
         f"range at 2.5, 10 and 20 mA, and {fmt(psrr[3]['rej100k'])} and {fmt(psrr[4]['rej100k'])} dB in the light "
         f"range at 0 and 2.5 mA.\n\n.. image:: {psrr_png}\n\n")
     loop_png = plot_loop()
     loop_text = ", ".join(f"{fmt(c['fu'] / 1e3)} kHz and {fmt(c['pm'])} deg" for c in loop)
     text.append(
-        f"The loop gain at the four loads of the stability rows is given below (ds_loop bench, double injection "
-        f"at FB). The crossovers and phase margins are, in the order light 0 mA, light 2.5 mA, heavy 2.5 mA and "
+        f"The loop gain at the four loads of the stability rows is given below (ds_loop bench, {views['ds_loop']}, "
+        f"double injection at FB). The crossovers and phase margins are, in the order light 0 mA, light 2.5 mA, heavy 2.5 mA and "
         f"heavy 20 mA: {loop_text}.\n\n.. image:: {loop_png}\n\n")
+    sweep_png = plot_sweep(sweeps)
+    sweep_rows = []
+    for corner in signoff_corners:
+        cells = [corner]
+        for key in ("pm_light_sweep_deg", "pm_heavy_sweep_deg"):
+            if key not in sweep_figures[corner]:
+                raise Missing(f"the stability bench at {corner} printed no {key}")
+            cells.append(fmt(sweep_figures[corner][key]))
+        sweep_rows.append(cells)
+    text.append(
+        f"The phase margin against load in both ranges, at 400 and 600 mV and at every corner, is given below "
+        f"from the stability bench's sweep in the sign-off run ({views['stability']}). The dashed line is the "
+        f"specification's 45 deg.\n\n.. image:: {sweep_png}\n\n")
+    text.append(table(["Corner", "Least margin, light sweep (deg)", "Least margin, heavy sweep (deg)"], sweep_rows,
+        "The least margin over each range's sweep and both settings is given below (pm_light_sweep_deg and "
+        "pm_heavy_sweep_deg of the same runs)."))
     step_plots = plot_loadstep(steps)
     fastest = {}
     for name, first in (("light", 0), ("heavy", 4)):
@@ -407,44 +683,47 @@ def main():
                      if edge is not None else "No edge of these keeps VOUT within 3 %.")
         text.append(
             f"The load step in the {name} range, {span} and back with linear edges, is given below (ds_loadstep "
-            f"bench). The largest deviation from 500 mV is {devs}. {edge_sentence}\n\n"
+            f"bench, {views['ds_loadstep']}). The largest deviation from 500 mV is {devs}. {edge_sentence}\n\n"
             f".. image:: {step_plots[name]}\n\n")
     supply_png = plot_pair("ds_supply", 2, ["v(vdd)", "v(vout)"], ["heavy, 10 mA", "light, 2.5 mA"],
                            "supply.png", ["VDD (V)", "VOUT (V)"])
     text.append(
-        f"A supply step of 0.12 V up, 0.24 V down and back, each edge 1 us long, is given below (ds_supply bench). "
+        f"A supply step of 0.12 V up, 0.24 V down and back, each edge 1 us long, is given below (ds_supply bench, "
+        f"{views['ds_supply']}). "
         f"The largest deviation from 500 mV is {fmt(supply[0]['deviation'])} mV in the heavy range at 10 mA and "
         f"{fmt(supply[1]['deviation'])} mV in the light range at 2.5 mA.\n\n.. image:: {supply_png}\n\n")
     start_png = plot_pair("ds_startup", 2, ["v(vdd)", "v(vout)"], ["light, 0 mA", "heavy, 20 mA"],
                           "startup.png", ["VDD (V)", "VOUT (V)"])
-    text.append(f"Start-up from a 10 us supply ramp at the 600 mV setting is given below (ds_startup bench)."
+    text.append(f"Start-up from a 10 us supply ramp at the 600 mV setting is given below (ds_startup bench, "
+                f"{views['ds_startup']})."
                 f"\n\n.. image:: {start_png}\n\n")
     enrise_png = plot_pair("ds_enrise", 2, ["v(en)", "v(vout)"], ["light, 0 mA", "heavy, 20 mA"],
                            "enrise.png", ["EN (V)", "VOUT (V)"])
     text.append(f"Start-up from an EN edge with the supply settled, at the 600 mV setting, is given below "
-                f"(ds_enrise bench).\n\n.. image:: {enrise_png}\n\n")
+                f"(ds_enrise bench, {views['ds_enrise']}).\n\n.. image:: {enrise_png}\n\n")
     range_png = plot_pair("ds_range", 1, ["v(rng)", "v(vout)"], ["2.5 mA"], "range.png", ["RANGE (V)", "VOUT (V)"])
     text.append(f"A range change at 2.5 mA, heavy to light at 5 us and back at 65 us, is given below (ds_range "
-                f"bench). The range handover is not paced, so VOUT leaves its setting in both directions "
+                f"bench, {views['ds_range']}). The range handover is not paced, so VOUT leaves its setting in both directions "
                 f"(section 9).\n\n.. image:: {range_png}\n\n")
     noise_png = plot_noise()
     text.append(
-        f"The output noise density is given below (ds_noise bench). It is an estimate from ngspice's .noise "
+        f"The output noise density is given below (ds_noise bench, {views['ds_noise']}). It is an estimate from ngspice's .noise "
         f"about the operating point, because ngspice has no periodic noise analysis and its devices are silent "
         f"in transient, and it includes the noise of the transistor load sink. Integrated from 10 Hz to 100 MHz "
         f"it is {fmt(noise[0]['total'])} uV rms in the heavy range at 10 mA and {fmt(noise[1]['total'])} uV rms "
         f"in the light range at 2.5 mA.\n\n.. image:: {noise_png}\n\n")
     (PLOTS / "ripple.png").write_bytes(ripple_png.read_bytes())
     text.append(f"The model's prediction of the output ripple from the clocked-logic aggressor, beside the "
-                f"system bench's transistor ripple, is given below (``make ripple AGG=clk100m``, model, and the "
-                f"system bench at {TYPICAL}, extracted core).\n\n"
+                f"system bench's transistor ripple, is given below (``make ripple AGG=clk100m``, model against "
+                f"{views['ripple']}, and the system bench at {TYPICAL}, {views['system']}).\n\n"
                 "::\n\n" + "\n".join("    " + line for line in ripple.splitlines() if not line.startswith("plot:")) +
                 "\n\n.. image:: plots/ripple.png\n\n")
     text.append("The layout of the drawn core, from ``make layout-png``, is given below.\n\n"
                 ".. image:: wr_core_layout.png\n\n")
 
     # Model
-    model = {c: figures(spec_csv.parent / "model" / c / "command.log") for c in CORNERS}
+    model = {c: figures(fresh(spec_dir / "model" / c / "command.log", model_code, "make test"))
+             for c in signoff_corners}
     model_rows = []
     for label, key, digits in (
             ("PSRR at 100 kHz, 400 mV, model (dB)", "psrr_100k_model_400_db", 3),
@@ -454,21 +733,22 @@ def main():
             ("Model error, worse setting (dB)", "psrr_100k_error_db", 2),
             ("Heavy loop crossover, 10 mA, 600 mV (MHz)", "heavy_10m_600_fu_hz", 3),
             ("Heavy phase margin, 10 mA, 600 mV (deg)", "heavy_10m_600_pm_deg", 3),
-            ("Light loop crossover, no load, 400 mV (kHz)", "light_0_400_fu_hz", 3),
-            ("Light phase margin, no load, 400 mV (deg)", "light_0_400_pm_deg", 3),
+            ("Light loop crossover, no load, 400 mV (kHz)", "light_fu_khz", 3),
+            ("Light output pole, no load, 400 mV (kHz)", "light_pole_khz", 3),
+            ("Light phase margin, no load, 400 mV (deg)", "light_pm_deg", 3),
             ("Output noise estimate, heavy, 10 mA, 10 Hz to 10 MHz (uV rms)", "heavy_10m_400_noise_est_uvrms", 3),
             ("Output noise estimate, light, 2 mA, 10 Hz to 10 MHz (uV rms)", "light_2m_400_noise_est_uvrms", 3)):
         scale = 1e-6 if key.endswith("fu_hz") and key.startswith("heavy") else 1e-3 if key.endswith("fu_hz") else 1
         cells = []
-        for corner in CORNERS:
+        for corner in signoff_corners:
             if key not in model[corner]:
                 raise Missing(f"the model bench at {corner} printed no {key}")
             cells.append(fmt(model[corner][key] * scale, digits))
         model_rows.append([label] + cells)
     text.append(heading(8, "Model"))
-    text.append(table(["Figure"] + CORNERS, model_rows,
-        "The Python model in model/ is fitted at each corner from block simulations with the extracted core "
-        "(the model bench of the sign-off run above) and compared with the whole regulator on transistors. "
+    text.append(table(["Figure"] + signoff_corners, model_rows,
+        f"The Python model in model/ is fitted at each corner from block simulations ({views['model']}, the "
+        "model bench of the sign-off run above) and compared with the whole regulator on transistors. "
         "The table gives its main figures. The noise figures are estimates from ngspice's .noise of the "
         "amplifier and the divider, and leave out the pass array, the bleed and the load."))
 
@@ -488,14 +768,16 @@ def main():
         + (f"{edge_text(heavy_edge)} in the heavy range" if heavy_edge else "the slowest edge tried in the heavy range")
         + " to stay within 3 % (ds_loadstep bench, section 7).\n\n"
         f"A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads "
-        f"{fmt(range_worst)} mV (sign-off run, extracted core). Going light, the two slices left on carry a "
+        f"{fmt(range_worst)} mV (sign-off run, {row_view('rangestep.step_mv', spec_dir)}). Going light, the two slices left on carry a "
         f"sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while "
         f"the light loop needs tens of microseconds. Going heavy, fourteen slices join at the light gate voltage. "
         f"Three paced handovers were tried on the schematic, and the best reached 168.5 mV at tt_1v20_27 and "
         f"237.8 mV at ff_1v32_85, held back by the charge that the amplifier's own range change puts on VG. "
         f"RANGE should therefore change only with the load at its least.\n")
 
-    (ROOT / "doc" / "datasheet.rst").write_text("".join(text))
+    document = "".join(text)
+    check_rst(document)
+    (ROOT / "doc" / "datasheet.rst").write_text(document)
     print("datasheet: wrote doc/datasheet.rst and", len(list(PLOTS.glob("*.png"))), "plots")
 
 
