@@ -39,10 +39,13 @@ The table below gives the worst figure of every row of the specification. The an
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 2.346 ns | routed netlist | slow | flow |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.230 ns | routed netlist | fast | flow |
 | Detailed-route violations | 0 | 0 | routed netlist | | flow |
+| Mismatches of the decoder's testbench on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
+| Unknown outputs after reset on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
+| Light loop crossover of the model, no load (own row) | at most 55 kHz | 44.4 kHz | model against extracted core | ff_1v32_m40 | model |
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | extracted core | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 512.6 mV | extracted core | ff_1v32_85 | rangestep |
 
-The model, logic and flow rows come from the same run, through the model, logic and flow benches. That run took 41.5 minutes in all, and a later clean-clone run, after changes to scripts and documents only, gave the same figures in 38.5 minutes. Both are above the 30 minutes that CI aims at. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The model, logic and flow rows come from the same run, through the model, logic and flow benches, except the three rows marked as the project's own, which were added later and come from `signoff sim signoff/wavrail.toml flow` and `signoff sim signoff/wavrail.toml model --samples 0` at the four corners. That run took 41.5 minutes in all, and a later clean-clone run, after changes to scripts and documents only, gave the same figures in 38.5 minutes. Both are above the 30 minutes that CI aims at. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
@@ -68,14 +71,14 @@ The commands below build and check the design. `make test` is what CI runs.
 | `make pex` | Magic extraction with wire capacitance |
 | `make model CORNER=ss_1v08_m40` | the model fitted from block simulations at one corner, and its agreement with the transistors |
 | `make ripple AGG=clk100m` | the model's prediction of the output ripple from the clocked-logic aggressor, beside the transistor ripple |
-| `make datasheet` | doc/datasheet.rst and its plots in doc/plots/ |
+| `make datasheet` | doc/datasheet.rst and its plots in doc/plots/, checked with docutils |
 | `make logic` | the decoder's testbench and reset test in Icarus |
 | `make flow` | the stock OpenROAD flow on the decoder, with its slack and route figures |
 | `make test` | the decoder, the drawn core and its rule script, pytest, then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
 
-`make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. `make datasheet` reads the specification table of the last `make test` and the runs of the last `make crossings`, and stops if either is missing.
+`make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. `make datasheet` reads the specification table and the stability sweep of the last `make test` and the runs of the last `make crossings`, and stops if any of them is missing or older than the design. It reads each figure's view from the netlists that its run recorded.
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python parts use numpy, scipy, control, spicelib, matplotlib and pytest, which .ci/run installs with pip into build/venv beside the kit's klayout module. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python parts use numpy, scipy, control, spicelib, matplotlib, docutils and pytest, which .ci/run installs with pip into build/venv beside the kit's klayout module, at the versions pinned in requirements.txt. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 4 Layout of the sources
 
