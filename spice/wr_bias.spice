@@ -11,11 +11,11 @@ XMD  IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u   l=4u    ng=1 ad=1.36p  as=1.36p  pd
 XMPD IBIAS ONB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; sinks the bench current with EN low
 
 * Light tail leg
-XML  TLREF IBIAS SL    VSS sg13_lv_nmos w=0.3u l=35u   ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; about 90 nA, light crossover under 70 kHz at every load cold
+XML  TLREF IBIAS SL    VSS sg13_lv_nmos w=0.3u l=35u   ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; about 0.1 uA, light crossover under 70 kHz at every load cold
 XMLS SL    HVB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg off in the heavy range
 
 * Heavy tail leg
-XMH  THREF IBIAS SH    VSS sg13_lv_nmos w=1.8u l=4u    ng=1 ad=0.612p as=0.612p pd=4.08u ps=4.08u  ; 4.5 uA, heavy crossover near 8 MHz at 20 mA fast cold
+XMH  THREF IBIAS SH    VSS sg13_lv_nmos w=1.8u l=4u    ng=1 ad=0.612p as=0.612p pd=4.08u ps=4.08u  ; about 4.2 uA, heavy crossover near 8 MHz at 20 mA fast cold
 XMHS SH    HV   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg on in the heavy range only
 
 .ends wr_bias

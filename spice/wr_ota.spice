@@ -10,7 +10,7 @@
 
 * Tail
 XTLD TLREF TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1:1 tail mirror
-XTL  TAILL TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 0.35 uA
+XTL  TAILL TLREF VDD  VDD sg13_lv_pmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; light tail, about 0.1 uA at tt
 XTLO TLREF ON    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off with EN low
 XTLH TLREF HVB   VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the heavy range
 XTLG TAILL HV    VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
@@ -33,13 +33,13 @@ XP8L X     D5L   VDD  VDD sg13_lv_pmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.6
 
 * Tail
 XTHD THREF THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 1:1 tail mirror
-XTH  TAILH THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 7 uA
+XTH  TAILH THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; heavy tail, about 4.2 uA at tt
 XTHO THREF HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the light range
 XTHG TAILH HVB   VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
 
 * Input pair
-XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm 60 uS sets the heavy crossover
-XP2H D2H   FB    TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm 60 uS sets the heavy crossover
+XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm sets the heavy crossover
+XP2H D2H   FB    TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm sets the heavy crossover
 
 * Mirrors, ratio 1
 XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
@@ -57,14 +57,14 @@ XP8H X     D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.7
 XPD  VG    X     VDD  VDD sg13_lv_pmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.1u ps=96.7u ; near weak inversion, so VG follows VDD
 
 * Sink
-XNSL VG    NB    VSS  VSS sg13_lv_nmos w=3.2u  l=4u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u   ; 8 uA, long for r_o
-XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=40u   l=8u ng=4 ad=7.6p  as=10.6p pd=41.5u ps=62.1u   ; 72 uA more in the heavy range, 8 um for r_o
-XNHN NBH   HV    NB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
-XNHP NBH   HVB   NB   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; heavy sink gate switch
+XNSL VG    NB    VSS  VSS sg13_lv_nmos w=3.2u  l=4u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u   ; 8 uA in both ranges, long for r_o
+XNSH VG    NBH   VSS  VSS sg13_lv_nmos w=40u   l=8u ng=4 ad=7.6p  as=10.6p pd=41.5u ps=62.1u   ; about 66 uA more in the heavy range at tt, 8 um for r_o
+XNHN NBH   HV    NB   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; passes NB to the heavy sink
+XNHP NBH   HVB   NB   VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; passes NB to the heavy sink
 XNHO NBH   HVB   VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the heavy sink off
 
 * Compensation
-XRZ  VG    ZC    VSS  rppd w=1u l=12u b=0                                                      ; 3.2 kohm, heavy zero near 4 MHz for phase at 20 mA
+XRZ  VG    ZC    VSS  rppd w=1u l=12u b=0                                                      ; Rz 3.2 kohm, heavy zero near 4 MHz for phase at 20 mA
 XCH1 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
 XCH2 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
 XCH3 ZC    X     cap_cmim w=57.7u l=57.7u                                                   ; 5 pF unit, 15 pF in both ranges
