@@ -11,6 +11,10 @@
 
 .control
 set num_threads=1
+
+* Every point here needs gmin stepping, so the direct Newton attempt that
+* fails first is skipped to save about a fifth of the run.
+option noopiter
 set worst = 0
 
 * Range ends: light 0 and 2.5 mA, heavy 2.5 and 20 mA

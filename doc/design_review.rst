@@ -57,7 +57,7 @@ The plan was reviewed before any design work, and each serious finding was fixed
 2 Cases of the second review
 ============================
 
-After the first transistor cut, a second reading of the plan found the range-change case S1, and a reading of the plan's answer, a paced handover (section 8 of wavrail architecture), found T1 to T5. The paced handover was tried three times and is not part of this circuit (Design failures, entries 9, 11 and 12, kept on the branches handover-attempt1 to handover-attempt3). The table gives each case with the run that covers it. Figures of the attempts are schematic figures. Figures of this circuit come from the extracted core.
+After the first transistor cut, a second reading of the plan found the range-change case S1, and a reading of the plan's answer, a paced handover (section 8 of wavrail architecture), found T1 to T5. The paced handover was tried three times and is not part of this circuit (Design failures, entries 9, 11 and 12). Their circuits were built on branches handover-attempt1 to handover-attempt3, which are not in the repository, so only the entries and their figures are kept. The table gives each case with the run that covers it. Figures of the attempts are schematic figures. Figures of this circuit come from the extracted core.
 
 .. list-table::
    :header-rows: 1

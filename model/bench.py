@@ -18,7 +18,7 @@ from .measure import MeasureError, pole_frequency, read_raw, value_at, worst
 
 SAMPLES = 30
 FIT_TOP_HEAVY = 30e6
-FIT_TOP_LIGHT = 2e6
+FIT_TOP_LIGHT = 500e3
 NOISE_BAND = (10.0, 10e6)
 LOAD_STEP = 17.5e-3
 CORE_TRACES = ["v(xcore.vg)", "i(vhold)", "i(vfb)"]
@@ -122,10 +122,10 @@ def run_core(corner, point, divider, noise):
         return Banded(found, Table(freq, response), top)
 
     blocks = {
-        "gain": fitted(gain, [(2, 4), (3, 4), (3, 5)], "amplifier gain"),
-        "gm": fitted(gm, [(0, 1), (1, 1)], "pass gm"),
-        "y_dd": fitted(y_dd, [(1, 1), (2, 2)], "pass supply admittance"),
-        "y_out": fitted(y_out, [(1, 1), (2, 2)], "core output admittance"),
+        "gain": fitted(gain, [(2, 4), (3, 4), (3, 5), (4, 5), (2, 3), (5, 6)], "amplifier gain"),
+        "gm": fitted(gm, [(0, 1), (1, 1), (2, 2), (2, 3)], "pass gm"),
+        "y_dd": fitted(y_dd, [(1, 1), (2, 2), (2, 3), (3, 3)], "pass supply admittance"),
+        "y_out": fitted(y_out, [(1, 1), (2, 2), (2, 3), (3, 3)], "core output admittance"),
         "eps": Table(freq, eps),
         "y_in": Table(freq, y_in),
         "i_fd": Table(freq, i_fd),

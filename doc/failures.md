@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first transistor cut was built, with its cause and the fix that is now in the sources. All figures are schematic figures. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
+Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17 say for each figure whether it comes from the schematic or from the drawn core as extracted. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
 
 ## 1 Heavy tail held off in the heavy range
 
@@ -36,7 +36,7 @@ The crossing runs (`make crossings`) showed the ota bench taking its operating p
 
 ## 9 Paced range handover, first attempt (open)
 
-The first attempt at a paced handover (kept on the branch handover-attempt1, not merged) ordered 23 units in a thermometer register of wr_ctrl: the amplifier, one idle step, then each of seven bleed legs ahead of two slices. A bias-starved ring oscillator in wr_bias clocked the register, each slice had a weak long-channel gate switch and tie beside its strong ones, with a one-clock lag for break-before-make, the driver was split 1:9 with its sink, and a 4 pF ramp paced by 50 nA forced the register to the range of the rail it sat at, so that a static RANGE left no free state. Three faults ended the attempt:
+The first attempt at a paced handover (built on a branch handover-attempt1 that was never merged and is not in the repository, so its circuit is not kept) ordered 23 units in a thermometer register of wr_ctrl: the amplifier, one idle step, then each of seven bleed legs ahead of two slices. A bias-starved ring oscillator in wr_bias clocked the register, each slice had a weak long-channel gate switch and tie beside its strong ones, with a one-clock lag for break-before-make, the driver was split 1:9 with its sink, and a 4 pF ramp paced by 50 nA forced the register to the range of the rail it sat at, so that a static RANGE left no free state. Three faults ended the attempt:
 
 - The synthesised sequencer was 297 kit cells with 48 flops. Every operating point of the whole regulator then failed dynamic and true gmin stepping and needed source stepping, 103 s per point at tt_1v20_27 against 1.2 s with the sequencer replaced by fixed levels (a scratch run), and still 17 s with the ramp's rail detectors replaced by fixed levels. The accuracy bench alone would have taken hours in CI.
 - The rangestep bench at tt_1v20_27 aborted at 30.2 us with "timestep too small" at the package node, at the moment the slow edge of the top-rail detector released the resets of all 48 flops at once. That detector tripped at a ramp of 0.78 V instead of near 0.96 V, so no unit had moved by then and VOUT still sat at 500 mV. No rangestep figure exists for the attempt at any corner.
@@ -50,7 +50,7 @@ After the pass channel was lengthened for the 1 MHz rejection, `make crossings` 
 
 ## 11 Paced range handover, second attempt (open)
 
-The second attempt (kept on the branch handover-attempt2, not merged) paces the handover with two analog ramps in wr_bias (RU and RD, 4 pF each, 40 nA from a PMOS reference PB, preset by EN low to the level of RANGE). Slices 2 to 15 share one gate GH, which follows RD through the PMOS of each slice's gate switch acting as a source follower. The slices' VDD ties take ON only, so nothing ties a gate to VDD while EN is high. The bleed is a 700 ohm first leg whose switch follows RU and a 118 ohm second leg that joins once a replica comparator sees the heavy slices on VG (CAPT). The amplifier goes light only when a replica of the first leg's switch reads under 10 uA (AMPH), and the driver is split 1:9 with its sink. The first run at tt_1v20_27 showed four faults, each fixed in this attempt:
+The second attempt (built on a branch handover-attempt2 that was never merged and is not in the repository, so its circuit is not kept) paces the handover with two analog ramps in wr_bias (RU and RD, 4 pF each, 40 nA from a PMOS reference PB, preset by EN low to the level of RANGE). Slices 2 to 15 share one gate GH, which follows RD through the PMOS of each slice's gate switch acting as a source follower. The slices' VDD ties take ON only, so nothing ties a gate to VDD while EN is high. The bleed is a 700 ohm first leg whose switch follows RU and a 118 ohm second leg that joins once a replica comparator sees the heavy slices on VG (CAPT). The amplifier goes light only when a replica of the first leg's switch reads under 10 uA (AMPH), and the driver is split 1:9 with its sink. The first run at tt_1v20_27 showed four faults, each fixed in this attempt:
 
 - The light compensation units joined with the plate held at X, about 0.2 V from VG, and moved VG by about 0.1 V when the amplifier went light. The plate now follows VG through about 0.5 Mohm in the heavy range.
 - With RU and RD complementary, the heavy slices began to conduct at the moment the amplifier went heavy, and finished leaving only as it went light at ff_1v32_85. RD now rises at twice and falls at half the pace of RU.
@@ -69,7 +69,7 @@ The run at ss_1v08_m40 aborted at 335.5 us with "timestep too small" at the pack
 
 ## 12 Paced range handover, third attempt (open)
 
-The third attempt (kept on the branch handover-attempt3, not merged) takes on the main failure of the second, the kick at the instant the amplifier changes range. The heavy input section was switched off by its tail alone, so its two mirror outputs decayed into X over some 100 ns out of step. Both now leave X through switches on HV at once. The rangestep bench also prints the first leg's current at the moment AMPH falls (review case T3).
+The third attempt (built on a branch handover-attempt3 that was never merged and is not in the repository, so its circuit is not kept) takes on the main failure of the second, the kick at the instant the amplifier changes range. The heavy input section was switched off by its tail alone, so its two mirror outputs decayed into X over some 100 ns out of step. Both now leave X through switches on HV at once. The rangestep bench also prints the first leg's current at the moment AMPH falls (review case T3).
 
 | Corner | step_mv | Heavy to light | Light to heavy | Peak current into VG | First leg when going light | Run time | Operating point |
 |---|---|---|---|---|---|---|---|
@@ -90,3 +90,38 @@ The first floorplan of wr_ctrl in the stock OpenROAD flow sized the core from a 
 ## 14 hv driven beyond its cell's load
 
 The decoder's own synthesis drove hv from an sg13g2_inv_1. hv switches the two bleed legs, the gate switches of fourteen slices and the amplifier's range switches, about 0.5 pF across the drawn core, while the slow Liberty allows sg13g2_inv_1 at most 0.3 pF. The flow's constraints showed it, and its routed netlist had buffered the net, so the netlist that the benches simulate differed from the routed one in drive. The synthesis script now maps that inverter to an sg13g2_inv_4, which may drive 1.2 pF. The typ bench at tt_1v20_27 (level 3, heavy, 10 mA) gave the same figures before and after, and the decoder's testbench and reset test still read 0.
+
+## 15 Loop over the load sweep, first attempt (not kept)
+
+The stability bench now sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 300 uA, 1 mA and 2.5 mA; heavy 2.5, 5, 10 and 20 mA; 400 and 600 mV). On the circuit as it stood, with two bleed legs, the light sweep's lowest margin was 46.6 degrees at tt_1v20_27 and 30.5 degrees at ff_1v32_m40, both at 100 uA and 400 mV, and the heavy range read 47.6 degrees at 20 mA at ff_1v32_m40 (schematic). The first attempt dropped one bleed leg for the heavy range's current and halved the light tail leg to about 0.1 uA, nothing else changed. The table gives the sweep's lowest margins (stability bench, schematic, scratch copy).
+
+| Sweep minimum | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Light | 60.5 deg | 65.8 deg | 60.9 deg | 46.5 deg |
+| Heavy | 37.9 deg | 37.9 deg | 33.4 deg | 29.9 deg |
+
+The light range gained 16 degrees where it was weakest, but the heavy range lost up to 18 degrees. With one 190 ohm leg Z doubles at light heavy loads, the pass stage's gain with it, and the crossover at 20 mA rose from 4.9 to 5.9 MHz at ff_1v32_m40 into poles that do not move with the load. The attempt was not run at the crossings and was not kept.
+
+## 16 Loop over the load sweep, second attempt (not kept)
+
+The second attempt kept one bleed leg and lowered the heavy crossover. The heavy tail leg went from 7 to 3.5 uA and Rz from 1.8 to 3.2 kohm (rppd 1 um by 12 um), which moves the heavy zero down to about 4 MHz. The divider was drawn 7 um wide instead of 4 um on the same lengths (14.3 kohm, 42 uA at 600 mV), a minimum load that holds the light pass stage's gain down near 100 uA, and the light tail leg went to about 0.1 uA. The table gives the sweep's lowest margins on the drawn core, extracted from a scratch layout with the same changes.
+
+| Sweep minimum | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Light | 67.1 deg | 71.9 deg | 65.9 deg | 54.2 deg |
+| Heavy | 55.7 deg | 56.6 deg | 49.2 deg | 44.8 deg |
+
+The heavy range missed 45 degrees at 20 mA at ff_1v32_m40, and psrr_1m read 16.4 dB at ss_1v08_m40 (psrr bench, extracted), so the heavy crossover could not be lowered further without losing the 1 MHz row. The extracted light crossover came out about 1.35 times the schematic one at every light load (78.6 against 58.3 kHz at 100 uA, ff_1v32_m40, on the 6 um divider). An operating point of both views showed the first stage's diode nodes about 10 mV higher on the extracted core, as if the light pair carried about 1.5 times its current. The cause was not found, so the light range is designed for the extracted figure. The attempt was not run at the crossings and was not kept.
+
+## 17 Loop over the load sweep, third attempt
+
+The heavy loop lost its phase to poles in the first stage that do not move with the load. The heavy NMOS mirror (2 by 8 um in strong inversion) put a pole near 10 MHz, and the heavy PMOS mirror (16 by 4 um) one near 14 MHz. The NMOS mirror is now 2 by 4 um and the PMOS mirror 8 by 2 um, the same W/L, so their current density and D5H's level stay where they were and their poles rise about fourfold. Both mirrors carry about 0.3 of the input pair's gm, so their larger offset counts for little at the input. With the poles out of the way the heavy tail went back up to 4.5 uA (leg 1.8 um wide), for the 1 MHz row. The table gives the sweep's lowest margins (stability bench, `signoff sim signoff/wavrail.toml stability --samples 0`, with and without `--schematic`).
+
+| Sweep minimum | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Light, schematic | 73.1 deg | 76.5 deg | 72.0 deg | 64.3 deg |
+| Heavy, schematic | 79.2 deg | 72.4 deg | 72.7 deg | 65.5 deg |
+| Light, extracted | 67.2 deg | 72.0 deg | 65.9 deg | 54.3 deg |
+| Heavy, extracted | 73.0 deg | 68.9 deg | 66.6 deg | 56.4 deg |
+
+psrr_1m read 18.3 dB at ss_1v08_m40 and psrr_100k 37.8 dB (psrr bench, extracted), and the heavy range's own current 3.19 mA at tt_1v20_27 and 3.47 mA at worst (heavyiq bench, ff_1v32_85). The attempt is kept. Its crossing figures are in the crossings note.

@@ -29,7 +29,7 @@ The bench writes its own ngspice decks into the run folder, each including the c
 | core, four points | wr_bias and wr_core with the DC load sink, the loop closed at DC only through an exact divider ratio and a 1 GH choke, VOUT held in AC by 100 F and FB driven in AC through 100 F; AC runs from VOUT, VDD and FB in turn, and .noise at VG | A, eps, gm, y_dd, Y_out, Y_in, i_fd, systematic offset, amplifier noise |
 | transistor rejection | the psrr bench's case on the whole regulator: heavy range, 10 mA, 400 and 600 mV | PSRR at 100 kHz |
 
-The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range at no load and light range at 2 mA, both at 400 mV. A, gm, y_dd and Y_out are fitted with rational functions from 0.1 Hz to 30 MHz in the heavy range and to 2 MHz in the light range, and a fit that misses its data by more than 0.5 dB or 5 degrees anywhere in that band stops the bench. The supply paths eps, i_fd, v_div and Y_in, and every response above the fit band, are used as simulated, interpolated in log frequency. The bench exits non-zero when a deck fails, when ngspice reports an error or a transient fallback, when a raw file is short or unreadable, when a figure is not printed or when a fit misses. The crossover measurement also refuses a loop gain whose phase starts more than 90° from 0, such as a loop with its sign reversed, which would otherwise give a crossover and a margin near 232° for the known two-pole loop of the measurement tests.
+The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range at no load and light range at 2 mA, both at 400 mV. A, gm, y_dd and Y_out are fitted with rational functions from 0.1 Hz to 30 MHz in the heavy range and to 500 kHz in the light range, and a fit that misses its data by more than 0.5 dB or 5 degrees anywhere in that band stops the bench. The light band ends at 500 kHz because the light amplifier's gain from FB to VG has fallen near −80 dB by 1 MHz at ff_1v32_85, where the ratio that gives gm is no longer a pass-array property. Each response tries a short list of orders and keeps the first that fits. The supply paths eps, i_fd, v_div and Y_in, and every response above the fit band, are used as simulated, interpolated in log frequency. The bench exits non-zero when a deck fails, when ngspice reports an error or a transient fallback, when a raw file is short or unreadable, when a figure is not printed or when a fit misses. The crossover measurement also refuses a loop gain whose phase starts more than 90° from 0, such as a loop with its sign reversed, which would otherwise give a crossover and a margin near 232° for the known two-pole loop of the measurement tests.
 
 ## 3 Fitted parameters
 
