@@ -49,7 +49,7 @@ The model, logic and flow rows come from the same run, through the model, logic 
 
 ## 2 Layout
 
-wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 663.5 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. doc/layout.md gives the floorplan, the load path's widths, cuts and drops, the commands and the checks.
+wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 623.5 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. doc/layout.md gives the floorplan, the load path's widths, cuts and drops, the commands and the checks.
 
 ![wr_core layout](doc/wr_core_layout.png)
 

@@ -33,7 +33,7 @@ The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range
 
 ## 3 Fitted parameters
 
-The tables below come from `signoff sim signoff/wavrail.toml model --corner CORNER`, the command behind `make model CORNER=CORNER`, with wr_core extracted and the other blocks as schematics. Each took 51 to 95 s. The first table gives the heavy range at 10 mA and 600 mV, the worse setting for rejection at every corner.
+The tables of sections 3 to 6 were made on the circuit before the loop repair (Design failures, entries 15 to 17), at commit 8131e1b, and were not run again on the repaired circuit, whose figures are in section 7 and in the sign-off run. They come from `signoff sim signoff/wavrail.toml model --corner CORNER`, the command behind `make model CORNER=CORNER`, with wr_core extracted and the other blocks as schematics. Each took 51 to 95 s. The first table gives the heavy range at 10 mA and 600 mV, the worse setting for rejection at every corner.
 
 | Parameter, heavy, 10 mA, 600 mV | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 |
 |---|---|---|---|
@@ -136,27 +136,23 @@ The VDD ripple from the aggressor alone agrees with the 24.9 mV of the aggressor
 
 ## 7 Light crossover and its planted fault
 
-The light loop must close well below the light output pole, so that the pass array and the output capacitor add little phase at the crossover. The bench prints the light loop's crossover (light_fu_khz), its margin (light_pm_deg) and the light output pole (light_pole_khz), the −3 dB frequency of Z, all at no load and 400 mV. The project's own row model_light_crossover holds the crossover to at most 55 kHz at the four sign-off corners. That bound lies under the lowest light output pole of the four corners and about 24 % above the highest crossover. The table gives the figures of `signoff sim signoff/wavrail.toml model --samples 0` (model against the extracted core).
+The light loop must close well below the light output pole, so that the pass array and the output capacitor add little phase at the crossover. The bench prints the light loop's crossover (light_fu_khz), its margin (light_pm_deg) and the light output pole (light_pole_khz), the −3 dB frequency of Z, all at no load and 400 mV. The project's own row model_light_crossover holds the crossover to at most 40 kHz at the four sign-off corners. That bound lies at 0.4 of the lowest light output pole of the four corners and about 1.7 times the highest crossover. The table gives the figures of `signoff sim signoff/wavrail.toml model --samples 0` (model against the extracted core) on the circuit with the loop repair of Design failures, entry 17.
 
 | Figure, light, no load, 400 mV | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
 |---|---|---|---|---|
-| Loop crossover | 23.0 kHz | 20.9 kHz | 23.0 kHz | 44.4 kHz |
-| Phase margin | 63.4° | 63.0° | 66.6° | 46.0° |
-| Output pole | 66.8 kHz | 56.9 kHz | 81.2 kHz | 68.8 kHz |
-| Amplifier gain-bandwidth | 4.55 kHz | 3.25 kHz | 5.50 kHz | 8.00 kHz |
+| Loop crossover | 10.6 kHz | 9.8 kHz | 10.3 kHz | 23.0 kHz |
+| Phase margin | 79.7° | 79.8° | 80.9° | 70.9° |
+| Output pole | 117.0 kHz | 99.7 kHz | 140.5 kHz | 120.6 kHz |
+| Amplifier gain-bandwidth | 2.08 kHz | 1.52 kHz | 2.41 kHz | 3.69 kHz |
 
-At ff_1v32_m40 the crossover is nearly twice that of the other corners and reaches 0.65 of the output pole, which the same run's 46.0° margin reflects.
-
-tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 1.4 µm long instead of 14 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:model_light_crossover to fail. With the patch applied to a copy of the tree, the same command gave the figures below (model against the extracted core), so the row fails at every corner.
+tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 3.5 µm long instead of 35 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:model_light_crossover to fail. With the patch applied to a copy of the tree, the same command gave the figures below (model against the extracted core). At ss_1v08_m40 the bench stopped, because the operating point of its light core deck failed source stepping, so the row has no value there. The row fails at the other three corners.
 
 | Figure, light, no load, 400 mV, patched | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
 |---|---|---|---|---|
-| Loop crossover | 79.5 kHz | 65.0 kHz | 87.2 kHz | 121.7 kHz |
-| Phase margin | 28.4° | 31.5° | 30.3° | 16.1° |
-| Output pole | 67.1 kHz | 57.0 kHz | 82.3 kHz | 69.0 kHz |
-| Amplifier gain-bandwidth | 23.2 kHz | 14.5 kHz | 29.7 kHz | 37.5 kHz |
-
-An earlier run of the stability bench on the patched copy read pm_light_noload of 28.1° at tt_1v20_27, 31.2° at ss_1v08_m40 and 29.8° at ff_1v32_85 (extracted), against 63.1° on the clean tree at tt_1v20_27, so the transistor row fails with it too.
+| Loop crossover | 59.5 kHz | no value | 63.8 kHz | 104.6 kHz |
+| Phase margin | 52.6° | no value | 54.1° | 35.7° |
+| Output pole | 117.5 kHz | no value | 142.1 kHz | 121.0 kHz |
+| Amplifier gain-bandwidth | 13.2 kHz | no value | 16.8 kHz | 22.3 kHz |
 
 ## 8 Scope
 
