@@ -79,7 +79,7 @@ review: ctrl core
 # two ngspice at a time, with the start-up transient last because it is the
 # longest. margins runs psrr and stability at the three sign-off corners.
 CROSSINGS        := crossings/wavrail.toml
-CROSSING_BENCHES := ota divider loadreg accuracy psrr stability startup
+CROSSING_BENCHES := ota divider loadreg accuracy psrr heavyiq stability startup
 MARGIN_BENCHES   := psrr stability
 RUNS             := build/signoff/crossings
 
@@ -88,6 +88,7 @@ crossings: ctrl core
 	  signoff sim $(CROSSINGS) $$bench --samples 0 -j 2 --out $(RUNS)/$$bench; \
 	done
 	@$(MAKE) --no-print-directory operating-points BENCHES_RUN="$(CROSSING_BENCHES)" FOLDER=$(RUNS)
+	$(PYTHON_EXE) scripts/crossings_doc.py
 
 margins: ctrl core
 	@set -e; for bench in $(MARGIN_BENCHES); do \

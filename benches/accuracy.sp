@@ -17,19 +17,37 @@ set num_threads=1
 option noopiter
 set worst = 0
 
-* Range ends: light 0 and 2.5 mA, heavy 2.5 and 20 mA
+* Range ends: light 0 and 2.5 mA, heavy 2.5 and 20 mA. The range and load
+* change the deck, so each end is read in again once; the five levels then
+* only move the level pins' strap resistors, which alter sets in place, and
+* that spares four of every five re-reads of the netlist (about 2.5 s each).
 compose rng_set  values 0 0      1      1
 compose load_set values 0 2.5e-3 2.5e-3 20e-3
 let j = 0
 while j < 4
   let rv = rng_set[j]
   let il = load_set[j]
+  alterparam heavy = $&rv
+  alterparam iload = $&il
+  alterparam level = 0
+  reset
   let lv = 0
   while lv < 5
-    alterparam heavy = $&rv
-    alterparam iload = $&il
-    alterparam level = $&lv
-    reset
+    let b0 = lv - 2*floor(lv/2)
+    let b1 = floor(lv/2) - 2*floor(lv/4)
+    let b2 = floor(lv/4)
+    let r0h = 1e3*b0 + 1e12*(1 - b0)
+    let r0l = 1e12*b0 + 1e3*(1 - b0)
+    let r1h = 1e3*b1 + 1e12*(1 - b1)
+    let r1l = 1e12*b1 + 1e3*(1 - b1)
+    let r2h = 1e3*b2 + 1e12*(1 - b2)
+    let r2l = 1e12*b2 + 1e3*(1 - b2)
+    alter @r.xpins.rl0h[resistance] = $&r0h
+    alter @r.xpins.rl0l[resistance] = $&r0l
+    alter @r.xpins.rl1h[resistance] = $&r1h
+    alter @r.xpins.rl1l[resistance] = $&r1l
+    alter @r.xpins.rl2h[resistance] = $&r2h
+    alter @r.xpins.rl2l[resistance] = $&r2l
     op
     let target = 0.4 + 0.05*lv
     let err = 100*abs(v(vout) - target)/target

@@ -5,7 +5,7 @@ wavrail design review
 1 Findings of the plan review
 =============================
 
-The plan was reviewed before any design work, and each serious finding was fixed in the plan. The table below keeps every serious finding with the test or run that now covers it and the figure that run gave. Every figure comes from wr_core drawn and extracted by Magic (capacitance only), with the other blocks as schematics. Rows marked CI come from the sign-off run that ``make test`` makes (``signoff run signoff/wavrail.toml``, clean-clone CI run of the drawn core), worst over the three corners unless a corner is named. Rows marked review come from ``make review``, and rows marked crossings from ``make crossings``.
+The plan was reviewed before any design work, and each serious finding was fixed in the plan. The table below keeps every serious finding with the test or run that now covers it and the figure that run gave. Every figure comes from wr_core drawn and extracted by Magic (capacitance only), with the other blocks as schematics. Rows marked CI come from the sign-off run that ``make test`` makes (``signoff run signoff/wavrail.toml``, clean-clone CI run of the drawn core at commit 55e1aa2), worst over the three corners of that time unless a corner is named. Rows marked review come from ``make review``, and rows marked crossings from ``make crossings``, on the same circuit. Sections 1 and 2 keep the figures of that circuit, before the loop repair of section 6, which gives the figures of the circuit as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -255,3 +255,85 @@ The model, the control logic's flow and the datasheet's curves gave the further 
      - None in the circuit. The datasheet states the slowest edges as a limit of use.
      - ds_loadstep bench at tt_1v20_27 (extracted core)
      - within 15 mV with edges of 100 ms (light, 0 to 2.5 mA) and 10 us (heavy, 2.5 to 20 mA); 15.3 mV with 30 ms light edges
+
+6 Findings of the design review of the drawn core
+=================================================
+
+The signed-off regulator was read as at a design review, with runs of the extracted core on a scratch copy, and the findings V1 to V11 below came out of it. Each is now covered by a test or run. Figures marked sign-off come from ``signoff sim signoff/wavrail.toml BENCH --samples 0`` at the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85, ff_1v32_m40) with wr_core drawn and extracted and the other blocks as schematics, unless the run says schematic. Figures marked crossings come from ``make crossings`` on the same views (section 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Figure
+   * - V1
+     - The light loop is underdamped between its ends. A_p peaks near 100 uA, and the margin read 38.7 deg at tt_1v20_27 and 20.5 deg at ff_1v32_m40 (400 mV) while the rows read only 0 and 2.5 mA.
+     - serious
+     - The divider is drawn 7 um wide (14.3 kohm, 42 uA at 600 mV) as the light range's minimum load, and the light tail leg carries about 0.1 uA (Design failures, entries 15 to 17).
+     - stability bench over the load sweep, rows pm_light_sweep and pm_heavy_sweep of the project's own at the four corners (CI); crossings
+     - light sweep minimum 54.3 deg extracted and 64.3 deg schematic, both at ff_1v32_m40; crossings in section 3
+   * - V2
+     - The heavy range at 20 mA and 400 mV read 41.8 deg at ff, 1.32 V, -40 C with wcs resistors and bcs capacitors, below pm_heavy_full.
+     - serious
+     - That pairing is the fourth sign-off corner ff_1v32_m40. The heavy mirrors were shortened (NMOS 2 by 4 um, PMOS 8 by 2 um), which lifts two first-stage poles about fourfold, and Rz is 3.2 kohm (Design failures, entry 17).
+     - every row at ff_1v32_m40 (CI)
+     - pm_heavy_full 56.4 deg, heavy sweep minimum 56.4 deg, both at ff_1v32_m40
+   * - V3
+     - Two 190 ohm bleed legs draw 4.1 mA at 400 mV and 6.1 mA at 600 mV at every load.
+     - serious
+     - One 190 ohm leg. The loop was redesigned around it (V1, V2).
+     - heavyiq bench at the four corners, rows heavy_current (at most 4 mA) and heavy_current_typical (at most 3.5 mA) of the project's own (CI); crossings; ds_efficiency bench in the datasheet
+     - 3.19 mA at tt_1v20_27, 3.47 mA at ff_1v32_85, 3.57 mA worst at the crossings (ss_1v32_m40_rbcw)
+   * - V4
+     - The bleed legs reached VOUT and VSS through the amplifier's 1 um Metal4 tracks and single cuts, about 6 mA/um, with the amplifier's ground lifted by about 0.1 V.
+     - serious
+     - The bleed sits at the pass row's end on its own 4.5 um VSS strap, which meets the amplifier's VSS only at the VSS pin, and the load path is sized at 1 um per mA and one cut per 0.2 mA.
+     - rule script on the core's GDS, with cases at a halved width and a halved cut count (make test)
+     - 0 violations; drops 5.14 mV (VDD) and 4.02 mV (VOUT) at 26 mA against 10 mV, nominal sheet and via resistance
+   * - V5
+     - make lvs failed on a clean clone with pin matching, and accepted a property error (a 4 um against an 8 um NMOS).
+     - serious
+     - Only texts on pin shapes make ports, and any pin, device or property error fails make lvs.
+     - tests/test_lvs.py: make lvs on a copy as drawn and with a planted size slip (make test)
+     - match as drawn, failure on the slip
+   * - V6
+     - The light NMOS mirror was not A B B A, each slice had one TopVia2 stack, no ring surrounded the pass row, and the layout notes gave the wrong pass size.
+     - serious
+     - A contiguous light mirror with coinciding centroids, two on-grid TopVia2 stacks a slice, a substrate ring to VSS and an N-well ring to VDD around the pass row, and the layout notes as drawn.
+     - rule script's cut count; the layout notes and picture (make core, make layout-png)
+     - 9 TopVia2 cuts at least on each stack; ring and mirror placement in the layout notes
+   * - V7
+     - The stock flow routes its own synthesis, which no simulation compared with the RTL.
+     - serious
+     - The flow bench runs the decoder's testbench and reset test on the routed netlist.
+     - rows flow_routed_bench and flow_routed_reset of the project's own (CI)
+     - 0 mismatches and 0 unknown outputs on the routed netlist
+   * - V8
+     - The loop measurement returned a crossover and 231.9 deg for a loop with positive feedback.
+     - serious
+     - A loop whose phase starts more than 90 deg from 0 is refused, in the model's measurement and in the stability bench.
+     - pytest case with the known two-pole loop's sign reversed (make test)
+     - refused
+   * - V9
+     - The datasheet took each figure's view from its bench's name, reused an older system log, failed docutils and clipped its light load-step plot.
+     - serious
+     - Views from each run's netlist record, inputs checked against the design, docutils at halt level 2, plot range from its data.
+     - make datasheet; tests/test_datasheet.py (make test)
+     - rendered with no error or warning
+   * - V10
+     - The ota bench took vg/vdd, a failed phase measure could keep the last case's value, and a device comment gave 72 uA for a sink of 50 uA.
+     - minor
+     - 1 - vg/vdd, every measure reset and counted as lost, comments giving what each device carries.
+     - ota and stability benches
+     - heavy sink about 66 uA at tt_1v20_27 (schematic operating point), as its comment now says
+   * - V11
+     - The planted short light tail leg moved the model's light crossover, but no model figure was held.
+     - minor
+     - The row model_light_crossover of the project's own holds the model's light crossover to 40 kHz, and the fault names it.
+     - model bench at the four corners (CI), faults check (CI)
+     - 23.0 kHz worst (ff_1v32_m40); 59.5 to 104.6 kHz with the fault
