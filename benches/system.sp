@@ -28,6 +28,10 @@ VCLK  clks 0   PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
 RCLK  clks clk 100
 XAGG  vdd 0 clk wr_agg_clk100m
 
+* KLU in place of the default sparse solver: at tt_1v20_27 the run took 893 s
+* against 983 s, with the same deviation within 0.0002 %
+.options klu
+
 .control
 set num_threads=1
 save v(vout) v(vdd)

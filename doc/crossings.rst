@@ -2,10 +2,12 @@
 wavrail corner crossings
 =========================
 
+This file is written by scripts/crossings_doc.py from the runs of ``make crossings`` and is not edited by hand. Every figure comes from the regulator with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics.
+
 1 Crossings
 ===========
 
-The sign-off corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The specification's ranges (1.08 to 1.32 V, -40 to 85 C) also allow the crossings below, at which each block's shortest bench runs once before layout, outside CI. The last two set the resistors and capacitors against the transistors, each at the supply and temperature that make the pairing worst. All six are corners of crossings/wavrail.toml, which carries the specification's limits for the rows that these benches judge.
+The sign-off corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat, and ff_1v32_m40 pairs fast cold transistors with the most resistance and the least capacitance. The specification's ranges also allow the crossings below, at which each block's shortest bench runs once, outside CI. Each is a corner of crossings/wavrail.toml, which carries the limits of the rows that these benches judge.
 
 .. list-table::
    :header-rows: 1
@@ -39,276 +41,317 @@ The sign-off corners pair slow transistors with low supply and cold, and fast tr
      - ss
      - 1.08 V
      - -40 C
-     - bcs (least)
+     - resistors bcs, capacitors bcs
    * - ff_1v32_85_wcs
      - ff
      - 1.32 V
      - 85 C
-     - wcs (most)
+     - resistors wcs, capacitors wcs
+   * - ss_1v08_85_rwcb
+     - ss
+     - 1.08 V
+     - 85 C
+     - resistors wcs, capacitors bcs
+   * - ss_1v08_85_rbcw
+     - ss
+     - 1.08 V
+     - 85 C
+     - resistors bcs, capacitors wcs
+   * - ss_1v32_m40_rwcb
+     - ss
+     - 1.32 V
+     - -40 C
+     - resistors wcs, capacitors bcs
+   * - ss_1v32_m40_rbcw
+     - ss
+     - 1.32 V
+     - -40 C
+     - resistors bcs, capacitors wcs
+   * - ff_1v08_85_rwcb
+     - ff
+     - 1.08 V
+     - 85 C
+     - resistors wcs, capacitors bcs
+   * - ff_1v08_85_rbcw
+     - ff
+     - 1.08 V
+     - 85 C
+     - resistors bcs, capacitors wcs
+   * - ff_1v32_m40_rbcw
+     - ff
+     - 1.32 V
+     - -40 C
+     - resistors bcs, capacitors wcs
 
 2 Worst figures
 ===============
 
-The table below gives the worst figure of each row over the six crossings, from ``make crossings`` with wr_core drawn and extracted by Magic (capacitance only) and every other block as its schematic, without mismatch. The margin is the distance from the limit on the passing side. Limits marked budget are block budgets of the architecture (section 3 of wavrail architecture), not rows of the specification. Every operating point of this run converged without ngspice's transient fallback (section 4).
+The table gives the worst figure of each row over the crossings and where it falls.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 14 30 18 10
 
-   * - Block
-     - Bench
+   * - Row
+     - Worst
      - Crossing
-     - Figure
      - Limit
-     - Margin
-   * - wr_ota
-     - ota
-     - ss_1v08_85
-     - DC gain 69.3 dB, light range
-     - at least 60 dB (budget)
-     - 9.3 dB
-   * - wr_ota
-     - ota
-     - ss_1v08_85
-     - input-referred supply sensitivity -69.3 dB, light range
-     - at most -65 dB (budget)
-     - 4.3 dB
-   * - wr_divider
-     - divider
-     - ss_1v08_m40_bcs
-     - worst tap ratio error 0.017 %
-     - at most 0.1 % (budget)
-     - 0.083 %
-   * - wr_core
-     - loadreg
-     - ff_1v08_85
-     - load_regulation 0.086 mV
+     - Status
+   * - load_regulation
+     - 0.131 mV
+     - ss_1v08_85_rwcb
      - at most 8 mV
-     - 7.91 mV
-   * - wr_core
-     - accuracy
-     - ss_1v08_85
-     - accuracy 0.32 %
+     - met
+   * - accuracy
+     - 0.644 %
+     - ff_1v08_85_rwcb
      - at most 3 %
-     - 2.68 %
-   * - loop
-     - psrr
-     - ff_1v08_85
-     - psrr_dc 56.5 dB
+     - met
+   * - psrr_dc
+     - 60.2 dB
+     - ss_1v08_m40_bcs
      - at least 45 dB
-     - 11.5 dB
-   * - loop
-     - psrr
-     - ss_1v08_85
-     - psrr_100k 38.9 dB
+     - met
+   * - psrr_100k
+     - 35.4 dB
+     - ss_1v08_85_rbcw
      - at least 24 dB
-     - 14.9 dB
-   * - loop
-     - psrr
-     - ss_1v08_85
-     - psrr_1m 18.6 dB (stretch)
+     - met
+   * - psrr_1m
+     - 16.4 dB
+     - ss_1v08_85_rbcw
      - at least 15 dB
-     - 3.6 dB
-   * - loop
-     - stability
+     - met (stretch)
+   * - heavy_current
+     - 3.57 mA
+     - ss_1v32_m40_rbcw
+     - at most 4 mA
+     - met
+   * - pm_light_noload
+     - 72.5 deg
      - ff_1v32_m40
-     - pm_light_noload 48.4 deg
      - at least 45 deg
-     - 3.4 deg
-   * - loop
-     - stability
+     - met
+   * - pm_light_full
+     - 69.9 deg
      - ff_1v32_m40
-     - pm_light_full 57.9 deg
      - at least 45 deg
-     - 12.9 deg
-   * - loop
-     - stability
+     - met
+   * - pm_heavy_min
+     - 64.5 deg
      - ss_1v08_m40_bcs
-     - pm_heavy_min 55.7 deg
      - at least 45 deg
-     - 10.7 deg
-   * - loop
-     - stability
+     - met
+   * - pm_heavy_full
+     - 61.3 deg
+     - ss_1v32_m40_rwcb
+     - at least 45 deg
+     - met
+   * - pm_light_sweep
+     - 57.6 deg
      - ff_1v32_m40
-     - pm_heavy_full 46.7 deg
      - at least 45 deg
-     - 1.7 deg
-   * - start-up
-     - startup
-     - ff_1v32_85_wcs
-     - startup 24.5 us
+     - met
+   * - pm_heavy_sweep
+     - 61.3 deg
+     - ss_1v32_m40_rwcb
+     - at least 45 deg
+     - met
+   * - startup
+     - 112 us
+     - ss_1v08_85_rbcw
      - at most 2000 us
-     - 1975 us
+     - met
 
-Every row of the specification holds at every crossing on the extracted core, and the stretch row psrr_1m is met there too. The thinnest margins are at ff_1v32_m40, where the loop is fastest: pm_heavy_full keeps 1.7 deg and pm_light_noload 3.4 deg. Before the core was drawn, the same run on the schematic kept every rejection row at least 2 dB and every phase-margin row at least 5 deg from its limit at every crossing and sign-off corner. Its tightest figures were psrr_100k 26.3 dB at ss_1v08_85 and pm_heavy_full 55.3 deg at ff_1v32_85, and the amplifier's heavy-range supply sensitivity missed its -65 dB budget by up to 0.7 dB. The circuit changed after that run for the 1 MHz row (Supply rejection at 1 MHz) and the longer pass channel (Design failures, entry 10), so those figures no longer describe it.
-
-3 Figures at each crossing
-==========================
-
-The table below gives every figure of ``make crossings`` at each crossing, with the extracted core. The amplifier's figures are the worse of its two ranges, and the divider's tap error is the largest of its five taps. The heavy range with no external load has no row and is recorded beside the stability rows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ss_1v08_85
-     - ss_1v32_m40
-     - ff_1v08_85
-     - ff_1v32_m40
-     - ss_1v08_m40_bcs
-     - ff_1v32_85_wcs
-   * - ota gain (dB)
-     - 69.3
-     - 71.5
-     - 69.7
-     - 75.2
-     - 71.3
-     - 70.4
-   * - ota supply sensitivity (dB)
-     - -69.3
-     - -71.7
-     - -69.3
-     - -77.2
-     - -71.3
-     - -72.0
-   * - divider tap error (%)
-     - 0.006
-     - 0.007
-     - 0.005
-     - 0.007
-     - 0.017
-     - 0.013
-   * - divider current (uA)
-     - 23.8
-     - 24.2
-     - 23.8
-     - 24.2
-     - 26.9
-     - 21.6
-   * - load_regulation (mV)
-     - 0.084
-     - 0.042
-     - 0.086
-     - 0.044
-     - 0.056
-     - 0.065
-   * - accuracy (%)
-     - 0.32
-     - 0.10
-     - 0.32
-     - 0.14
-     - 0.11
-     - 0.28
-   * - psrr_dc (dB)
-     - 57.7
-     - 88.8
-     - 56.5
-     - 88.4
-     - 84.8
-     - 63.5
-   * - psrr_100k (dB)
-     - 38.9
-     - 50.0
-     - 39.4
-     - 50.4
-     - 44.8
-     - 46.6
-   * - psrr_1m, stretch (dB)
-     - 18.6
-     - 28.7
-     - 19.3
-     - 29.4
-     - 23.5
-     - 25.0
-   * - pm_light_noload (deg)
-     - 71.7
-     - 61.1
-     - 66.8
-     - 48.4
-     - 64.7
-     - 64.6
-   * - pm_light_full (deg)
-     - 73.2
-     - 68.1
-     - 68.2
-     - 57.9
-     - 71.1
-     - 64.8
-   * - pm_heavy_min (deg)
-     - 66.5
-     - 60.8
-     - 67.1
-     - 60.7
-     - 55.7
-     - 66.6
-   * - pm_heavy_full (deg)
-     - 57.5
-     - 49.1
-     - 55.3
-     - 46.7
-     - 49.0
-     - 53.0
-   * - heavy, no external load (deg)
-     - 71.4
-     - 66.8
-     - 72.2
-     - 66.4
-     - 55.6
-     - 72.2
-   * - startup (us)
-     - 17.9
-     - 13.3
-     - 21.6
-     - 17.3
-     - 20.1
-     - 24.5
-
-The table below gives the same rows at the three sign-off corners, from ``signoff run signoff/wavrail.toml`` in the clean-clone CI run of the extracted core.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_1v20_27
-     - ss_1v08_m40
-     - ff_1v32_85
-   * - psrr_dc (dB)
-     - 69.2
-     - 83.9
-     - 63.3
-   * - psrr_100k (dB)
-     - 45.5
-     - 41.5
-     - 51.6
-   * - psrr_1m, stretch (dB)
-     - 24.5
-     - 20.6
-     - 28.2
-   * - pm_light_noload (deg)
-     - 63.1
-     - 62.7
-     - 66.3
-   * - pm_light_full (deg)
-     - 66.8
-     - 73.5
-     - 61.8
-   * - pm_heavy_min (deg)
-     - 63.1
-     - 59.3
-     - 62.8
-   * - pm_heavy_full (deg)
-     - 50.4
-     - 55.5
-     - 47.6
-   * - heavy, no external load (deg)
-     - 68.8
-     - 57.6
-     - 68.5
-
-4 Run time and operating points
+3 Phase margin at each crossing
 ===============================
 
-Each bench ran once at each crossing, two ngspice runs at a time on one thread each, with the extracted core. The table below gives the wall time of each run in seconds, as ``make operating-points`` reports it. ``make crossings`` took 24 minutes in all.
+The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 300 uA, 1 mA and 2.5 mA, heavy 2.5, 5, 10 and 20 mA) at 400 and 600 mV. The table gives the lowest margin of each range's sweep at each crossing, beside two of the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Light sweep minimum (deg)
+     - Heavy sweep minimum (deg)
+     - Light, no load (deg)
+     - Heavy, 20 mA (deg)
+   * - ss_1v08_85
+     - 73.4
+     - 75.2
+     - 83
+     - 76.1
+   * - ss_1v32_m40
+     - 68.3
+     - 68.4
+     - 78.6
+     - 68.4
+   * - ff_1v08_85
+     - 69.1
+     - 73.5
+     - 81.4
+     - 73.5
+   * - ff_1v32_m40
+     - 57.6
+     - 64.2
+     - 72.5
+     - 64.2
+   * - ss_1v08_m40_bcs
+     - 72.4
+     - 64.5
+     - 79.9
+     - 72
+   * - ff_1v32_85_wcs
+     - 66
+     - 73.9
+     - 80.8
+     - 73.9
+   * - ss_1v08_85_rwcb
+     - 71.5
+     - 72.5
+     - 82.2
+     - 73.6
+   * - ss_1v08_85_rbcw
+     - 75.1
+     - 76.9
+     - 83.6
+     - 77.5
+   * - ss_1v32_m40_rwcb
+     - 65.9
+     - 61.3
+     - 77.4
+     - 61.3
+   * - ss_1v32_m40_rbcw
+     - 70.4
+     - 74
+     - 79.8
+     - 74
+   * - ff_1v08_85_rwcb
+     - 66.7
+     - 70.3
+     - 80.5
+     - 70.3
+   * - ff_1v08_85_rbcw
+     - 71.2
+     - 75.4
+     - 82.2
+     - 75.4
+   * - ff_1v32_m40_rbcw
+     - 60.4
+     - 70.8
+     - 74.3
+     - 70.8
+
+4 Amplifier and divider
+=======================
+
+The amplifier's block bench gives its DC gain and its input-referred supply sensitivity (1 - VG/VDD) in each range, and the divider's bench the worst error of its five tap ratios and its current at 600 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, heavy (dB)
+     - Supply, heavy (dB)
+     - Gain, light (dB)
+     - Supply, light (dB)
+     - Worst tap error (%)
+     - Divider current (uA)
+   * - ss_1v08_85
+     - 71.6
+     - -79.1
+     - 63
+     - -72.7
+     - 0.0058
+     - 41.5
+   * - ss_1v32_m40
+     - 73.9
+     - -74.3
+     - 65.2
+     - -79.7
+     - 0.0064
+     - 42.3
+   * - ff_1v08_85
+     - 71.6
+     - -101
+     - 63.3
+     - -68.1
+     - 0.0054
+     - 41.5
+   * - ff_1v32_m40
+     - 74.1
+     - -77.9
+     - 69.5
+     - -97.8
+     - 0.0068
+     - 42.3
+   * - ss_1v08_m40_bcs
+     - 71.8
+     - -69.3
+     - 65.2
+     - -75.1
+     - 0.0167
+     - 46.9
+   * - ff_1v32_85_wcs
+     - 73.5
+     - -125
+     - 63.9
+     - -66.6
+     - 0.0123
+     - 37.8
+   * - ss_1v08_85_rwcb
+     - 71.6
+     - -79.1
+     - 63.8
+     - -72.7
+     - 0.0132
+     - 37.8
+   * - ss_1v08_85_rbcw
+     - 71.6
+     - -79.1
+     - 62.2
+     - -72.7
+     - 0.0033
+     - 46.1
+   * - ss_1v32_m40_rwcb
+     - 73.9
+     - -74.3
+     - 66.1
+     - -79.7
+     - 0.0024
+     - 38.5
+   * - ss_1v32_m40_rbcw
+     - 73.9
+     - -74.3
+     - 64.4
+     - -79.7
+     - 0.0167
+     - 46.9
+   * - ff_1v08_85_rwcb
+     - 71.6
+     - -101
+     - 63.8
+     - -68.1
+     - 0.0129
+     - 37.8
+   * - ff_1v08_85_rbcw
+     - 71.6
+     - -101
+     - 62.9
+     - -68.1
+     - 0.0036
+     - 46.1
+   * - ff_1v32_m40_rbcw
+     - 74.1
+     - -77.9
+     - 68.8
+     - -97.8
+     - 0.0172
+     - 46.9
+
+5 Run time
+==========
+
+The table gives the wall time of each run in seconds, from the writing of its deck to the last line of its log, with several runs at once.
 
 .. list-table::
    :header-rows: 1
@@ -320,59 +363,122 @@ Each bench ran once at each crossing, two ngspice runs at a time on one thread e
      - ff_1v32_m40
      - ss_1v08_m40_bcs
      - ff_1v32_85_wcs
+     - ss_1v08_85_rwcb
+     - ss_1v08_85_rbcw
+     - ss_1v32_m40_rwcb
+     - ss_1v32_m40_rbcw
+     - ff_1v08_85_rwcb
+     - ff_1v08_85_rbcw
+     - ff_1v32_m40_rbcw
    * - ota
-     - 13
+     - 11
      - 12
      - 10
-     - 12
-     - 14
-     - 12
+     - 9
+     - 10
+     - 10
+     - 10
+     - 9
+     - 10
+     - 11
+     - 8
+     - 8
+     - 8
    * - divider
      - 0
      - 0
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
    * - loadreg
-     - 8
-     - 10
+     - 6
+     - 5
+     - 5
+     - 5
+     - 6
+     - 5
+     - 5
+     - 5
+     - 6
+     - 5
+     - 5
+     - 5
      - 7
-     - 7
-     - 9
-     - 8
    * - accuracy
-     - 110
-     - 93
-     - 65
-     - 77
-     - 94
-     - 71
-   * - psrr
-     - 9
-     - 13
-     - 9
-     - 11
-     - 11
-     - 9
-   * - stability
-     - 166
-     - 84
-     - 57
-     - 70
-     - 79
+     - 47
+     - 56
+     - 45
      - 52
+     - 63
+     - 43
+     - 40
+     - 46
+     - 56
+     - 60
+     - 48
+     - 51
+     - 63
+   * - psrr
+     - 8
+     - 7
+     - 11
+     - 7
+     - 8
+     - 6
+     - 6
+     - 7
+     - 7
+     - 8
+     - 9
+     - 8
+     - 7
+   * - heavyiq
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 5
+     - 6
+     - 5
+     - 7
+     - 6
+     - 5
+     - 6
+     - 6
+   * - stability
+     - 136
+     - 182
+     - 123
+     - 159
+     - 184
+     - 152
+     - 137
+     - 146
+     - 191
+     - 193
+     - 174
+     - 147
+     - 178
    * - startup
-     - 264
-     - 279
-     - 255
-     - 250
-     - 269
-     - 256
-
-Every operating point of every run converged, each one by dynamic gmin stepping after the plain Newton iteration failed, and none took ngspice's transient fallback. The start-up bench has no operating point, because it starts from zero with uic. The amplifier's block bench closes its loop for DC through a servo from VG to FB, which replaced the search for FB that had needed the fallback at the cold slow corners in the first pass.
-
-5 Findings
-==========
-
-The heavy crossover spans 1.36 to 3.38 MHz over the sign-off corners and reaches its highest at ff_1v32_m40, where pm_heavy_full falls to 46.7 deg and pm_light_noload to 48.4 deg. Both are met, but with less than the 5 deg that the schematic kept before drawing, because extraction added capacitance on VG and on the slice gates. At ss_1v08_m40_bcs the least resistance moves the zero of Rz up and the least capacitance raises the crossover, so pm_heavy_min falls to 55.7 deg and the heavy range with no external load to 55.6 deg. The rejection rows are lowest at 1.08 V and 85 C, where the amplifier's Gm1 on its fixed bias current is lowest, and still keep 14.9 dB (psrr_100k) and 11.5 dB (psrr_dc).
+     - 33
+     - 36
+     - 30
+     - 34
+     - 34
+     - 26
+     - 30
+     - 28
+     - 38
+     - 35
+     - 30
+     - 31
+     - 34
