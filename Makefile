@@ -77,7 +77,7 @@ review: ctrl core
 
 # Each block's shortest bench runs once at each crossing of crossings/wavrail.toml,
 # two ngspice at a time, with the start-up transient last because it is the
-# longest. margins runs psrr and stability at the three sign-off corners.
+# longest. margins runs psrr and stability at the four sign-off corners.
 CROSSINGS        := crossings/wavrail.toml
 CROSSING_BENCHES := ota divider loadreg accuracy psrr heavyiq stability startup
 MARGIN_BENCHES   := psrr stability

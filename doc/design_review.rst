@@ -109,7 +109,7 @@ After the first transistor cut, a second reading of the plan found the range-cha
 3 Crossings
 ===========
 
-Each block's shortest bench ran once at the six crossings of the specification's ranges with the extracted core (``make crossings``, wavrail corner crossings, section 2). The table gives the worst figure of each row and where it falls. Every operating point converged without ngspice's transient fallback.
+Each block's shortest bench ran once at the thirteen crossings of the specification's ranges with the extracted core (``make crossings`` at commit 360893d, wavrail corner crossings, section 1): the four crossings of supply and temperature at typical passives, two with both passives at one end, and seven that pair resistors against capacitors (wcs against bcs, both ways) at the crossings of supply and temperature. The table gives the worst figure of each row and where it falls, and wavrail corner crossings, section 3, gives the lowest margin of each range's load sweep at every crossing. The 91 runs that have an operating point converged without ngspice's transient fallback, and the 13 start-up runs begin with uic and have none.
 
 .. list-table::
    :header-rows: 1
@@ -119,50 +119,62 @@ Each block's shortest bench ran once at the six crossings of the specification's
      - Crossing
      - Limit
    * - load_regulation
-     - 0.086 mV
-     - ff_1v08_85
+     - 0.131 mV
+     - ss_1v08_85_rwcb
      - at most 8 mV
    * - accuracy, no mismatch
-     - 0.32 %
-     - ss_1v08_85
+     - 0.64 %
+     - ff_1v08_85_rwcb
      - at most 3 %
    * - psrr_dc
-     - 56.5 dB
-     - ff_1v08_85
+     - 60.2 dB
+     - ss_1v08_m40_bcs
      - at least 45 dB
    * - psrr_100k
-     - 38.9 dB
-     - ss_1v08_85
+     - 35.4 dB
+     - ss_1v08_85_rbcw
      - at least 24 dB
    * - psrr_1m, stretch
-     - 18.6 dB
-     - ss_1v08_85
+     - 16.4 dB
+     - ss_1v08_85_rbcw
      - at least 15 dB
+   * - heavy_current (own row)
+     - 3.57 mA
+     - ss_1v32_m40_rbcw
+     - at most 4 mA
    * - pm_light_noload
-     - 48.4 deg
+     - 72.5 deg
      - ff_1v32_m40
      - at least 45 deg
    * - pm_light_full
-     - 57.9 deg
+     - 69.9 deg
      - ff_1v32_m40
      - at least 45 deg
    * - pm_heavy_min
-     - 55.7 deg
+     - 64.5 deg
      - ss_1v08_m40_bcs
      - at least 45 deg
    * - pm_heavy_full
-     - 46.7 deg
+     - 61.3 deg
+     - ss_1v32_m40_rwcb
+     - at least 45 deg
+   * - pm_light_sweep (own row)
+     - 57.6 deg
      - ff_1v32_m40
      - at least 45 deg
+   * - pm_heavy_sweep (own row)
+     - 61.3 deg
+     - ss_1v32_m40_rwcb
+     - at least 45 deg
    * - startup
-     - 24.5 us
-     - ff_1v32_85_wcs
+     - 112.5 us
+     - ss_1v08_85_rbcw
      - at most 2000 us
 
 4 Bench time
 ============
 
-Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracted core, on 8 cores with up to eight runs at once. The seconds are the wall time of each ngspice run, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The whole CI run took 41.5 minutes, of which the spec check of signoff/wavrail.toml took 2289 s and its faults check 135 s, so CI misses its 30-minute aim. A later clean-clone run, after changes to scripts and documents only, gave the same figures in 38.5 minutes (spec check 2131 s, faults check 124 s). The system bench is the longest single run.
+Each bench ran within the clean-clone CI run at commit 360893d (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once), with wr_core drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 29.4 minutes of wall time and 163.4 minutes of CPU time (162.3 minutes user and 1.1 minutes system, from bash's time over .ci/run), under the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1544 s and its faults check 132 s, and signoff/wr_core.toml about 1 minute. Three bench changes took an estimated 50 minutes of CPU time out of the run (scaled from the side runs below, not measured as a whole run) once the fourth corner and the load sweep had been added: the accuracy bench sets the level pins in place and reads the netlist once a range end instead of once a point (100 to 72 s a run at ss_1v08_m40 in a side run, same errors to the last digit), the start-up bench steps at most 1 us (215 to 40 s, settling time within 0.02 us), and the system bench solves with KLU (983 to 893 s at tt_1v20_27, same deviation within 0.0002 %). The accuracy and system benches take most of the time.
 
 .. list-table::
    :header-rows: 1
@@ -171,50 +183,67 @@ Each bench ran once at ss_1v08_m40 within the clean-clone CI run of the extracte
      - Runs a corner
      - Time points
      - Seconds at ss_1v08_m40
+     - Seconds, all runs
    * - accuracy
-     - 30 samples, 20 operating points each
+     - 30 samples at three corners, 20 operating points each, the netlist read once a range end
      - none
-     - 92 a sample (77 to 112)
+     - 70 a sample (56 to 86)
+     - 5040 (90 samples)
    * - loadreg
      - 1
      - none
-     - 8
+     - 7
+     - 26
    * - psrr
      - 1
      - none
-     - 10
-   * - stability
-     - 1, ten loop-gain pairs
+     - 8
+     - 30
+   * - heavyiq
+     - 1
      - none
-     - 130
+     - 6
+     - 23
+   * - stability
+     - 1, the load sweep: 12 loads at two settings, a loop-gain pair each
+     - none
+     - 142
+     - 548
    * - iq
      - 1 at tt_1v20_27 only
      - 2,008
-     - 22 (tt_1v20_27)
+     - 15 (tt_1v20_27)
+     - 15
    * - rangestep
      - 1
-     - 6,698
-     - 78
+     - 6,704
+     - 51
+     - 209
    * - startup
-     - 1, two ramps
-     - 30,564
-     - 300
+     - 1, two ramps, steps of at most 1 us
+     - 3,694
+     - 31
+     - 124
    * - system
-     - 1
-     - 46,956
-     - 1152
+     - 1, KLU solver
+     - 46,963
+     - 765
+     - 3142
    * - model
      - 1, its block runs and the psrr case
      - none
-     - 77
+     - 51
+     - 183
    * - logic
      - once, no corner
      - none
      - under 1
+     - under 1
    * - flow
      - once, no corner
      - none
-     - 55
+     - 43 (no corner)
+     - 43
 
 5 Findings of later work
 ========================
@@ -238,7 +267,7 @@ The model, the control logic's flow and the datasheet's curves gave the further 
      - flow bench; typ bench at tt_1v20_27; logic bench
      - typ figures unchanged; setup slack 2.346 ns, hold slack 0.230 ns (flow, routed netlist)
    * - L2
-     - psrr_open holds FB still in AC, so its quotient |1 + T| / A_dd leaves out the supply current that the core couples into FB and reads 6.4 and 3.2 dB below the psrr bench at 400 and 600 mV on the extracted core.
+     - psrr_open holds FB still in AC, so its quotient, the magnitude of 1 + T over A_dd, leaves out the supply current that the core couples into FB and reads 6.4 and 3.2 dB below the psrr bench at 400 and 600 mV on the extracted core.
      - minor (diagnostic bench only)
      - The model carries the path from VDD into FB, about 123 fF on the extracted core.
      - model bench at every corner (CI)
@@ -336,4 +365,4 @@ The signed-off regulator was read as at a design review, with runs of the extrac
      - minor
      - The row model_light_crossover of the project's own holds the model's light crossover to 40 kHz, and the fault names it.
      - model bench at the four corners (CI), faults check (CI)
-     - 23.0 kHz worst (ff_1v32_m40); 59.5 to 104.6 kHz with the fault
+     - 23.0 kHz worst (ff_1v32_m40); 51.0 to 104.6 kHz with the fault, which fails the row at all four corners (Design failures, entry 18)

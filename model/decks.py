@@ -85,7 +85,10 @@ def core_deck(point, divider, header, netlist, folder, noise=False):
     the divider's current. In AC the choke is open, 100 F brings VFB onto FB
     and 100 F ties VOUT to VHOLD down to 0.1 Hz, so every AC run sees the
     amplifier open from FB and the output held. Three AC runs drive VOUT, VDD
-    and FB in turn.
+    and FB in turn. VOUT and FB start the operating point's Newton search at
+    the setting (.nodeset), which only the first iterations use: without it
+    a light point with a mis-sized tail leg failed gmin and source stepping
+    at ss_1v08_m40, and the transient fallback ended with VOUT near zero.
     """
     tag = point.name
     ratio, current = divider
@@ -138,6 +141,9 @@ BSV   fbs   0    v = {ratio}*v(vout)
 LSV   fbs   fb   1e9
 CIN   fbin  fb   100
 VFB   fbin  0    dc 0 ac 0
+
+* Newton search started at the setting
+.nodeset v(vout)={point.setting} v(fb)={ratio*point.setting}
 """
         + _control(body)
     )

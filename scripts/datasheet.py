@@ -33,8 +33,6 @@ ROOT      = Path(__file__).resolve().parent.parent
 BUILD     = ROOT / "build" / "signoff"
 PLOTS     = ROOT / "doc" / "plots"
 TYPICAL   = "tt_1v20_27"
-CROSSINGS = ["ss_1v08_85", "ss_1v32_m40", "ff_1v08_85", "ff_1v32_m40",
-             "ss_1v08_m40_bcs", "ff_1v32_85_wcs"]
 SETTING   = 0.5
 
 # Loads of the stability bench's sweep, each at levels 0 and 4
@@ -191,8 +189,8 @@ def limits():
     return locked["spec"] + own.get("spec", [])
 
 
-def corners():
-    data = tomllib.loads(need(ROOT / "signoff" / "wavrail.limits.toml").read_text())
+def corners(config="signoff/wavrail.limits.toml"):
+    data = tomllib.loads(need(ROOT / config).read_text())
     return [corner["name"] for corner in data["corner"]]
 
 
@@ -476,7 +474,8 @@ def main():
     enlow = {corner: figures(fresh(run_dir("enlow", corner) / "run.log", [deck("enlow")]))
              for corner in signoff_corners}
     crossing = {}
-    for bench in ["loadreg", "accuracy", "psrr", "stability", "startup"]:
+    crossings = corners("crossings/wavrail.toml")
+    for bench in ["loadreg", "accuracy", "psrr", "heavyiq", "stability", "startup"]:
         crossing_csv = fresh(BUILD / "crossings" / bench / "spec" / "values.csv", [deck(bench)], "make crossings")
         for row, records in values(crossing_csv).items():
             crossing[row] = {r["where"]: r for r in records}
@@ -499,7 +498,7 @@ def main():
     views["ripple"] = bench_view(ROOT / "build" / "model" / f"ripple_clk100m" / "spec" / "ripple")
     views["model"] = bench_view(spec_dir / "model")
     crossing_views = {bench: bench_view(BUILD / "crossings" / bench / "spec" / bench)
-                      for bench in ["loadreg", "accuracy", "psrr", "stability", "startup"]}
+                      for bench in ["loadreg", "accuracy", "psrr", "heavyiq", "stability", "startup"]}
     PLOTS.mkdir(parents=True, exist_ok=True)
 
     text = ["=================\nwavrail datasheet\n=================\n\n"]
@@ -568,21 +567,28 @@ def main():
         f"and, for the accuracy row, over 30 fixed-seed mismatch samples at each corner. The figures come from "
         f"``signoff run signoff/wavrail.toml`` ({spec_csv.relative_to(ROOT) if spec_csv.is_relative_to(ROOT) else spec_csv.name})."))
 
-    # Crossings
-    names = ["load_regulation", "accuracy", "psrr_dc", "psrr_100k", "psrr_1m",
-             "pm_light_noload", "pm_light_full", "pm_heavy_min", "pm_heavy_full", "startup"]
-    cross_rows = []
-    for name in names:
+    # Crossings, one line a crossing
+    names = [("load_regulation", "Load regulation (mV)"), ("accuracy", "Accuracy (%)"),
+             ("psrr_dc", "PSRR DC (dB)"), ("psrr_100k", "PSRR 100 kHz (dB)"), ("psrr_1m", "PSRR 1 MHz (dB)"),
+             ("heavy_current", "Heavy own current (mA)"), ("pm_light_sweep", "Light margin, sweep (deg)"),
+             ("pm_heavy_sweep", "Heavy margin, sweep (deg)"), ("startup", "Start-up (us)")]
+    for name, _ in names:
         if name not in crossing:
             raise Missing(f"the crossings runs hold no row {name}")
-        unit = crossing[name][CROSSINGS[0]]["unit"]
-        cross_rows.append([f"{name} ({unit})"] + [fmt(float(crossing[name][c]["value"])) for c in CROSSINGS])
+    cross_rows = []
+    for where in crossings:
+        cells = [where]
+        for name, _ in names:
+            if where not in crossing[name]:
+                raise Missing(f"the crossings runs hold no {name} at {where}")
+            cells.append(fmt(float(crossing[name][where]["value"])))
+        cross_rows.append(cells)
     text.append(heading(4, "Crossings"))
-    text.append(table(["Row"] + CROSSINGS, cross_rows,
+    text.append(table(["Crossing"] + [label for _, label in names], cross_rows,
         "The specification's ranges also allow slow and fast transistors at the other ends of supply and "
         "temperature, and the resistors and capacitors against the transistors (bcs the least, wcs the most). "
-        f"The table gives each row at those crossings from ``make crossings`` ({crossing_text(crossing_views)}), "
-        "without mismatch."))
+        f"The table gives the rows at those crossings from ``make crossings`` ({crossing_text(crossing_views)}), "
+        "without mismatch. The phase margins are the lowest of each range's load sweep."))
 
     # Currents
     current_rows = [
@@ -595,7 +601,7 @@ def main():
     text.append(table(["Range", "Load (mA)", "Ground current (uA)", "Supply current (mA)"], current_rows,
         "The ground current is the current returned through VSS, which excludes the load. The table gives it "
         f"at 500 mV from operating points of the ds_ground bench ({TYPICAL}, {views['ds_ground']}). The heavy "
-        "range includes its two bleed legs, which carry about 5 mA at 500 mV."))
+        "range includes its one bleed leg of about 190 ohm, which carries about 2.6 mA at 500 mV."))
     off_rows = [[c, fmt(enlow[c]["supply_light_ua"]), fmt(enlow[c]["supply_heavy_ua"]),
                  fmt(enlow[c]["vout_light_mv"]), fmt(max(enlow[c]["gate_vsg_light_mv"], enlow[c]["gate_vsg_heavy_mv"]) * 1e3)]
                 for c in signoff_corners]
@@ -623,7 +629,7 @@ def main():
         "The current efficiency of the heavy range, the load current over the supply current, is given below "
         f"from operating points of the ds_efficiency bench ({TYPICAL}, {views['ds_efficiency']}). With no load "
         f"the heavy range draws {fmt(efficiency_idle['supply_noload_400_ma'])} mA at 400 mV and "
-        f"{fmt(efficiency_idle['supply_noload_600_ma'])} mA at 600 mV, most of it in the bleed legs."))
+        f"{fmt(efficiency_idle['supply_noload_600_ma'])} mA at 600 mV, most of it in the bleed leg."))
 
     # Start-up
     start_rows = [

@@ -2,7 +2,7 @@
 
 wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
 
-Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes near 20 kHz below the output pole of the unloaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 190 ohm bleed leg joins the output, and the loop closes near 2 MHz for supply rejection at 100 kHz.
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 32 kHz over its loads, below the output pole of the lightly loaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 190 ohm bleed leg joins the output, and the loop closes between about 1.3 and 4 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core, in the CI run named below.
 
 ```
  VDD ──────────┬────────────────────────┬────────────────────────────┐
@@ -14,42 +14,47 @@ Range selection sets the design apart. In the light range (0 to 2.5 mA) two slic
  VREF ───────────────────────────┘        wr_core = wr_ota + wr_pass
 ```
 
-The diagram has no pacing between wr_ctrl and the pass array, because none is built: hv moves the amplifier, the heavy slices and the bleed at once. Three paced handovers were tried and are kept on branches (doc/failures.md, entries 9, 11 and 12).
+The diagram has no pacing between wr_ctrl and the pass array, because none is built: hv moves the amplifier, the heavy slices and the bleed at once. Three paced handovers were tried on branches handover-attempt1 to handover-attempt3, which are not in the repository; their circuits are not kept, and only their figures stand in Design failures, entries 9, 11 and 12.
 
 ## 1 Results
 
-The table below gives the worst figure of every row of the specification. The analog rows come from `signoff run signoff/wavrail.toml` in the clean-clone CI run of the drawn core, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the three corners (tt_1v20_27, ss_1v08_m40 and ff_1v32_85). The accuracy row includes the 30-sample mismatch run at each corner. doc/crossings.rst, doc/design_review.rst and doc/datasheet.rst give the crossings, the block runs and the curves.
+The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit 360893d, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
-| Output error before trim, 30 mismatch samples | at most 3 % | 1.19 % | extracted core | ff_1v32_85 sample 14 | accuracy |
-| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.061 mV | extracted core | ff_1v32_85 | loadreg |
-| PSRR at DC, heavy, 10 mA | at least 45 dB | 63.3 dB | extracted core | ff_1v32_85 | psrr |
-| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 41.5 dB | extracted core | ss_1v08_m40 | psrr |
-| Phase margin, light, no load | at least 45 deg | 62.7 deg | extracted core | ss_1v08_m40 | stability |
-| Phase margin, light, 2.5 mA | at least 45 deg | 61.8 deg | extracted core | ff_1v32_85 | stability |
-| Phase margin, heavy, 2.5 mA | at least 45 deg | 59.3 deg | extracted core | ss_1v08_m40 | stability |
-| Phase margin, heavy, 20 mA | at least 45 deg | 47.6 deg | extracted core | ff_1v32_85 | stability |
-| Ground current, light, no load, 600 mV | at most 70 uA | 42.7 uA | extracted core | tt_1v20_27 | iq |
-| Start-up from a 10 us supply ramp | at most 2000 us | 23.9 us | extracted core | ss_1v08_m40 | startup |
-| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.24 % | extracted core | tt_1v20_27 | system |
-| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.076 dB | model against extracted core | tt_1v20_27 | model |
+| Output error before trim, 30 mismatch samples | at most 3 % | 1.92 % | extracted core | ff_1v32_85 sample 7 | accuracy |
+| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.101 mV | extracted core | ss_1v08_m40 | loadreg |
+| PSRR at DC, heavy, 10 mA | at least 45 dB | 60.1 dB | extracted core | ss_1v08_m40 | psrr |
+| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 37.8 dB | extracted core | ss_1v08_m40 | psrr |
+| Phase margin, light, no load | at least 45 deg | 70.7 deg | extracted core | ff_1v32_m40 | stability |
+| Phase margin, light, 2.5 mA | at least 45 deg | 68.4 deg | extracted core | ff_1v32_m40 | stability |
+| Phase margin, heavy, 2.5 mA | at least 45 deg | 68.9 deg | extracted core | ss_1v08_m40 | stability |
+| Phase margin, heavy, 20 mA | at least 45 deg | 56.4 deg | extracted core | ff_1v32_m40 | stability |
+| Lowest phase margin over the light load sweep, 0 to 2.5 mA (own row) | at least 45 deg | 54.3 deg | extracted core | ff_1v32_m40 | stability |
+| Lowest phase margin over the heavy load sweep, 2.5 to 20 mA (own row) | at least 45 deg | 56.4 deg | extracted core | ff_1v32_m40 | stability |
+| Ground current, light, no load, 600 mV | at most 70 uA | 60.4 uA | extracted core | tt_1v20_27 | iq |
+| Heavy range's own current, no external load, 600 mV (own row) | at most 4 mA | 3.47 mA | extracted core | ff_1v32_85 | heavyiq |
+| Heavy range's own current at the typical corner (own row) | at most 3.5 mA | 3.19 mA | extracted core | tt_1v20_27 | heavyiq |
+| Start-up from a 10 us supply ramp | at most 2000 us | 71.9 us | extracted core | ss_1v08_m40 | startup |
+| Deviation while powering the driver under clk100m ripple, typical corner | at most 3 % | 1.28 % | extracted core | tt_1v20_27 | system |
+| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.63 % | extracted core | ff_1v32_m40 | system |
+| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.0073 dB | model against extracted core | ss_1v08_m40 | model |
+| Light loop crossover of the model, no load (own row) | at most 40 kHz | 23.0 kHz | model against extracted core | ff_1v32_m40 | model |
 | Mismatches of the decoder's testbench | 0 | 0 | RTL and gate netlist | Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | RTL and gate netlist | Icarus | logic |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 2.346 ns | routed netlist | slow | flow |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.230 ns | routed netlist | fast | flow |
-| Detailed-route violations | 0 | 0 | routed netlist | | flow |
+| Detailed-route violations | 0 | 0 | routed netlist |  | flow |
 | Mismatches of the decoder's testbench on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
 | Unknown outputs after reset on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
-| Light loop crossover of the model, no load (own row) | at most 55 kHz | 44.4 kHz | model against extracted core | ff_1v32_m40 | model |
-| PSRR at 1 MHz (stretch, met) | at least 15 dB | 20.6 dB | extracted core | ss_1v08_m40 | psrr |
-| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 512.6 mV | extracted core | ff_1v32_85 | rangestep |
+| PSRR at 1 MHz (stretch, met) | at least 15 dB | 18.3 dB | extracted core | ss_1v08_m40 | psrr |
+| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.2 mV | extracted core | ss_1v08_m40 | rangestep |
 
-The model, logic and flow rows come from the same run, through the model, logic and flow benches, except the three rows marked as the project's own, which were added later and come from `signoff sim signoff/wavrail.toml flow` and `signoff sim signoff/wavrail.toml model --samples 0` at the four corners. That run took 41.5 minutes in all, and a later clean-clone run, after changes to scripts and documents only, gave the same figures in 38.5 minutes. Both are above the 30 minutes that CI aims at. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 41.5 dB at ss_1v08_m40, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+That run took 29.4 minutes on 8 cores and 163.4 minutes of CPU time, under the 3 hours that keep CI within its 120 minutes on a 2-core machine; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
-wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 623.5 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. doc/layout.md gives the floorplan, the load path's widths, cuts and drops, the commands and the checks.
+wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 623.5 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. The layout notes give the floorplan, the load path's widths, cuts and drops, the commands and the checks.
 
 ![wr_core layout](doc/wr_core_layout.png)
 
@@ -63,7 +68,7 @@ The commands below build and check the design. `make test` is what CI runs.
 |---|---|
 | `make typ` | the whole regulator on transistors at tt_1v20_27, five levels in both ranges at both ends of each range |
 | `make typ LEVEL=3 RANGE=heavy ILOAD=10m` | one operating point: output, error, ground current and supply current |
-| `make corners` | every bench at the three corners (`VIEW=schematic` simulates the core's schematic instead of its extraction) |
+| `make corners` | every bench at the four sign-off corners (`VIEW=schematic` simulates the core's schematic instead of its extraction) |
 | `make mc` | the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set) |
 | `make core` | the drawn core's GDS from layout/wr_core.tcl |
 | `make drc` | the kit's KLayout deck on the core, on one thread |
@@ -77,7 +82,7 @@ The commands below build and check the design. `make test` is what CI runs.
 | `make rules` | the rule script on the core: LU.b, wide-metal spacing and the load path's widths, cuts and drops |
 | `make test` | the decoder, the drawn core and its rule script, pytest (with the LVS test), then `signoff run` on signoff/wr_core.toml and signoff/wavrail.toml |
 
-`make crossings` runs each block's shortest bench once at the six crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and `make margins` runs psrr and stability at the three corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. `make datasheet` reads the specification table and the stability sweep of the last `make test` and the runs of the last `make crossings`, and stops if any of them is missing or older than the design. It reads each figure's view from the netlists that its run recorded.
+`make crossings` runs each block's shortest bench once at the thirteen crossings of supply, temperature and passives in crossings/wavrail.toml, outside CI, and writes their tables into doc/crossings.rst; `make margins` runs psrr and stability at the sign-off corners. Both list every run's time and whether its operating points needed ngspice's transient fallback. `make datasheet` reads the specification table and the stability sweep of the last `make test` and the runs of the last `make crossings`, and stops if any of them is missing or older than the design. It reads each figure's view from the netlists that its run recorded.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The Python parts use numpy, scipy, control, spicelib, matplotlib, docutils and pytest, which .ci/run installs with pip into build/venv beside the kit's klayout module, at the versions pinned in requirements.txt. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 

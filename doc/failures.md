@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17 say for each figure whether it comes from the schematic or from the drawn core as extracted. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
+Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17 say for each figure whether it comes from the schematic or from the drawn core as extracted, and entry 18 comes from the model against the extracted core. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
 
 ## 1 Heavy tail held off in the heavy range
 
@@ -125,3 +125,7 @@ The heavy loop lost its phase to poles in the first stage that do not move with 
 | Heavy, extracted | 73.0 deg | 68.9 deg | 66.6 deg | 56.4 deg |
 
 psrr_1m read 18.3 dB at ss_1v08_m40 and psrr_100k 37.8 dB (psrr bench, extracted), and the heavy range's own current 3.19 mA at tt_1v20_27 and 3.47 mA at worst (heavyiq bench, ff_1v32_85). The attempt is kept. Its crossing figures are in the crossings note.
+
+## 18 Planted light-leg fault gave no model figure cold
+
+The clean-clone CI run at commit 360893d failed its faults check: with the planted short light tail leg (tests/faults/bias_light_leg_short.patch), the model bench at ss_1v08_m40 stopped, because the operating point of its light core deck failed gmin and source stepping, and ngspice's transient fallback ended with VOUT near 1 pV and VG at 0.63 V. The bench refuses such a point, so the row had no value there, and a faulted run with a missing value does not count as caught. Started from VOUT and FB at the setting (.nodeset), the same deck converged by dynamic gmin stepping to VOUT at 399.0 mV, so the circuit regulates and the failure was the search alone. The core decks of the model now start their Newton search at the setting. Unpatched, the model bench gives the same figures at the four corners (model_agreement 0.0073 dB and model_light_crossover 23.0 kHz at worst); patched, the row reads 51.0 to 104.6 kHz and fails at all four (`signoff sim signoff/wavrail.toml model --samples 0` on the tree and on a patched copy).

@@ -145,14 +145,14 @@ The light loop must close well below the light output pole, so that the pass arr
 | Output pole | 117.0 kHz | 99.7 kHz | 140.5 kHz | 120.6 kHz |
 | Amplifier gain-bandwidth | 2.08 kHz | 1.52 kHz | 2.41 kHz | 3.69 kHz |
 
-tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 3.5 µm long instead of 35 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:model_light_crossover to fail. With the patch applied to a copy of the tree, the same command gave the figures below (model against the extracted core). At ss_1v08_m40 the bench stopped, because the operating point of its light core deck failed source stepping, so the row has no value there. The row fails at the other three corners.
+tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 3.5 µm long instead of 35 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:model_light_crossover to fail. With the patch applied to a copy of the tree, the same command gave the figures below (model against the extracted core, after the core decks start their operating point at the setting; Design failures, entry 18). The row fails at all four corners.
 
 | Figure, light, no load, 400 mV, patched | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
 |---|---|---|---|---|
-| Loop crossover | 59.5 kHz | no value | 63.8 kHz | 104.6 kHz |
-| Phase margin | 52.6° | no value | 54.1° | 35.7° |
-| Output pole | 117.5 kHz | no value | 142.1 kHz | 121.0 kHz |
-| Amplifier gain-bandwidth | 13.2 kHz | no value | 16.8 kHz | 22.3 kHz |
+| Loop crossover | 59.5 kHz | 51.0 kHz | 63.8 kHz | 104.6 kHz |
+| Phase margin | 52.6° | 54.4° | 54.1° | 35.7° |
+| Output pole | 117.5 kHz | 100.0 kHz | 142.1 kHz | 121.0 kHz |
+| Amplifier gain-bandwidth | 13.2 kHz | 9.0 kHz | 16.8 kHz | 22.3 kHz |
 
 ## 8 Scope
 
