@@ -171,10 +171,58 @@ Each block's shortest bench ran once at the thirteen crossings of the specificat
      - ss_1v08_85_rbcw
      - at most 2000 us
 
+The lowest phase margin of each range's load sweep at each crossing, from the same runs (stability bench, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Light sweep minimum
+     - Heavy sweep minimum
+   * - ss_1v08_85
+     - 73.4 deg
+     - 75.2 deg
+   * - ss_1v32_m40
+     - 68.3 deg
+     - 68.4 deg
+   * - ff_1v08_85
+     - 69.1 deg
+     - 73.5 deg
+   * - ff_1v32_m40
+     - 57.6 deg
+     - 64.2 deg
+   * - ss_1v08_m40_bcs
+     - 72.4 deg
+     - 64.5 deg
+   * - ff_1v32_85_wcs
+     - 66 deg
+     - 73.9 deg
+   * - ss_1v08_85_rwcb
+     - 71.5 deg
+     - 72.5 deg
+   * - ss_1v08_85_rbcw
+     - 75.1 deg
+     - 76.9 deg
+   * - ss_1v32_m40_rwcb
+     - 65.9 deg
+     - 61.3 deg
+   * - ss_1v32_m40_rbcw
+     - 70.4 deg
+     - 74 deg
+   * - ff_1v08_85_rwcb
+     - 66.7 deg
+     - 70.3 deg
+   * - ff_1v08_85_rbcw
+     - 71.2 deg
+     - 75.4 deg
+   * - ff_1v32_m40_rbcw
+     - 60.4 deg
+     - 70.8 deg
+
 4 Bench time
 ============
 
-Each bench ran within the clean-clone CI run at commit 360893d (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once), with wr_core drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 29.4 minutes of wall time and 163.4 minutes of CPU time (162.3 minutes user and 1.1 minutes system, from bash's time over .ci/run), under the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1544 s and its faults check 132 s, and signoff/wr_core.toml about 1 minute. Three bench changes took an estimated 50 minutes of CPU time out of the run (scaled from the side runs below, not measured as a whole run) once the fourth corner and the load sweep had been added: the accuracy bench sets the level pins in place and reads the netlist once a range end instead of once a point (100 to 72 s a run at ss_1v08_m40 in a side run, same errors to the last digit), the start-up bench steps at most 1 us (215 to 40 s, settling time within 0.02 us), and the system bench solves with KLU (983 to 893 s at tt_1v20_27, same deviation within 0.0002 %). The accuracy and system benches take most of the time.
+Each bench ran within the clean-clone CI run at commit a19f550 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once; for about its first 20 minutes two runs of the datasheet's benches shared the machine). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 30.7 minutes of wall time and 160.4 minutes of CPU time (159.2 minutes user and 1.1 minutes system, from bash's time over .ci/run), under the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1618 s and its faults check 128 s, and signoff/wr_core.toml about 1 minute. The run before it, at commit 360893d with no other load, took 29.4 minutes and 163.4 minutes of CPU time. Three bench changes took an estimated 50 minutes of CPU time out of the run (scaled from the side runs below, not measured as a whole run) once the fourth corner and the load sweep had been added: the accuracy bench sets the level pins in place and reads the netlist once a range end instead of once a point (100 to 72 s a run at ss_1v08_m40 in a side run, same errors to the last digit), the start-up bench steps at most 1 us (215 to 40 s, settling time within 0.02 us), and the system bench solves with KLU (983 to 893 s at tt_1v20_27, same deviation within 0.0002 %). The accuracy and system benches take most of the time.
 
 .. list-table::
    :header-rows: 1
@@ -187,28 +235,28 @@ Each bench ran within the clean-clone CI run at commit 360893d (``.ci/run`` with
    * - accuracy
      - 30 samples at three corners, 20 operating points each, the netlist read once a range end
      - none
-     - 70 a sample (56 to 86)
-     - 5040 (90 samples)
+     - 62 a sample (50 to 76)
+     - 5148 (90 samples)
    * - loadreg
      - 1
      - none
-     - 7
-     - 26
+     - 10
+     - 34
    * - psrr
      - 1
      - none
      - 8
-     - 30
+     - 33
    * - heavyiq
      - 1
      - none
-     - 6
-     - 23
+     - 7
+     - 25
    * - stability
      - 1, the load sweep: 12 loads at two settings, a loop-gain pair each
      - none
-     - 142
-     - 548
+     - 146
+     - 535
    * - iq
      - 1 at tt_1v20_27 only
      - 2,008
@@ -217,23 +265,23 @@ Each bench ran within the clean-clone CI run at commit 360893d (``.ci/run`` with
    * - rangestep
      - 1
      - 6,704
-     - 51
-     - 209
+     - 49
+     - 208
    * - startup
      - 1, two ramps, steps of at most 1 us
      - 3,694
-     - 31
-     - 124
+     - 34
+     - 138
    * - system
      - 1, KLU solver
      - 46,963
-     - 765
-     - 3142
+     - 815
+     - 3404
    * - model
      - 1, its block runs and the psrr case
      - none
-     - 51
-     - 183
+     - 45
+     - 180
    * - logic
      - once, no corner
      - none
@@ -242,8 +290,8 @@ Each bench ran within the clean-clone CI run at commit 360893d (``.ci/run`` with
    * - flow
      - once, no corner
      - none
-     - 43 (no corner)
-     - 43
+     - 46 (no corner)
+     - 46
 
 5 Findings of later work
 ========================
@@ -271,7 +319,7 @@ The model, the control logic's flow and the datasheet's curves gave the further 
      - minor (diagnostic bench only)
      - The model carries the path from VDD into FB, about 123 fF on the extracted core.
      - model bench at every corner (CI)
-     - model_agreement 0.076 dB worst (tt_1v20_27), against 3 dB
+     - model_agreement 0.0073 dB worst (ss_1v08_m40), against 3 dB (CI run at commit a19f550; 0.076 dB before the loop repair)
    * - L3
      - The power grid of the stock flow needs a core at least 54 um wide, and the first floorplans of the decoder stopped with PDN-0185.
      - minor
@@ -283,7 +331,7 @@ The model, the control logic's flow and the datasheet's curves gave the further 
      - serious for fast loads, none for the rows
      - None in the circuit. The datasheet states the slowest edges as a limit of use.
      - ds_loadstep bench at tt_1v20_27 (extracted core)
-     - within 15 mV with edges of 100 ms (light, 0 to 2.5 mA) and 10 us (heavy, 2.5 to 20 mA); 15.3 mV with 30 ms light edges
+     - within 15 mV with edges of 100 ms (light, 0 to 2.5 mA) and 30 us (heavy, 2.5 to 20 mA); 17.0 mV with 30 ms light edges and 21.8 mV with 10 us heavy edges (circuit as it now stands, make datasheet after the CI run at commit a19f550)
 
 6 Findings of the design review of the drawn core
 =================================================

@@ -18,7 +18,7 @@ The diagram has no pacing between wr_ctrl and the pass array, because none is bu
 
 ## 1 Results
 
-The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit 360893d, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
+The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit a19f550, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The table below gives the worst figure of every row of the specification and of 
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 18.3 dB | extracted core | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.2 mV | extracted core | ss_1v08_m40 | rangestep |
 
-That run took 29.4 minutes on 8 cores and 163.4 minutes of CPU time, under the 3 hours that keep CI within its 120 minutes on a 2-core machine; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+That run took 30.7 minutes on 8 cores and 160.4 minutes of CPU time, under the 3 hours that keep CI within its 120 minutes on a 2-core machine; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 

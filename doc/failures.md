@@ -124,7 +124,7 @@ The heavy loop lost its phase to poles in the first stage that do not move with 
 | Light, extracted | 67.2 deg | 72.0 deg | 65.9 deg | 54.3 deg |
 | Heavy, extracted | 73.0 deg | 68.9 deg | 66.6 deg | 56.4 deg |
 
-psrr_1m read 18.3 dB at ss_1v08_m40 and psrr_100k 37.8 dB (psrr bench, extracted), and the heavy range's own current 3.19 mA at tt_1v20_27 and 3.47 mA at worst (heavyiq bench, ff_1v32_85). The attempt is kept. Its crossing figures are in the crossings note.
+psrr_1m read 18.3 dB at ss_1v08_m40 and psrr_100k 37.8 dB (psrr bench, extracted), and the heavy range's own current 3.19 mA at tt_1v20_27 and 3.47 mA at worst (heavyiq bench, ff_1v32_85). The attempt is kept. At the thirteen crossings (`make crossings` at commit 360893d, extracted) the sweep's lowest margins were 57.6 deg for the light range at ff_1v32_m40 and 61.3 deg for the heavy range at ss_1v32_m40_rwcb; wavrail corner crossings gives every crossing.
 
 ## 18 Planted light-leg fault gave no model figure cold
 

@@ -65,7 +65,7 @@ The rppd generator leaves out EXTBlock (111/0). The script writes each generated
 
 ## 5 Results
 
-The figures of this section come from the runs named beside them, on the layout of this commit; the rows of `signoff run signoff/wr_core.toml` come from the clean-clone CI run at commit 360893d.
+The figures of this section come from the runs named beside them, on the layout of this commit; the rows of `signoff run signoff/wr_core.toml` come from the clean-clone CI run at commit a19f550.
 
 | Check | Result | Run |
 |---|---|---|

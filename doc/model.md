@@ -156,4 +156,4 @@ tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail
 
 ## 8 Scope
 
-The model is linear about each operating point and holds only at the four points that it is fitted at. Its noise leaves out the pass array, the bleed and the load sink, and its random offset counts the input pair alone. The ripple bench has no row, is not run in CI, and was run at tt_1v20_27 only. The whole `signoff run`, and its faults check, were not run here. The fault's row was shown failing with `signoff sim` on a patched copy of the tree.
+The model is linear about each operating point and holds only at the four points that it is fitted at. Its noise leaves out the pass array, the bleed and the load sink, and its random offset counts the input pair alone. The ripple bench has no row, is not run in CI, and was run at tt_1v20_27 only. The fault's table above comes from `signoff sim` on a patched copy of the tree; the whole `signoff run` of the clean-clone CI run at commit a19f550 ran the same fault in its faults check, which caught it.
