@@ -4,6 +4,7 @@ wavrail corner crossings
 
 This file is written by scripts/crossings_doc.py from the runs of ``make crossings`` and is not edited by hand. Every figure comes from the regulator with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics.
 
+
 1 Crossings
 ===========
 
@@ -82,6 +83,7 @@ The sign-off corners pair slow transistors with low supply and cold, and fast tr
      - 1.32 V
      - -40 C
      - resistors bcs, capacitors wcs
+
 
 2 Worst figures
 ===============
@@ -162,6 +164,7 @@ The table gives the worst figure of each row over the crossings and where it fal
      - at most 2000 us
      - met
 
+
 3 Phase margin at each crossing
 ===============================
 
@@ -178,7 +181,7 @@ The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 30
    * - ss_1v08_85
      - 73.4
      - 75.2
-     - 83
+     - 83.0
      - 76.1
    * - ss_1v32_m40
      - 68.3
@@ -199,9 +202,9 @@ The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 30
      - 72.4
      - 64.5
      - 79.9
-     - 72
+     - 72.0
    * - ff_1v32_85_wcs
-     - 66
+     - 66.0
      - 73.9
      - 80.8
      - 73.9
@@ -222,9 +225,9 @@ The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 30
      - 61.3
    * - ss_1v32_m40_rbcw
      - 70.4
-     - 74
+     - 74.0
      - 79.8
-     - 74
+     - 74.0
    * - ff_1v08_85_rwcb
      - 66.7
      - 70.3
@@ -240,6 +243,7 @@ The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 30
      - 70.8
      - 74.3
      - 70.8
+
 
 4 Amplifier and divider
 =======================
@@ -259,7 +263,7 @@ The amplifier's block bench gives its DC gain and its input-referred supply sens
    * - ss_1v08_85
      - 71.6
      - -79.1
-     - 63
+     - 63.0
      - -72.7
      - 0.0058
      - 41.5
@@ -347,6 +351,7 @@ The amplifier's block bench gives its DC gain and its input-referred supply sens
      - -97.8
      - 0.0172
      - 46.9
+
 
 5 Run time
 ==========

@@ -2,10 +2,14 @@
 # crossings_doc.py -- doc/crossings.rst from the runs of make crossings
 # ------------------------------------------------------------------------------
 
-import csv
 import sys
 import tomllib
 from pathlib import Path
+
+# The datasheet's readers and writers of tables, headings, figures and
+# values.csv, so that both documents format and check their text alike
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import Missing, check_rst, figures, fmt, heading, table, values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "crossings"
@@ -14,35 +18,6 @@ BENCHES = ["ota", "divider", "loadreg", "accuracy", "psrr", "heavyiq", "stabilit
 ROWS = ["load_regulation", "accuracy", "psrr_dc", "psrr_100k", "psrr_1m", "heavy_current",
         "pm_light_noload", "pm_light_full", "pm_heavy_min", "pm_heavy_full",
         "pm_light_sweep", "pm_heavy_sweep", "startup"]
-
-
-class Missing(Exception):
-    pass
-
-
-def table(header, rows, intro):
-    lines = [intro, "", ".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return "\n".join(lines) + "\n\n"
-
-
-def heading(number, title):
-    text = f"{number} {title}"
-    return f"{text}\n{'=' * len(text)}\n\n"
-
-
-def fmt(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
-
-
-def values(bench):
-    path = RUNS / bench / "spec" / "values.csv"
-    if not path.exists():
-        raise Missing(f"{path} is missing; run make crossings")
-    with path.open() as handle:
-        return list(csv.DictReader(handle))
 
 
 def run_seconds(bench, corner):
@@ -63,8 +38,9 @@ def main():
     for bench in BENCHES:
         if bench in ("ota", "divider"):
             continue
-        for record in values(bench):
-            records.setdefault(record["row"], {})[record["where"]] = record
+        for row, found in values(RUNS / bench / "spec" / "values.csv").items():
+            for record in found:
+                records.setdefault(row, {})[record["where"]] = record
     for row in ROWS:
         found = records.get(row, {})
         if sorted(found) != sorted(names):
@@ -136,21 +112,9 @@ def main():
                       "The table gives the wall time of each run in seconds, from the writing of its deck to the "
                       "last line of its log, with several runs at once."))
 
-    (ROOT / "doc" / "crossings.rst").write_text("".join(text).rstrip() + "\n")
-
-
-def figures(log):
-    if not log.exists():
-        raise Missing(f"{log} is missing; run make crossings")
-    found = {}
-    for line in log.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip().isidentifier():
-            try:
-                found[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return found
+    document = "".join(text).rstrip() + "\n"
+    check_rst(document, "doc/crossings.rst")
+    (ROOT / "doc" / "crossings.rst").write_text(document)
 
 
 if __name__ == "__main__":

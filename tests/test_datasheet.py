@@ -98,26 +98,28 @@ def tree(sheet, tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_input_newer_than_the_design_is_used(sheet, tree):
+def run_log_at(tree, seconds):
+    """A run log in the tree, written at the given time."""
     log = tree / "build" / "run.log"
     log.write_text("x = 1\n")
-    os.utime(log, (2000, 2000))
+    os.utime(log, (seconds, seconds))
+    return log
+
+
+def test_input_newer_than_the_design_is_used(sheet, tree):
+    log = run_log_at(tree, 2000)
     assert sheet.fresh(log, [tree / "benches" / "iq.sp"]) == log
 
 
 def test_input_older_than_the_design_stops(sheet, tree):
-    log = tree / "build" / "run.log"
-    log.write_text("x = 1\n")
-    os.utime(log, (2000, 2000))
+    log = run_log_at(tree, 2000)
     os.utime(tree / "spice" / "wr_bias.spice", (3000, 3000))
     with pytest.raises(sheet.Missing, match="wr_bias.spice"):
         sheet.fresh(log)
 
 
 def test_input_older_than_its_deck_stops(sheet, tree):
-    log = tree / "build" / "run.log"
-    log.write_text("x = 1\n")
-    os.utime(log, (2000, 2000))
+    log = run_log_at(tree, 2000)
     os.utime(tree / "benches" / "iq.sp", (3000, 3000))
     with pytest.raises(sheet.Missing, match="iq.sp"):
         sheet.fresh(log, [tree / "benches" / "iq.sp"])
