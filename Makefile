@@ -7,7 +7,7 @@ export TMPDIR   := /tmp
 
 CONFIG  := signoff/wavrail.toml
 TYP     := tt_1v20_27
-BENCHES := accuracy loadreg psrr stability iq rangestep startup system ota divider typ
+BENCHES := accuracy offset loadreg psrr stability iq rangestep startup system ota divider typ
 SAMPLES ?= 30
 
 # VIEW=extracted (the default) simulates the drawn core as Magic extracts it;
@@ -79,7 +79,7 @@ review: ctrl core
 # two ngspice at a time, with the start-up transient last because it is the
 # longest. margins runs psrr and stability at the four sign-off corners.
 CROSSINGS        := crossings/wavrail.toml
-CROSSING_BENCHES := ota divider loadreg accuracy psrr heavyiq stability startup
+CROSSING_BENCHES := ota divider loadreg accuracy offset psrr heavyiq stability startup
 MARGIN_BENCHES   := psrr stability
 RUNS             := build/signoff/crossings
 
@@ -212,7 +212,7 @@ doc/wr_ctrl_layout.png: build/flow/flow.done scripts/layout_png.py
 # last full sign-off run (make test) and the crossings from make crossings,
 # which are not rerun here. The script stops if any input is older than the
 # design.
-DATASHEET_BENCHES := ds_loadstep ds_startup ds_enrise ds_supply ds_range ds_psrr ds_loop ds_noise ds_ground \
+DATASHEET_BENCHES := ds_blocks ds_loadstep ds_startup ds_enrise ds_supply ds_range ds_psrr ds_loop ds_noise ds_ground \
                      ds_efficiency
 
 datasheet: ctrl core

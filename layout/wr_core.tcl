@@ -431,6 +431,7 @@ proc ota {} {
         {N5Hb nmos 1 4 1}  {N4Hb nmos 1 4 1}  {N6Hb nmos 1 4 1}  {N3Hb nmos 1 4 1}  {DNH2 nmos 1 4 1}
         {NSL nmos 3.2 4 1} {NSH nmos 10 8 4} {NHN nmos 1 0.13 1} {NHO nmos 1 0.13 1}
         {TLG nmos 1 0.13 1} {THG nmos 1 0.13 1} {CSN nmos 2 0.13 2} {CLX nmos 1 0.13 1}
+        {N6S nmos 2 0.13 1} {N3S nmos 2 0.13 1} {P8C nmos 1 0.13 1}
         {RZ rppd [size rz_w] [size rz_l] 1}
     }]
     set prow {
@@ -441,6 +442,7 @@ proc ota {} {
         {DPM1 pmos 1 20 1} {P7La pmos 1 20 1} {P8La pmos 1 20 1} {P8Lb pmos 1 20 1} {P7Lb pmos 1 20 1} {DPM2 pmos 1 20 1}
         {DPN1 pmos 4 2 1}  {P7Ha pmos 4 2 1}  {P8Ha pmos 4 2 1}  {P8Hb pmos 4 2 1}  {P7Hb pmos 4 2 1}  {DPN2 pmos 4 2 1}
         {PD pmos 5 0.3 16} {NHP pmos 1 0.13 1} {CSP pmos 2 0.13 2}
+        {P8S pmos 2 0.13 1} {P7S pmos 2 0.13 1} {N6C pmos 1 0.13 1}
     }
     set gap 2.0
     set nright [row 0 0 up $gap $nrow]
@@ -450,7 +452,7 @@ proc ota {} {
 
     # Channel between the rows
     set ota_nets {{VSS 1.0} HV HVB ON ONB NB NBH TLREF THREF TAILL TAILH
-                  D1L D2L D5L D1H D2H D5H X VG ZC CL VREF FB {VDD 1.0}}
+                  D1L D2L D5L D1H D2H D5H S3H S6H S7H S8H X VG ZC CL VREF FB {VDD 1.0}}
     set base [expr {[row_top $nnames] + 2.0}]
     set chtop [channel ota $base $ota_nets]
     lift $pnames [expr {$chtop + 2.0 - [row_bottom $pnames]}]
@@ -459,11 +461,12 @@ proc ota {} {
         DNL1 {VSS VSS VSS VSS}  N3La {D1L D1L VSS VSS} N6La {X D1L VSS VSS}  N4La {D2L D2L VSS VSS}
         N5La {D5L D2L VSS VSS}  N5Lb {D5L D2L VSS VSS} N4Lb {D2L D2L VSS VSS} N6Lb {X D1L VSS VSS}
         N3Lb {D1L D1L VSS VSS}  DNL2 {VSS VSS VSS VSS}
-        DNH1 {VSS VSS VSS VSS}  N3Ha {D1H D1H VSS VSS} N6Ha {X D1H VSS VSS}  N4Ha {D2H D2H VSS VSS}
-        N5Ha {D5H D2H VSS VSS}  N5Hb {D5H D2H VSS VSS} N4Hb {D2H D2H VSS VSS} N6Hb {X D1H VSS VSS}
-        N3Hb {D1H D1H VSS VSS}  DNH2 {VSS VSS VSS VSS}
+        DNH1 {VSS VSS VSS VSS}  N3Ha {D1H D1H S3H VSS} N6Ha {X D1H S6H VSS}  N4Ha {D2H D2H VSS VSS}
+        N5Ha {D5H D2H VSS VSS}  N5Hb {D5H D2H VSS VSS} N4Hb {D2H D2H VSS VSS} N6Hb {X D1H S6H VSS}
+        N3Hb {D1H D1H S3H VSS}  DNH2 {VSS VSS VSS VSS}
         NSL {VG NB VSS VSS}     NSH {VG NBH VSS VSS}   NHN {NBH HV NB VSS}    NHO {NBH HVB VSS VSS}
         TLG {TAILL HV VSS VSS}  THG {TAILH HVB VSS VSS} CSN {CL HVB ZC VSS}   CLX {CL HV X VSS}
+        N6S {S6H HV VSS VSS}    N3S {S3H VDD VSS VSS}  P8C {S8H HVB VSS VSS}
         RZ {ZC VG}
         TLD {TLREF TLREF VDD VDD} TL {TAILL TLREF VDD VDD} TLO {TLREF ON VDD VDD} TLH {TLREF HVB VDD VDD}
         THD {THREF THREF VDD VDD} TH {TAILH THREF VDD VDD} THO {THREF HV VDD VDD}
@@ -473,9 +476,10 @@ proc ota {} {
         P1Hb {D1H VREF TAILH VDD} DPH2 {VDD VDD VDD VDD}
         DPM1 {VDD VDD VDD VDD}  P7La {D5L D5L VDD VDD} P8La {X D5L VDD VDD}  P8Lb {X D5L VDD VDD}
         P7Lb {D5L D5L VDD VDD}  DPM2 {VDD VDD VDD VDD}
-        DPN1 {VDD VDD VDD VDD}  P7Ha {D5H D5H VDD VDD} P8Ha {X D5H VDD VDD}  P8Hb {X D5H VDD VDD}
-        P7Hb {D5H D5H VDD VDD}  DPN2 {VDD VDD VDD VDD}
+        DPN1 {VDD VDD VDD VDD}  P7Ha {D5H D5H S7H VDD} P8Ha {X D5H S8H VDD}  P8Hb {X D5H S8H VDD}
+        P7Hb {D5H D5H S7H VDD}  DPN2 {VDD VDD VDD VDD}
         PD {VG X VDD VDD}       NHP {NBH HVB NB VDD}   CSP {CL HV ZC VDD}
+        P8S {S8H HVB VDD VDD}   P7S {S7H VSS VDD VDD}  N6C {S6H HV VDD VDD}
     }
     dict for {name list} $nets {
         wire_device ota $name $list

@@ -14,8 +14,8 @@ from datasheet import Missing, check_rst, figures, fmt, heading, table, values  
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "crossings"
 CONFIG = ROOT / "crossings" / "wavrail.toml"
-BENCHES = ["ota", "divider", "loadreg", "accuracy", "psrr", "heavyiq", "stability", "startup"]
-ROWS = ["load_regulation", "accuracy", "psrr_dc", "psrr_100k", "psrr_1m", "heavy_current",
+BENCHES = ["ota", "divider", "loadreg", "accuracy", "offset", "psrr", "heavyiq", "stability", "startup"]
+ROWS = ["load_regulation", "accuracy", "offset_light", "offset_heavy", "psrr_dc", "psrr_100k", "psrr_1m", "heavy_current",
         "pm_light_noload", "pm_light_full", "pm_heavy_min", "pm_heavy_full",
         "pm_light_sweep", "pm_heavy_sweep", "startup"]
 

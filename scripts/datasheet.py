@@ -463,6 +463,7 @@ def main():
 
     steps = cases("ds_loadstep", 8)
     ground = cases("ds_ground", 4)
+    blocks = cases("ds_blocks", 1)[0]
     startup = cases("ds_startup", 2)
     enrise = cases("ds_enrise", 2)
     psrr = cases("ds_psrr", 5)
@@ -491,7 +492,7 @@ def main():
     ripple = fresh(ROOT / "build" / "model" / "ripple.txt", model_code + [system_log], "make ripple").read_text().strip()
     ripple_png = fresh(ROOT / "build" / "model" / "ripple.png", model_code, "make ripple")
     views = {bench: bench_view(run_dir(bench).parent) for bench in
-             ("ds_loadstep", "ds_ground", "ds_startup", "ds_enrise", "ds_psrr", "ds_loop", "ds_noise",
+             ("ds_loadstep", "ds_ground", "ds_blocks", "ds_startup", "ds_enrise", "ds_psrr", "ds_loop", "ds_noise",
               "ds_supply", "ds_efficiency", "ds_range", "enlow")}
     views["stability"] = bench_view(spec_dir / "stability")
     views["system"] = bench_view(system_log.parent)
@@ -602,6 +603,20 @@ def main():
         "The ground current is the current returned through VSS, which excludes the load. The table gives it "
         f"at 500 mV from operating points of the ds_ground bench ({TYPICAL}, {views['ds_ground']}). The heavy "
         "range includes its one bleed leg of about 190 ohm, which carries about 2.6 mA at 500 mV."))
+    block_rows = [["wr_divider", fmt(blocks["divider"])],
+                  ["wr_bias, with the 10 uA bench current", fmt(blocks["bias"])],
+                  ["wr_core", fmt(blocks["core"])],
+                  ["wr_ctrl", fmt(blocks["ctrl"])],
+                  ["wr_cout", fmt(blocks["cout"])],
+                  ["Total", fmt(blocks["total"])]]
+    text.append(table(["Block", "Ground current (uA)"], block_rows,
+        "The ground current row is read in the light range with no load at 600 mV. The table splits it by block, "
+        f"each block returning through a VSS lead of its own in the ds_blocks bench ({TYPICAL}, "
+        f"{views['ds_blocks']}). The divider draws about twice the 20 uA of the specification's block "
+        "description, because it is drawn 7 um wide (14.3 kohm) so that its current is the light range's "
+        "minimum load, which holds the light pass stage's gain down near 100 uA and keeps the phase margin over "
+        "the light load sweep (Design failures, entry 16). The bias block carries the 10 uA bench current in its "
+        "reference diode, and the core the amplifier's 8 uA sink and its light tail."))
     off_rows = [[c, fmt(enlow[c]["supply_light_ua"]), fmt(enlow[c]["supply_heavy_ua"]),
                  fmt(enlow[c]["vout_light_mv"]), fmt(max(enlow[c]["gate_vsg_light_mv"], enlow[c]["gate_vsg_heavy_mv"]) * 1e3)]
                 for c in signoff_corners]

@@ -42,12 +42,24 @@ XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8
 XP2H D2H   FB    TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm sets the heavy crossover
 
 * Mirrors, ratio 1
-XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
-XN6H X     D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
+XN3H D1H   D1H   S3H  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
+XN6H X     D1H   S6H  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
 XN4H D2H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
 XN5H D5H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
-XP7H D5H   D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; driver's current density, so D5H sits at X
-XP8H X     D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; short, mirror pole near 50 MHz
+XP7H D5H   D5H   S7H  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; driver's current density, so D5H sits at X
+XP8H X     D5H   S8H  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; short, mirror pole near 50 MHz
+
+* Cut from X in the light range. The outputs' sources open and are pulled to
+* the far rail, so each output device turns round with its gate well beyond
+* off; the switches sit in the sources, so X gains no device and no junction.
+* The diodes' sources carry the same switch, always on, so the mirrors stay
+* matched in the heavy range.
+XN6S S6H   HV    VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1.08 V of gate drive, under 1 mV at 2.5 uA
+XN3S S3H   VDD   VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; copy of XN6S, always on
+XN6C S6H   HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; lifts XN6H's source to VDD in the light range
+XP8S S8H   HVB   VDD  VDD sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1.08 V of gate drive, under 1 mV at 2.5 uA
+XP7S S7H   VSS   VDD  VDD sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; copy of XP8S, always on
+XP8C S8H   HVB   VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pulls XP8H's source to VSS in the light range
 
 * ------------------------------------------------------------------------------
 * Output stage

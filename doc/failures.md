@@ -115,7 +115,7 @@ The heavy range missed 45 degrees at 20 mA at ff_1v32_m40, and psrr_1m read 16.4
 
 ## 17 Loop over the load sweep, third attempt
 
-The heavy loop lost its phase to poles in the first stage that do not move with the load. The heavy NMOS mirror (2 by 8 um in strong inversion) put a pole near 10 MHz, and the heavy PMOS mirror (16 by 4 um) one near 14 MHz. The NMOS mirror is now 2 by 4 um and the PMOS mirror 8 by 2 um, the same W/L, so their current density and D5H's level stay where they were and their poles rise about fourfold. Both mirrors carry about 0.3 of the input pair's gm, so their larger offset counts for little at the input. With the poles out of the way the heavy tail went back up to 4.5 uA (leg 1.8 um wide), for the 1 MHz row. The table gives the sweep's lowest margins (stability bench, `signoff sim signoff/wavrail.toml stability --samples 0`, with and without `--schematic`).
+The heavy loop lost its phase to poles in the first stage that do not move with the load. The heavy NMOS mirror (2 by 8 um in strong inversion) put a pole near 10 MHz, and the heavy PMOS mirror (16 by 4 um) one near 14 MHz. The NMOS mirror is now 2 by 4 um and the PMOS mirror 8 by 2 um, the same W/L, so their current density and D5H's level stay where they were and their poles rise about fourfold. Both mirrors carry about 0.3 of the input pair's gm, so their larger offset counts for little at the input. With the poles out of the way the heavy tail went back up, for the 1 MHz row, to about 4.2 uA at tt_1v20_27 (3.8 to 4.5 uA over the four corners, from operating points of the schematic), where the leg of 1.8 um against the diode's 4 um would give 4.5 uA by its ratio alone. The table gives the sweep's lowest margins (stability bench, `signoff sim signoff/wavrail.toml stability --samples 0`, with and without `--schematic`).
 
 | Sweep minimum | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
 |---|---|---|---|---|
