@@ -170,13 +170,16 @@ def build_loop(point, core, divider, cout):
     )
 
 
-def device_area(instance):
-    """W and L in metres of one device of spice/wr_ota.spice."""
+def device_area(device):
+    """Total W and L in metres of one device of spice/wr_ota.spice, its drawn halves summed."""
     text = (decks.ROOT / "spice" / "wr_ota.spice").read_text()
-    match = re.search(rf"^{instance}\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.MULTILINE)
-    if not match:
-        raise MeasureError(f"no device {instance} in spice/wr_ota.spice")
-    return float(match.group(1)) * 1e-6, float(match.group(2)) * 1e-6
+    sizes = re.findall(rf"^{device}[ab]?\s.*?\bw=([\d.]+)u\s+l=([\d.]+)u", text, re.MULTILINE)
+    if not sizes:
+        raise MeasureError(f"no device {device} in spice/wr_ota.spice")
+    lengths = {length for _, length in sizes}
+    if len(lengths) != 1:
+        raise MeasureError(f"the halves of {device} in spice/wr_ota.spice differ in length")
+    return sum(float(width) for width, _ in sizes) * 1e-6, float(lengths.pop()) * 1e-6
 
 
 def pmos_vt_coefficient():

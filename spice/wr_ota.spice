@@ -15,17 +15,28 @@ XTLO TLREF ON    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 XTLH TLREF HVB   VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the heavy range
 XTLG TAILL HV    VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
 
+* Pairs and mirrors are written as the layout's halves, because the model's
+* current does not scale exactly with width at these narrow widths.
+
 * Input pair
-XP1L D1L   VREF  TAILL VDD sg13_lv_pmos w=20u l=2u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; 40 um2 for offset
-XP2L D2L   FB    TAILL VDD sg13_lv_pmos w=20u l=2u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; 40 um2 for offset
+XP1La D1L  VREF  TAILL VDD sg13_lv_pmos w=10u l=2u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half of 40 um2 for offset
+XP1Lb D1L  VREF  TAILL VDD sg13_lv_pmos w=10u l=2u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half of 40 um2 for offset
+XP2La D2L  FB    TAILL VDD sg13_lv_pmos w=10u l=2u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half of 40 um2 for offset
+XP2Lb D2L  FB    TAILL VDD sg13_lv_pmos w=10u l=2u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half of 40 um2 for offset
 
 * Mirrors, ratio 1/4 to the output
-XN3L D1L   D1L   VSS  VSS sg13_lv_nmos w=8u  l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; four output units
-XN6L X     D1L   VSS  VSS sg13_lv_nmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
-XN4L D2L   D2L   VSS  VSS sg13_lv_nmos w=8u  l=20u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; four output units
-XN5L D5L   D2L   VSS  VSS sg13_lv_nmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
-XP7L D5L   D5L   VDD  VDD sg13_lv_pmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
-XP8L X     D5L   VDD  VDD sg13_lv_pmos w=2u  l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 40 um2 for offset
+XN3La D1L  D1L   VSS  VSS sg13_lv_nmos w=4u  l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half of four output units
+XN3Lb D1L  D1L   VSS  VSS sg13_lv_nmos w=4u  l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half of four output units
+XN6La X    D1L   VSS  VSS sg13_lv_nmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XN6Lb X    D1L   VSS  VSS sg13_lv_nmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XN4La D2L  D2L   VSS  VSS sg13_lv_nmos w=4u  l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half of four output units
+XN4Lb D2L  D2L   VSS  VSS sg13_lv_nmos w=4u  l=20u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half of four output units
+XN5La D5L  D2L   VSS  VSS sg13_lv_nmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XN5Lb D5L  D2L   VSS  VSS sg13_lv_nmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XP7La D5L  D5L   VDD  VDD sg13_lv_pmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XP7Lb D5L  D5L   VDD  VDD sg13_lv_pmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XP8La X    D5L   VDD  VDD sg13_lv_pmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
+XP8Lb X    D5L   VDD  VDD sg13_lv_pmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half of 40 um2 for offset
 
 * ------------------------------------------------------------------------------
 * Heavy input section
@@ -38,16 +49,24 @@ XTHO THREF HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 XTHG TAILH HVB   VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
 
 * Input pair
-XP1H D1H   VREF  TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm sets the heavy crossover
-XP2H D2H   FB    TAILH VDD sg13_lv_pmos w=20u l=1u  ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u   ; gm sets the heavy crossover
+XP1Ha D1H  VREF  TAILH VDD sg13_lv_pmos w=10u l=1u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half, gm sets the heavy crossover
+XP1Hb D1H  VREF  TAILH VDD sg13_lv_pmos w=10u l=1u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half, gm sets the heavy crossover
+XP2Ha D2H  FB    TAILH VDD sg13_lv_pmos w=10u l=1u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half, gm sets the heavy crossover
+XP2Hb D2H  FB    TAILH VDD sg13_lv_pmos w=10u l=1u  ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; half, gm sets the heavy crossover
 
 * Mirrors, ratio 1
-XN3H D1H   D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
-XN6H X     D1H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
-XN4H D2H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
-XN5H D5H   D2H   VSS  VSS sg13_lv_nmos w=2u  l=4u  ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, mirror pole near 25 MHz
-XP7H D5H   D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; driver's current density, so D5H sits at X
-XP8H X     D5H   VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u  ; short, mirror pole near 50 MHz
+XN3Ha D1H  D1H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN3Hb D1H  D1H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN6Ha X    D1H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN6Hb X    D1H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN4Ha D2H  D2H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN4Hb D2H  D2H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN5Ha D5H  D2H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XN5Hb D5H  D2H   VSS  VSS sg13_lv_nmos w=1u  l=4u  ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half, strong inversion, mirror pole near 25 MHz
+XP7Ha D5H  D5H   VDD  VDD sg13_lv_pmos w=4u  l=2u  ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half, driver's current density, so D5H sits at X
+XP7Hb D5H  D5H   VDD  VDD sg13_lv_pmos w=4u  l=2u  ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half, driver's current density, so D5H sits at X
+XP8Ha X    D5H   VDD  VDD sg13_lv_pmos w=4u  l=2u  ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half, short, mirror pole near 50 MHz
+XP8Hb X    D5H   VDD  VDD sg13_lv_pmos w=4u  l=2u  ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; half, short, mirror pole near 50 MHz
 
 * ------------------------------------------------------------------------------
 * Output stage
