@@ -124,9 +124,10 @@ PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 DRC_DECK   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
-NETGEN_SET := $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+NETGEN_SET := $(CURDIR)/layout/lvs_setup.tcl
 CORE_GDS   := build/layout/wr_core.gds
 CORE_SPICE := spice/wr_core.spice spice/wr_ota.spice spice/wr_pass.spice spice/wr_slice.spice
+SETUP_FAIL := ^Error|errors reading the setup file|Cannot read the setup file
 
 core: $(CORE_GDS)
 
@@ -146,17 +147,26 @@ drc: $(CORE_GDS)
 	  echo "drc: $$count errors ($$report)" && test "$$count" -eq 0
 
 # Wire estimates (CW...) and inline comments leave the schematic copy, and
-# shorted dummies (drain, gate and source on one net) the layout's. netgen
-# can end "Circuits match uniquely" and still report property or pin errors
-# above or below that line, so any such line fails the match.
+# each multi-finger MOS in it becomes ng devices of w/ng, as the kit extracts
+# it. Shorted dummies (drain, gate and source on one net) leave the layout's.
+# layout/lvs_setup.tcl lets only MOS devices of equal finger width and length
+# combine. netgen skips a setup line that fails, so any error in reading the
+# setup fails the match. netgen can end "Circuits match uniquely" and still
+# report property or pin errors above or below that line, so any such line
+# fails the match too.
 lvs: $(CORE_GDS)
 	rm -rf build/lvs && mkdir -p build/lvs
-	sed -e 's/;.*//' -e '/^CW/d' $(CORE_SPICE) > build/lvs/schematic.spice
+	sed -e 's/;.*//' -e '/^CW/d' $(CORE_SPICE) > build/lvs/schematic_plain.spice
+	$(PYTHON_EXE) scripts/fingers.py build/lvs/schematic_plain.spice build/lvs/schematic.spice
 	$(PYTHON_EXE) scripts/flatten.py $(CORE_GDS) build/lvs/flat.gds
 	cd build/lvs && $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1
 	awk '!(/^X/ && $$2 == $$3 && $$3 == $$4)' build/lvs/wr_core.spice > build/lvs/layout.spice
 	cd build/lvs && netgen -batch lvs "layout.spice wr_core" "schematic.spice wr_core" \
 	  $(NETGEN_SET) lvs.report > netgen.log 2>&1
+	@if grep -Eq "$(SETUP_FAIL)" build/lvs/netgen.log; then \
+	  grep -E "$(SETUP_FAIL)" build/lvs/netgen.log | head; \
+	  echo "lvs: no match"; exit 1; \
+	fi
 	@report=build/lvs/lvs.report; \
 	if grep -q "^Final result: Circuits match uniquely\.$$" $$report && \
 	   ! grep -Eiq "property errors|mismatch|pin matching|do not match" $$report; then \
