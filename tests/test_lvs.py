@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_lvs.py -- make lvs on the drawn core and on a size slip
+# test_lvs.py -- make lvs on the drawn core, a size and a finger slip
 # ------------------------------------------------------------------------------
 
 import os
@@ -10,6 +10,9 @@ import sys
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["Makefile", "layout", "scripts", "spice"]
 SLIP    = os.path.join(ROOT, "tests", "cases", "lvs_size_slip.patch")
+FINGERS = os.path.join(ROOT, "tests", "cases", "lvs_finger_slip.patch")
+KIT_SET = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "netgen",
+                       "ihp-sg13g2_setup.tcl")
 MINUTES = 5
 
 
@@ -22,8 +25,14 @@ def copy_sources(folder):
             shutil.copy2(source, folder)
 
 
-def make_lvs(folder):
-    return subprocess.run(["make", "--no-print-directory", "lvs", f"PYTHON_EXE={sys.executable}"],
+def apply_patch(folder, patch):
+    applied = subprocess.run(["patch", "-p1", "--forward", "-i", patch], cwd=folder,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+
+def make_lvs(folder, *settings):
+    return subprocess.run(["make", "--no-print-directory", "lvs", f"PYTHON_EXE={sys.executable}", *settings],
                           cwd=folder, capture_output=True, text=True, timeout=60 * MINUTES)
 
 
@@ -36,11 +45,29 @@ def test_drawn_core_matches(tmp_path):
 
 def test_size_slip_fails(tmp_path):
     copy_sources(tmp_path)
-    applied = subprocess.run(["patch", "-p1", "--forward", "-i", SLIP], cwd=tmp_path,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    apply_patch(tmp_path, SLIP)
     result = make_lvs(tmp_path)
     assert result.returncode != 0
     assert "lvs: no match" in result.stdout
     with open(tmp_path / "build" / "lvs" / "lvs.report") as report:
         assert "Property errors were found" in report.read()
+
+
+def test_finger_slip_fails(tmp_path):
+    copy_sources(tmp_path)
+    apply_patch(tmp_path, FINGERS)
+    result = make_lvs(tmp_path)
+    assert result.returncode != 0
+    assert "lvs: no match" in result.stdout
+    with open(tmp_path / "build" / "lvs" / "lvs.report") as report:
+        assert "Property errors were found" in report.read()
+
+
+# The slip keeps every device's total width, so the kit's setup alone, which
+# adds the widths of parallel devices, must still match it.
+def test_finger_slip_passes_width_adding(tmp_path):
+    copy_sources(tmp_path)
+    apply_patch(tmp_path, FINGERS)
+    result = make_lvs(tmp_path, f"NETGEN_SET={KIT_SET}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "lvs: match" in result.stdout
