@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17 say for each figure whether it comes from the schematic or from the drawn core as extracted, and entry 18 comes from the model against the extracted core. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
+Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17 and 19 say for each figure whether it comes from the schematic or from the drawn core as extracted, and entry 18 comes from the model against the extracted core. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
 
 ## 1 Heavy tail held off in the heavy range
 
@@ -129,3 +129,25 @@ psrr_1m read 18.3 dB at ss_1v08_m40 and psrr_100k 37.8 dB (psrr bench, extracted
 ## 18 Planted light-leg fault gave no model figure cold
 
 The clean-clone CI run at commit 360893d failed its faults check: with the planted short light tail leg (tests/faults/bias_light_leg_short.patch), the model bench at ss_1v08_m40 stopped, because the operating point of its light core deck failed gmin and source stepping, and ngspice's transient fallback ended with VOUT near 1 pV and VG at 0.63 V. The bench refuses such a point, so the row had no value there, and a faulted run with a missing value does not count as caught. Started from VOUT and FB at the setting (.nodeset), the same deck converged by dynamic gmin stepping to VOUT at 399.0 mV, so the circuit regulates and the failure was the search alone. The core decks of the model now start their Newton search at the setting. Unpatched, the model bench gives the same figures at the four corners (model_agreement 0.0073 dB and model_light_crossover 23.0 kHz at worst); patched, the row reads 51.0 to 104.6 kHz and fails at all four (`signoff sim signoff/wavrail.toml model --samples 0` on the tree and on a patched copy).
+
+## 19 Heavy section's leakage into X in the light range
+
+At ff_1v32_85 in the light range with no load, X sits at 1.08 V and the heavy section's mirror outputs on X, although their input pair is off, carried 10.2 nA (XN6H, gate at 1 mV) and 10.8 nA (XP8H, gate 0.11 V below VDD), while the light section's own outputs carry about 14 nA. The 0.6 nA between them, through a light Gm1 of about 0.3 uS, was a systematic offset of 1.66 mV on the schematic and 1.07 mV extracted (offset bench), against 0.5 mV, and it moved the accuracy row's worst from 1.19 to 1.92 %. The long mirror devices leak most, because the kit's halo implant gives the 0.13 um devices the highest threshold. Four cuts were tried on the schematic with operating points at the four corners:
+
+| Cut | Light, ff_1v32_85 | Heavy offset, worst | Result |
+|---|---|---|---|
+| NMOS and PMOS switch in series with the drains, 2 um by 0.13 um | 2.4 and 2.5 nA through the stack | under 0.1 mV | leakage only four times lower |
+| the same with 0.5 and 1 um switch channels | 5 nA, VOUT 7 % low | under 0.1 mV | longer channels leak more |
+| PMOS switch in the NMOS output's drain and NMOS switch in the PMOS output's, each gated beyond off | 0.01 nA each | FB 70 to 125 mV below VREF, out of regulation | the switches carry 0.3 to 1 uA of the 2.5 uA in the heavy range, against their body effect |
+| drain switches with the middle node clamped to the far rail in the light range, 4 um | 0.02 nA each | 0.47 to 0.54 mV at ss_1v08_m40 | the switch's drop took 50 mV from XN6H's V_DS |
+
+The kept cut puts the switches in the sources. XN6S (gate HV) opens XN6H's source in the light range and XN6C pulls it to VDD, so XN6H conducts the wrong way with its gate more than 1 V below the terminal at X. XP8S and XP8C do the same to XP8H from the other rail. With 1.08 V of gate drive the switches drop under 1 mV in the heavy range, and the always-on copies XN3S and XP7S in the diodes' sources keep the mirrors matched (without them the heavy offset read 1.3 to 1.4 mV). X gains no device and no junction. The table gives the offset bench on the extracted core (`signoff sim signoff/wavrail.toml offset --samples 0`), before and after.
+
+| Offset | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
+|---|---|---|---|---|
+| Light, before | 0.035 mV | 0.100 mV | 1.072 mV | 0.005 mV |
+| Light, after | 0.107 mV | 0.099 mV | 0.343 mV | 0.018 mV |
+| Heavy, before | 0.161 mV | 0.076 mV | 0.359 mV | 0.061 mV |
+| Heavy, after | 0.141 mV | 0.073 mV | 0.317 mV | 0.024 mV |
+
+The current that the off section's outputs put into X, referred to the input by the shift of FB for 1 nA injected at X, is 0.061 mV at worst in the light range (ss_1v08_85, a crossing) and 0.002 mV for the light section's outputs in the heavy range, at the four corners and the thirteen crossings (schematic operating points with the drains on 0 V sources, drain junctions included). The light offset that remains, 0.34 mV at ff_1v32_85, is the light section's own.
