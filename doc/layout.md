@@ -20,7 +20,7 @@ The Miller units (57.7 um by 57.7 um, cap_cmim drawn with `wmax 75 lmax 75`) for
 
 ## 2 Matching
 
-Both input pairs, the NMOS mirrors of both sections and the PMOS mirrors of both sections are split in halves and placed A B B A, with one dummy of the same size at each end of each group. Each group is contiguous at one gap, so the centroids of its halves coincide. In the light NMOS mirror, for example, the halves of N3L, N6L, N4L and N5L sit at 24.32 um pitch between DNL1 and DNL2, with every centroid at the group's centre (placements in build/layout/magic/wr_core.mag from `make core`). The dummies have drain, gate, source and body on the supply of their type, so the comparison drops them. The tail mirrors sit side by side. The sixteen slices are identical instances in one row, and the Miller units are identical instances in one array.
+Both input pairs, the NMOS mirrors of both sections and the PMOS mirrors of both sections are split in halves and placed A B B A, with one dummy of the same size at each end of each group. The heavy section's output halves return through source switches (N6S, P8S) that cut them from X in the light range, and the diode halves through always-on copies of those switches (N3S, P7S), each placed beside its switch in the same row. Each group is contiguous at one gap, so the centroids of its halves coincide. In the light NMOS mirror, for example, the halves of N3L, N6L, N4L and N5L sit at 24.32 um pitch between DNL1 and DNL2, with every centroid at the group's centre (placements in build/layout/magic/wr_core.mag from `make core`). The dummies have drain, gate, source and body on the supply of their type, so the comparison drops them. The tail mirrors sit side by side. The sixteen slices are identical instances in one row, and the Miller units are identical instances in one array.
 
 ## 3 Load path
 
@@ -53,13 +53,13 @@ The targets below build the core and check it, and each writes under build/.
 |---|---|
 | `make core` | runs layout/wr_core.tcl in Magic and writes build/layout/magic/wr_core.mag with its cells and build/layout/wr_core.gds |
 | `make drc` | the kit's KLayout deck on one thread without the density rules; fails on any error |
-| `make lvs` | flat extraction in Magic and netgen with the kit's setup against spice/wr_core.spice and the blocks below it; fails on any pin, device or property error |
+| `make lvs` | flat extraction in Magic and netgen against spice/wr_core.spice and the blocks below it, with the kit's setup and layout/lvs_setup.tcl; fails on any pin, device, property or setup error |
 | `make pex` | flat extraction with wire capacitance into build/pex/wr_core.spice |
 | `make rules` | scripts/rules.py on the GDS: LU.b, the wide-metal spacing rules and the load path |
 | `make rules-test` | the rule script's known cases in tests/cases/ |
 | `make layout-png` | the picture above |
 
-In the flat copy that `make lvs` extracts, only a text on a pin shape of its metal stays in the top cell, because Magic makes every text of a flat GDS a port once the devices' texts are gone. tests/test_lvs.py runs `make lvs` on a copy of the sources, once as drawn and once with the planted size slip of tests/cases/lvs_size_slip.patch (half of N3L drawn 2 um wide in place of 4 um), which must fail. `signoff extract signoff/wr_core.toml wr_core` runs the sign-off match in seconds, and `signoff run signoff/wr_core.toml` runs every check of the core, including the supply rejection row on the extracted core.
+In the flat copy that `make lvs` extracts, only a text on a pin shape of its metal stays in the top cell, because Magic makes every text of a flat GDS a port once the devices' texts are gone. The schematic holds every device as it is drawn, so each half of a split pair or mirror is its own instance with the drawn finger width. The kit's netgen setup lets parallel devices combine by adding their widths, which would let a finger drawn at another width pass, so layout/lvs_setup.tcl lets MOS devices combine only at equal finger width and length and compares how many combined. netgen reads no finger count, so scripts/fingers.py writes the LVS copy of the schematic with each device of ng fingers as ng parallel devices of w/ng (m=ng), and a 20-finger pass device still matches its one schematic line. tests/test_lvs.py runs `make lvs` on a copy of the sources as drawn, with the planted size slip of tests/cases/lvs_size_slip.patch (half of N3L drawn 2 um wide in place of 4 um), and with the planted finger-width slip of tests/cases/lvs_finger_slip.patch (the same half drawn as two fingers of 2 um), and both slips must fail. The test also requires the finger-width slip to match under the kit's setup alone, so it keeps testing the rule of layout/lvs_setup.tcl. Capacitors and resistors still combine by the kit's rules. `signoff extract signoff/wr_core.toml wr_core` runs the sign-off match in seconds, and `signoff run signoff/wr_core.toml` runs every check of the core, including the supply rejection row on the extracted core.
 
 The rppd generator leaves out EXTBlock (111/0). The script writes each generated resistor to GDS, adds the layer with scripts/extblock.py and reads the cell back read-only, so Magic writes it out unchanged.
 
