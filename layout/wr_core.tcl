@@ -674,7 +674,7 @@ proc miller {x0 y0} {
 # head and sources down into the VSS bus, with Via1 cuts along each strip.
 # The gate leaves at the lower left end of its bar, clear of the bus.
 proc bleed {} {
-    global bleed_box bleed_gate bleed_bus
+    global bleed_box bleed_gate bleed_bus bleed_node
     load wr_core_bleed
 
     via_array 2 0 0 2.3 2.3
@@ -701,6 +701,7 @@ proc bleed {} {
     set edge  [expr {[attribute MB w] / 2.0}]
     set low_head [expr {$rb_y - $ry}]
     rect m2 [expr {-$half}] [expr {$mb_y + $edge}] $half [expr {$low_head + 0.2}]
+    set bleed_node [list 0 [expr {($mb_y + $edge + $low_head + 0.2) / 2.0}]]
     set first [expr {-($nf / 2.0) * $pitch}]
     for {set k 0} {$k <= $nf} {incr k} {
         set fx [expr {$first + $k * $pitch}]
@@ -774,7 +775,7 @@ proc tap_ring {kind x1 y1 x2 y2} {
 
 proc core {} {
     global slice_width slice_pins slice_tracks slice_box chan bleed_box bleed_gate bleed_bus \
-        metal5_drops
+        bleed_node metal5_drops
 
     slice
     select top cell
@@ -881,6 +882,15 @@ proc core {} {
     lassign $bleed_bus bus_right bus_y bus_height
     set bleed_x [expr {$vss_x - 3.2 - $bus_right}]
     place_cell wr_core_bleed bleed $bleed_box $bleed_x $vout_y
+
+    # The node between resistor and switch is labelled like the pass gates
+    lassign $bleed_node nx ny
+    set nx [expr {$bleed_x + $nx}]
+    set ny [expr {$vout_y + $ny}]
+    rect m2 [expr {$nx - 0.15}] [expr {$ny - 0.15}] [expr {$nx + 0.15}] [expr {$ny + 0.15}]
+    at [expr {$nx - 0.05}] [expr {$ny - 0.05}] [expr {$nx + 0.05}] [expr {$ny + 0.05}]
+    label xpass.bleed FreeSans 0.3 0 0 0 c m2
+
     rect m7 [expr {$bleed_x - 5.0}] [expr {$vout_y - 4.0}] 0 [expr {$vout_y + 4.0}]
     set strap_y [expr {$vout_y + $bus_y}]
     set pin_x [expr {$vss_x - 0.75}]
