@@ -47,10 +47,10 @@ set units=degrees
 * Groups: 0 light no load, 1 light between its ends, 2 light 2.5 mA,
 * 3 heavy 2.5 mA, 4 heavy between its ends, 5 heavy 20 mA, 6 heavy with no
 * external load (recorded beside the rows)
-compose rng_set  values 0 0 0     0     0      0      0    1      1    1     1     1
-compose load_set values 0 10e-6 30e-6 100e-6 300e-6 1e-3 2.5e-3 2.5e-3 5e-3 10e-3 20e-3 0
-compose grp_set  values 0 1 1     1     1      1      2    3      4    4     5     6
-let ncase = 12
+compose rng_set  values 0 0     0     0      0      0      0    0      1      1    1     1     1
+compose load_set values 0 10e-6 30e-6 100e-6 170e-6 300e-6 1e-3 2.5e-3 2.5e-3 5e-3 10e-3 20e-3 0
+compose grp_set  values 0 1     1     1      1      1      1    2      3      4    4     5     6
+let ncase = 13
 
 set lost = 0
 set pm0 = 1000

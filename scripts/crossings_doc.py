@@ -86,8 +86,8 @@ def main():
                               ("pm_light_sweep", "pm_heavy_sweep", "pm_light_noload", "pm_heavy_full")])
     text.append(table(["Crossing", "Light sweep minimum (deg)", "Heavy sweep minimum (deg)",
                        "Light, no load (deg)", "Heavy, 20 mA (deg)"], rows,
-                      "The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 300 uA, "
-                      "1 mA and 2.5 mA, heavy 2.5, 5, 10 and 20 mA) at 400 and 600 mV. The table gives the "
+                      "The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 170 uA, "
+                      "300 uA, 1 mA and 2.5 mA, heavy 2.5, 5, 10 and 20 mA) at 400 and 600 mV. The table gives the "
                       "lowest margin of each range's sweep at each crossing, beside two of the rows."))
 
     text.append(heading(4, "Amplifier and divider"))

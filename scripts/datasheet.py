@@ -36,7 +36,7 @@ TYPICAL   = "tt_1v20_27"
 SETTING   = 0.5
 
 # Loads of the stability bench's sweep, each at levels 0 and 4
-SWEEP_LIGHT = [0, 10e-6, 30e-6, 100e-6, 300e-6, 1e-3, 2.5e-3]
+SWEEP_LIGHT = [0, 10e-6, 30e-6, 100e-6, 170e-6, 300e-6, 1e-3, 2.5e-3]
 SWEEP_HEAVY = [2.5e-3, 5e-3, 10e-3, 20e-3]
 SWEEP_LEVELS = [0, 4]
 
