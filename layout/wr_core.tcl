@@ -802,9 +802,9 @@ proc core {} {
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {$i * $slice_width}]
         place_cell wr_core_slice slice$i $slice_box $x $row_y
-        # The gate net carries the schematic's name, so that a bench reads
-        # each pass gate by the same probe on either netlist. The label is
-        # no port: it has no pin shape.
+        # The gate net carries the schematic's name, which the extracted
+        # netlist writes as xpass_xN_gate, so that a bench can read every pass
+        # gate on the drawn core. The label is no port: it has no pin shape.
         lassign [dict get $slice_tracks GATE] gx gy
         rect m4 [expr {$x + $gx - 0.15}] [expr {$row_y + $gy - 0.15}] [expr {$x + $gx + 0.15}] [expr {$row_y + $gy + 0.15}]
         at [expr {$x + $gx - 0.05}] [expr {$row_y + $gy - 0.05}] [expr {$x + $gx + 0.05}] [expr {$row_y + $gy + 0.05}]
