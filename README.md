@@ -54,7 +54,7 @@ That run took 30.7 minutes on 8 cores and 160.4 minutes of CPU time, under the 3
 
 ## 2 Layout
 
-wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 623.5 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. The layout notes give the floorplan, the load path's widths, cuts and drops, the commands and the checks.
+wr_core, the amplifier with the pass array, its switches and the bleed, is drawn by one Magic Tcl script (layout/wr_core.tcl) from the kit's device generators. It measures 636.9 by 126.7 um. The amplifier's input pairs and mirrors are split in halves placed A B B A with a dummy at each end, the sixteen slices stand in one row inside a substrate ring and an N-well ring with VG and VOUT strapped from the middle, the bleed sits at the row's end on its own VSS strap, and the compensation units form one array. The plot below is made by `make layout-png` from the GDS of `make core`. The layout notes give the floorplan, the load path's widths, cuts and drops, the commands and the checks.
 
 ![wr_core layout](doc/wr_core_layout.png)
 

@@ -111,7 +111,9 @@ The second attempt kept one bleed leg and lowered the heavy crossover. The heavy
 | Light | 67.1 deg | 71.9 deg | 65.9 deg | 54.2 deg |
 | Heavy | 55.7 deg | 56.6 deg | 49.2 deg | 44.8 deg |
 
-The heavy range missed 45 degrees at 20 mA at ff_1v32_m40, and psrr_1m read 16.4 dB at ss_1v08_m40 (psrr bench, extracted), so the heavy crossover could not be lowered further without losing the 1 MHz row. The extracted light crossover came out about 1.35 times the schematic one at every light load (78.6 against 58.3 kHz at 100 uA, ff_1v32_m40, on the 6 um divider). An operating point of both views showed the first stage's diode nodes about 10 mV higher on the extracted core, as if the light pair carried about 1.5 times its current. The cause was not found, so the light range is designed for the extracted figure. The attempt was not run at the crossings and was not kept.
+The heavy range missed 45 degrees at 20 mA at ff_1v32_m40, and psrr_1m read 16.4 dB at ss_1v08_m40 (psrr bench, extracted), so the heavy crossover could not be lowered further without losing the 1 MHz row. The extracted light crossover came out about 1.35 times the schematic one at every light load (78.6 against 58.3 kHz at 100 uA, ff_1v32_m40, on the 6 um divider). An operating point of both views showed the first stage's diode nodes about 10 mV higher on the extracted core, as if the light pair carried about 1.5 times its current. The cause was not found then, so the light range was designed for the extracted figure. The attempt was not run at the crossings and was not kept.
+
+The cause was found later. The layout draws the light NMOS mirror as halves of 4 um and the other light mirrors as halves of 1 um, while the schematic wrote one 8 um or 2 um device each, and the kit's model does not scale exactly with width at these narrow widths, so the schematic's light first stage was not the drawn one. With every split device written as drawn, D1L reads 145.76 mV on the schematic and on the extracted core at tt_1v20_27 (132.12 mV on the old schematic), and the light crossover at no load and 400 mV 10.69 kHz on the schematic against 10.67 kHz extracted (8.26 kHz on the old schematic), from operating points and the stability bench at tt_1v20_27. make lvs now compares finger widths, so such a split can no longer match.
 
 ## 17 Loop over the load sweep, third attempt
 

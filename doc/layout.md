@@ -69,7 +69,7 @@ The figures of this section come from the runs named beside them, on the layout 
 
 | Check | Result | Run |
 |---|---|---|
-| Size | 623.5 um by 126.7 um (78,971 um2) | `make core` (bounding box in its log) |
+| Size | 636.9 um by 126.7 um (80,662 um2) | `make core` (bounding box in its log) |
 | DRC | 0 errors | `make drc` |
 | LVS | match | `make lvs` (netgen), and the lvs check of `signoff run signoff/wr_core.toml` |
 | LU.b, wide-metal spacing and load path | 0 violations | `make rules` |
