@@ -11,26 +11,29 @@
 
 .control
 set num_threads=1
-
-* Every point here needs gmin stepping, so the direct Newton attempt that
-* fails first is skipped to save about a fifth of the run.
-option noopiter
 set worst = 0
 
+* Every point runs the direct Newton attempt before gmin stepping. An option
+* set here is dropped at each reset, and skipping that attempt for good moves
+* the last printed digits of the errors, so noopiter is not used.
+
 * Range ends: light 0 and 2.5 mA, heavy 2.5 and 20 mA. The range and load
-* change the deck, so each end is read in again once; the five levels then
-* only move the level pins' strap resistors, which alter sets in place, and
-* that spares four of every five re-reads of the netlist (about 2.5 s each).
+* change the deck, so each end after the first reads the netlist again (about
+* 2.5 s), and the five levels only move the level pins' strap resistors, which
+* alter sets in place. The first end runs on the deck as loaded. That took a
+* sample at ss_1v08_m40 from 58 to 53 s with every printed error unchanged.
 compose rng_set  values 0 0      1      1
 compose load_set values 0 2.5e-3 2.5e-3 20e-3
 let j = 0
 while j < 4
   let rv = rng_set[j]
   let il = load_set[j]
-  alterparam heavy = $&rv
-  alterparam iload = $&il
-  alterparam level = 0
-  reset
+  if j > 0
+    alterparam heavy = $&rv
+    alterparam iload = $&il
+    alterparam level = 0
+    reset
+  end
   let lv = 0
   while lv < 5
     let b0 = lv - 2*floor(lv/2)
