@@ -28,9 +28,13 @@ VCLK  clks 0   PULSE(0 {vdd} 1n 50p 50p 4.95n 10n)
 RCLK  clks clk 100
 XAGG  vdd 0 clk wr_agg_clk100m
 
-* KLU in place of the default sparse solver: at tt_1v20_27 the run took 893 s
-* against 983 s, with the same deviation within 0.0002 %
-.options klu
+* KLU in place of the default sparse solver (893 against 983 s at tt_1v20_27,
+* the same deviation within 0.0002 %), and trapezoidal integration, which needs
+* about a quarter fewer time points than Gear after the aggressor's edges. Gear
+* with four times tighter step control is the reference: trapezoidal lies
+* within 0.007 % of it at ss_1v08_m40, ff_1v32_85 and ff_1v32_m40, where Gear
+* lay 0.011 to 0.025 % above it (design review, section 4).
+.options klu method=trap
 
 .control
 set num_threads=1

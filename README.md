@@ -2,7 +2,7 @@
 
 wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
 
-Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 32 kHz over its loads, below the output pole of the lightly loaded output. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 190 ohm bleed leg joins the output, and the loop closes between about 1.3 and 4 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core, in the CI run named below.
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 32 kHz over its loads, below the output pole of the lightly loaded output. Source switches cut the heavy section's mirror outputs from the first stage's output in the light range, so that their leakage sets no offset there. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 190 ohm bleed leg joins the output, and the loop closes between about 1.3 and 4 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core, in the CI run named below.
 
 ```
  VDD ──────────┬────────────────────────┬────────────────────────────┐
