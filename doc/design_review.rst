@@ -5,7 +5,7 @@ wavrail design review
 1 Findings of the plan review
 =============================
 
-The plan was reviewed before any design work, and each serious finding was fixed in the plan. The table below keeps every serious finding with the test or run that now covers it and the figure that run gave. Every figure comes from wr_core drawn and extracted by Magic (capacitance only), with the other blocks as schematics. Rows marked CI come from the sign-off run that ``make test`` makes (``signoff run signoff/wavrail.toml``, clean-clone CI run of the drawn core at commit 55e1aa2), worst over the three corners of that time unless a corner is named. Rows marked review come from ``make review``, and rows marked crossings from ``make crossings``, on the same circuit. Sections 1 and 2 keep the figures of that circuit, before the loop repair of section 6, which gives the figures of the circuit as it now stands.
+The plan was reviewed before any design work, and each serious finding was fixed in the plan. The table below keeps every serious finding with the test or run that now covers it and the figure that run gave. Every figure comes from wr_core drawn and extracted by Magic (capacitance only), with the other blocks as schematics. Rows marked CI come from the sign-off run that ``make test`` makes (``signoff run signoff/wavrail.toml``, clean-clone CI run of the drawn core at commit 55e1aa2), worst over the three corners of that time unless a corner is named. Rows marked review come from ``make review``, and rows marked crossings from ``make crossings``, on the same circuit. Sections 1 and 2 keep the figures of that circuit, before the loop repair of section 6. Section 6 keeps the figures of the loop repair, before the offset repair and the schematic as drawn of section 7, which gives the figures of the circuit as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,14 @@ The lowest phase margin of each range's load sweep at each crossing, from the sa
 4 Bench time
 ============
 
-Each bench ran within the clean-clone CI run at commit a19f550 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once; for about its first 20 minutes two runs of the datasheet's benches shared the machine). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 30.7 minutes of wall time and 160.4 minutes of CPU time (159.2 minutes user and 1.1 minutes system, from bash's time over .ci/run), under the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1618 s and its faults check 128 s, and signoff/wr_core.toml about 1 minute. The run before it, at commit 360893d with no other load, took 29.4 minutes and 163.4 minutes of CPU time. Three bench changes took an estimated 50 minutes of CPU time out of the run (scaled from the side runs below, not measured as a whole run) once the fourth corner and the load sweep had been added: the accuracy bench sets the level pins in place and reads the netlist once a range end instead of once a point (100 to 72 s a run at ss_1v08_m40 in a side run, same errors to the last digit), the start-up bench steps at most 1 us (215 to 40 s, settling time within 0.02 us), and the system bench solves with KLU (983 to 893 s at tt_1v20_27, same deviation within 0.0002 %). The accuracy and system benches take most of the time.
+Each bench ran within the clean-clone CI run at commit 78493d8 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once and no other load). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 22.6 minutes of wall time and 128.5 minutes of CPU time (127.5 minutes user and 1.0 minute system, from bash's time over .ci/run), under the 130 minutes set before the tap trim and the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1155 s and its faults check 96 s, and signoff/wr_core.toml about 1 minute. The run at commit a19f550 took 160.4 minutes of CPU time, part of it beside two datasheet benches, so the difference between the two runs is not all saving.
+
+Two changes took the time out, each checked in side runs against the old deck on the same circuit.
+
+- The system bench integrates with the trapezoidal rule in place of Gear, and needs about a quarter fewer time points after the aggressor's edges (800 to 513 s at ss_1v08_m40, 748 to 557 s at ff_1v32_85 and 770 to 592 s at ff_1v32_m40, pairs run side by side). Its figure moved by 0.009 to 0.026 percentage points. A run with Gear and four times tighter step control (trtol 1.75) serves as the reference: at ss_1v08_m40, ff_1v32_85 and ff_1v32_m40 it read 1.4548, 1.3024 and 1.6686 %, Gear 1.4736, 1.3130 and 1.6940 %, and trapezoidal 1.4620, 1.3036 and 1.6683 %, so the new deck lies within 0.007 points of the reference where the old one lay 0.011 to 0.025 points above it.
+- The accuracy bench runs its first range end on the deck as loaded, which spares one of its five netlist reads (58 to 53 s a sample at ss_1v08_m40, every printed error unchanged over samples 1 to 3 at tt_1v20_27 and ss_1v08_m40 and sample 7 at ff_1v32_85). The option noopiter that the deck set had never taken effect, because a reset drops options set in the control block, and its comment was removed.
+
+Three faster searches for the accuracy bench's operating points were tried and not kept, because each moved the figure or found another state. Source stepping in place of gmin stepping (about 80 against 520 iterations a point) failed at tt_1v20_27 and found the regulator switched off at ss_1v08_m40 (99.7 %). KLU with noopiter in the netlist found VOUT at 1 mV at one point of ss_1v08_m40 sample 1 and 7.6 % low at another. A .nodeset lets the direct Newton attempt converge in 74 to 93 iterations only when every top-level node, the decoder's outputs and the level pins among them, is set near its solution, and the level pins change in place within each range end. Each point therefore still runs the direct attempt and dynamic gmin stepping. One of the 1800 points, ss_1v08_m40 sample 24 at heavy 2.5 mA and 500 mV, converged only by ngspice's transient fallback after gmin and source stepping failed, and its error of 1.053 % lies between the 1.044 and 1.063 % of the levels beside it. The accuracy and system benches still take most of the time.
 
 .. list-table::
    :header-rows: 1
@@ -233,55 +240,60 @@ Each bench ran within the clean-clone CI run at commit a19f550 (``.ci/run`` with
      - Seconds at ss_1v08_m40
      - Seconds, all runs
    * - accuracy
-     - 30 samples at three corners, 20 operating points each, the netlist read once a range end
+     - 30 samples at three corners, 20 operating points each, the netlist read four times a sample
      - none
-     - 62 a sample (50 to 76)
-     - 5148 (90 samples)
+     - 53 a sample (45 to 77)
+     - 4114 (90 samples)
+   * - offset
+     - 1, four operating points
+     - none
+     - 14
+     - 53
    * - loadreg
      - 1
      - none
-     - 10
-     - 34
+     - 7
+     - 24
    * - psrr
      - 1
      - none
      - 8
-     - 33
+     - 29
    * - heavyiq
      - 1
      - none
      - 7
-     - 25
+     - 24
    * - stability
-     - 1, the load sweep: 12 loads at two settings, a loop-gain pair each
+     - 1, the load sweep: 13 loads at two settings, a loop-gain pair each
      - none
      - 146
-     - 535
+     - 515
    * - iq
      - 1 at tt_1v20_27 only
      - 2,008
-     - 15 (tt_1v20_27)
-     - 15
+     - 13 (tt_1v20_27)
+     - 13
    * - rangestep
      - 1
-     - 6,704
-     - 49
-     - 208
+     - 6,720
+     - 41
+     - 165
    * - startup
      - 1, two ramps, steps of at most 1 us
-     - 3,694
-     - 34
-     - 138
+     - 3,700
+     - 29
+     - 112
    * - system
-     - 1, KLU solver
-     - 46,963
-     - 815
-     - 3404
+     - 1, KLU solver, trapezoidal rule
+     - 34,479 (37,589 to 40,910 at the other corners)
+     - 489
+     - 2072
    * - model
      - 1, its block runs and the psrr case
      - none
-     - 45
-     - 180
+     - 39
+     - 170
    * - logic
      - once, no corner
      - none
@@ -290,8 +302,8 @@ Each bench ran within the clean-clone CI run at commit a19f550 (``.ci/run`` with
    * - flow
      - once, no corner
      - none
-     - 46 (no corner)
-     - 46
+     - 43 (no corner)
+     - 43
 
 5 Findings of later work
 ========================
@@ -336,7 +348,7 @@ The model, the control logic's flow and the datasheet's curves gave the further 
 6 Findings of the design review of the drawn core
 =================================================
 
-The signed-off regulator was read as at a design review, with runs of the extracted core on a scratch copy, and the findings V1 to V11 below came out of it. Each is now covered by a test or run. Figures marked sign-off come from ``signoff sim signoff/wavrail.toml BENCH --samples 0`` at the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85, ff_1v32_m40) with wr_core drawn and extracted and the other blocks as schematics, unless the run says schematic. Figures marked crossings come from ``make crossings`` on the same views (section 3).
+The signed-off regulator was read as at a design review, with runs of the extracted core on a scratch copy, and the findings V1 to V11 below came out of it. Each is now covered by a test or run. The figures of this section are those of the circuit before the changes of section 7. Figures marked sign-off come from ``signoff sim signoff/wavrail.toml BENCH --samples 0`` at the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85, ff_1v32_m40) with wr_core drawn and extracted and the other blocks as schematics, unless the run says schematic. Figures marked crossings come from ``make crossings`` on the same views (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -414,3 +426,118 @@ The signed-off regulator was read as at a design review, with runs of the extrac
      - The row model_light_crossover of the project's own holds the model's light crossover to 40 kHz, and the fault names it.
      - model bench at the four corners (CI), faults check (CI)
      - 23.0 kHz worst (ff_1v32_m40); 51.0 to 104.6 kHz with the fault, which fails the row at all four corners (Design failures, entry 18)
+
+7 Findings of the design review of the loop repair
+==================================================
+
+The regulator after the loop repair of section 6 was read again as at a design review, with runs of the extracted core on scratch copies (findings D1 to D6), and one reviewer read the plan's answers (findings B1 to B5). The table gives each finding with the test or run that covers it and the figure it gave. Figures marked CI come from the clean-clone CI run at commit 78493d8 (``.ci/run``, wr_core drawn and extracted), those marked crossings from ``make crossings`` on the same circuit, and those marked schematic from operating points of the schematic in scratch decks at the corners named. B1, B2 and D4 belong to the load steps of wavrail architecture, section 12, whose bench (loadstep) and boost are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Figure
+   * - D1
+     - ff_1v32_85, light range, no load, 400 mV. The heavy section's mirror outputs on X were off but carried 10.2 and 10.8 nA, as much as the light section's own outputs. Systematic offset 1.66 mV on the schematic and 1.07 mV extracted, against 0.5 mV, and the accuracy row's worst rose from 1.19 to 1.92 %.
+     - serious
+     - Source switches cut the heavy outputs from X in the light range, with their sources pulled to the far rail, and always-on copies keep the heavy mirrors matched (Design failures, entry 19). The offset bench prints the offset of each range at every corner, held at 0.5 mV by rows of the project's own.
+     - offset bench (CI, crossings); accuracy bench over 90 samples (CI); schematic operating points with the off section's drains on 0 V sources at the four corners and thirteen crossings
+     - offset_light 0.343 mV and offset_heavy 0.317 mV at worst, both at ff_1v32_85 (CI; light 1.072 mV before); accuracy 2.28 % at worst over 90 samples (ff_1v32_85 sample 11, heavy range) beside 1.19 % before the loop repair and 1.92 % after it, with the light range's mean plus 3 sigma at 1.29 to 1.41 % against 2.88 % (CI); nominal error at the crossings in section 3
+   * - D2
+     - The schematic wrote the split mirrors and pairs as one device each, and the extracted light crossover read about 1.35 times the schematic one.
+     - serious
+     - Every split device is its own instance in spice/ with its drawn finger width (Design failures, entry 16, now with its cause). make lvs lets MOS devices combine only at equal finger width and length and compares their count.
+     - stability bench, schematic and extracted (CI and ``--schematic``); tests/test_lvs.py with the finger-width slip (make test)
+     - extracted over schematic light crossover 0.99 to 1.00 at no load and 0.97 to 0.99 at 300 uA (table below), against about 1.35 before; finger-width slip fails make lvs
+   * - D3
+     - iq and heavyiq printed their currents with VOUT 10 % low, and heavyiq with the bleed switch open.
+     - serious
+     - Both print no figure unless VOUT is within 3 % of its setting, and heavyiq also needs more than half of VOUT across the bleed resistor, read on the bleed's labelled middle net.
+     - each bench once at tt_1v20_27 on a scratch copy with the level pins at 500 mV, once with the bench reference at 180 mV and once with the bleed switch's gate on VSS
+     - no figure printed in any of the five faulted runs (iq twice, heavyiq three times); unchanged figures as built: ground_ua 60.386 and own_600_ma 3.19354 at tt_1v20_27, 56.548 and 2.94383 at ss_1v08_m40
+   * - D4
+     - A light step from 0 to 1 mA through a transistor sink takes VOUT to 3 mV for 270 us, because the light first stage slews VG at about 1 mV/us.
+     - serious for switched loads
+     - Open. The boost of wavrail architecture, section 12, and its loadstep bench are not built yet; signoff/pending lists them.
+     - not built
+     - none yet
+   * - D5
+     - The light sweep's crossover still rose between its 100 and 300 uA points, so its minimum could lie between them.
+     - minor
+     - The sweep gains a point at 170 uA.
+     - stability bench (CI)
+     - light sweep minimum 53.4 deg at ff_1v32_m40 and 400 mV, at the new 170 uA point (59.2 kHz), where the old points gave 54.3 deg (CI)
+   * - D6
+     - Design failures, entry 17, gave the heavy tail as 4.5 uA where the netlist gives 4.2 uA, and the datasheet gave no breakdown of the ground current.
+     - minor
+     - Entry 17 gives 4.2 uA at tt_1v20_27 (3.8 to 4.5 uA over the corners). The datasheet splits the ground current by block and says why the divider draws 42 uA at 600 mV.
+     - schematic operating points at the four corners; ds_blocks bench (make datasheet)
+     - heavy tail 4.24 uA at tt_1v20_27 (3.80 to 4.54 uA); ground current 60.4 uA, of which the divider 41.9, wr_bias 10.1 with the bench current, wr_core 8.4 and wr_ctrl 0.002 uA (ds_blocks, tt_1v20_27, extracted core)
+   * - B1
+     - The load-step budget left out the pass current's catch-up and the kit's I-V.
+     - serious for switched loads
+     - Taken into wavrail architecture, section 12. Not built yet.
+     - loadstep bench, not built
+     - none yet
+   * - B2
+     - An adaptive light tail reaches X only through mirrors of about 0.25 and needs a loop gain that a small mismatch latches.
+     - serious for switched loads
+     - The boost goes straight into X and VG, with a gain of 0.9 or less. Not built yet.
+     - loadstep and startup benches, not built
+     - none yet
+   * - B3
+     - LVS without merging cannot match a 20-finger slice, and merging by width hides a finger-width slip.
+     - serious
+     - layout/lvs_setup.tcl lets MOS devices combine only at equal finger width and length and compares their count, and scripts/fingers.py writes each schematic device of ng fingers as ng parallel devices for netgen.
+     - make lvs on the core; tests/test_lvs.py (make test)
+     - match as drawn; the finger-width slip (N3La as two fingers of 2 um) matches with the kit's setup alone and fails with the project's; the size slip fails
+   * - B4
+     - With the trim landed first, a sample at mean plus 3 sigma (2.88 %) would lie outside the sub-taps' span.
+     - serious for the trim
+     - The offset repair landed first. The trim's span is sized on the spread below.
+     - accuracy bench over 30 samples at each of three corners (CI), before trim
+     - light range mean -0.06 to +0.17 % and sigma 0.41 to 0.45 %; heavy range mean -0.21 to -0.40 % and sigma 0.77 %, worst 2.28 % (CI)
+   * - B5
+     - A leak into X of 1 % of the light section's current is 0.79 mV at the input, above the 0.5 mV held.
+     - serious
+     - The bound is 0.2 mV at the input for the net current into X, about 0.07 nA, for every device on X.
+     - schematic operating points with each off output's drain on a 0 V source, referred to the input by the shift of FB for 1 nA injected at X, at the four corners and thirteen crossings; offset bench (CI)
+     - 0.061 mV at worst in the light range (ss_1v08_85) and 0.002 mV for the light section's outputs in the heavy range
+
+The light crossover of the schematic as drawn and of the extracted core, from the stability bench at 400 mV (``signoff sim signoff/wavrail.toml stability --samples 0 --schematic`` on the tree before the 170 uA point was added, and the CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - No load, schematic
+     - No load, extracted
+     - 300 uA, schematic
+     - 300 uA, extracted
+   * - tt_1v20_27
+     - 10.70 kHz
+     - 10.67 kHz
+     - 32.70 kHz
+     - 32.25 kHz
+   * - ss_1v08_m40
+     - 9.82 kHz
+     - 9.79 kHz
+     - 25.09 kHz
+     - 24.83 kHz
+   * - ff_1v32_85
+     - 10.28 kHz
+     - 10.24 kHz
+     - 35.51 kHz
+     - 34.98 kHz
+   * - ff_1v32_m40
+     - 23.22 kHz
+     - 23.08 kHz
+     - 64.77 kHz
+     - 63.08 kHz
+
+The devices added to the amplifier shift the order of the mismatch draws, so a sample number does not name the same draw as in earlier runs: at ff_1v32_85 sample 7 read 1.88 % before and 0.63 % now in the heavy range, and sample 11 0.45 % before and 2.24 % now (``signoff sim signoff/wavrail.toml accuracy --corner ff_1v32_85`` on both trees). The heavy range's spread is about the same within the samples run (sigma 0.95 % over 12 samples on the old tree, 0.77 % over 30 now). Its mean minus 3 sigma, about -2.7 %, lies beyond the -2 % end of the sub-taps that wavrail architecture, section 10, plans, so the tap trim's span is sized on the spread above.

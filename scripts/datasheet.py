@@ -476,7 +476,7 @@ def main():
              for corner in signoff_corners}
     crossing = {}
     crossings = corners("crossings/wavrail.toml")
-    for bench in ["loadreg", "accuracy", "psrr", "heavyiq", "stability", "startup"]:
+    for bench in ["loadreg", "accuracy", "offset", "psrr", "heavyiq", "stability", "startup"]:
         crossing_csv = fresh(BUILD / "crossings" / bench / "spec" / "values.csv", [deck(bench)], "make crossings")
         for row, records in values(crossing_csv).items():
             crossing[row] = {r["where"]: r for r in records}
@@ -570,6 +570,7 @@ def main():
 
     # Crossings, one line a crossing
     names = [("load_regulation", "Load regulation (mV)"), ("accuracy", "Accuracy (%)"),
+             ("offset_light", "Offset, light (mV)"), ("offset_heavy", "Offset, heavy (mV)"),
              ("psrr_dc", "PSRR DC (dB)"), ("psrr_100k", "PSRR 100 kHz (dB)"), ("psrr_1m", "PSRR 1 MHz (dB)"),
              ("heavy_current", "Heavy own current (mA)"), ("pm_light_sweep", "Light margin, sweep (deg)"),
              ("pm_heavy_sweep", "Heavy margin, sweep (deg)"), ("startup", "Start-up (us)")]

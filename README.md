@@ -18,27 +18,29 @@ The diagram has no pacing between wr_ctrl and the pass array, because none is bu
 
 ## 1 Results
 
-The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit a19f550, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
+The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit 78493d8, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The offset rows read FB against VREF with the loop closed and no mismatch. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
-| Output error before trim, 30 mismatch samples | at most 3 % | 1.92 % | extracted core | ff_1v32_85 sample 7 | accuracy |
-| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.101 mV | extracted core | ss_1v08_m40 | loadreg |
-| PSRR at DC, heavy, 10 mA | at least 45 dB | 60.1 dB | extracted core | ss_1v08_m40 | psrr |
+| Output error before trim, 30 mismatch samples | at most 3 % | 2.28 % | extracted core | ff_1v32_85 sample 11 | accuracy |
+| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.0996 mV | extracted core | ff_1v32_85 | loadreg |
+| PSRR at DC, heavy, 10 mA | at least 45 dB | 63.5 dB | extracted core | ss_1v08_m40 | psrr |
 | PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 37.8 dB | extracted core | ss_1v08_m40 | psrr |
 | Phase margin, light, no load | at least 45 deg | 70.7 deg | extracted core | ff_1v32_m40 | stability |
 | Phase margin, light, 2.5 mA | at least 45 deg | 68.4 deg | extracted core | ff_1v32_m40 | stability |
-| Phase margin, heavy, 2.5 mA | at least 45 deg | 68.9 deg | extracted core | ss_1v08_m40 | stability |
-| Phase margin, heavy, 20 mA | at least 45 deg | 56.4 deg | extracted core | ff_1v32_m40 | stability |
-| Lowest phase margin over the light load sweep, 0 to 2.5 mA (own row) | at least 45 deg | 54.3 deg | extracted core | ff_1v32_m40 | stability |
-| Lowest phase margin over the heavy load sweep, 2.5 to 20 mA (own row) | at least 45 deg | 56.4 deg | extracted core | ff_1v32_m40 | stability |
+| Phase margin, heavy, 2.5 mA | at least 45 deg | 68.8 deg | extracted core | ss_1v08_m40 | stability |
+| Phase margin, heavy, 20 mA | at least 45 deg | 56.0 deg | extracted core | ff_1v32_m40 | stability |
+| Lowest phase margin over the light load sweep, 0 to 2.5 mA (own row) | at least 45 deg | 53.4 deg | extracted core | ff_1v32_m40 | stability |
+| Lowest phase margin over the heavy load sweep, 2.5 to 20 mA (own row) | at least 45 deg | 56.0 deg | extracted core | ff_1v32_m40 | stability |
 | Ground current, light, no load, 600 mV | at most 70 uA | 60.4 uA | extracted core | tt_1v20_27 | iq |
+| Systematic offset of the amplifier, light, no load (own row) | at most 0.5 mV | 0.343 mV | extracted core | ff_1v32_85 | offset |
+| Systematic offset of the amplifier, heavy, 10 mA (own row) | at most 0.5 mV | 0.317 mV | extracted core | ff_1v32_85 | offset |
 | Heavy range's own current, no external load, 600 mV (own row) | at most 4 mA | 3.47 mA | extracted core | ff_1v32_85 | heavyiq |
 | Heavy range's own current at the typical corner (own row) | at most 3.5 mA | 3.19 mA | extracted core | tt_1v20_27 | heavyiq |
-| Start-up from a 10 us supply ramp | at most 2000 us | 71.9 us | extracted core | ss_1v08_m40 | startup |
-| Deviation while powering the driver under clk100m ripple, typical corner | at most 3 % | 1.28 % | extracted core | tt_1v20_27 | system |
-| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.63 % | extracted core | ff_1v32_m40 | system |
-| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.0073 dB | model against extracted core | ss_1v08_m40 | model |
+| Start-up from a 10 us supply ramp | at most 2000 us | 72.0 us | extracted core | ss_1v08_m40 | startup |
+| Deviation while powering the driver under clk100m ripple, typical corner | at most 3 % | 1.35 % | extracted core | tt_1v20_27 | system |
+| Deviation while powering the driver under clk100m ripple | at most 3 % | 1.67 % | extracted core | ff_1v32_m40 | system |
+| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.0095 dB | model against extracted core | ss_1v08_m40 | model |
 | Light loop crossover of the model, no load (own row) | at most 40 kHz | 23.0 kHz | model against extracted core | ff_1v32_m40 | model |
 | Mismatches of the decoder's testbench | 0 | 0 | RTL and gate netlist | Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | RTL and gate netlist | Icarus | logic |
@@ -47,10 +49,10 @@ The table below gives the worst figure of every row of the specification and of 
 | Detailed-route violations | 0 | 0 | routed netlist |  | flow |
 | Mismatches of the decoder's testbench on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
 | Unknown outputs after reset on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
-| PSRR at 1 MHz (stretch, met) | at least 15 dB | 18.3 dB | extracted core | ss_1v08_m40 | psrr |
+| PSRR at 1 MHz (stretch, met) | at least 15 dB | 18.2 dB | extracted core | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.2 mV | extracted core | ss_1v08_m40 | rangestep |
 
-That run took 30.7 minutes on 8 cores and 160.4 minutes of CPU time, under the 3 hours that keep CI within its 120 minutes on a 2-core machine; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+That run took 22.6 minutes on 8 cores and 128.5 minutes of CPU time, under the 130 minutes set before the tap trim and the 3 hours that keep CI within its 120 minutes on a 2-core machine; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
@@ -72,7 +74,7 @@ The commands below build and check the design. `make test` is what CI runs.
 | `make mc` | the accuracy bench over its 30 fixed-seed mismatch samples at each corner (`SEED=N` draws another set) |
 | `make core` | the drawn core's GDS from layout/wr_core.tcl |
 | `make drc` | the kit's KLayout deck on the core, on one thread |
-| `make lvs` | Magic extraction and netgen against the spice/ schematics, failing on any pin, device or property error |
+| `make lvs` | Magic extraction and netgen against the spice/ schematics, which hold every device as drawn; MOS devices combine only at equal finger width and length, and any pin, device or property error fails |
 | `make pex` | Magic extraction with wire capacitance |
 | `make model CORNER=ss_1v08_m40` | the model fitted from block simulations at one corner, and its agreement with the transistors |
 | `make ripple AGG=clk100m` | the model's prediction of the output ripple from the clocked-logic aggressor, beside the transistor ripple |

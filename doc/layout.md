@@ -65,7 +65,7 @@ The rppd generator leaves out EXTBlock (111/0). The script writes each generated
 
 ## 5 Results
 
-The figures of this section come from the runs named beside them, on the layout of this commit; the rows of `signoff run signoff/wr_core.toml` come from the clean-clone CI run at commit a19f550.
+The figures of this section come from the runs named beside them, on the layout of this commit; the rows of `signoff run signoff/wr_core.toml` come from the clean-clone CI run at commit 78493d8.
 
 | Check | Result | Run |
 |---|---|---|
@@ -73,7 +73,7 @@ The figures of this section come from the runs named beside them, on the layout 
 | DRC | 0 errors | `make drc` |
 | LVS | match | `make lvs` (netgen), and the lvs check of `signoff run signoff/wr_core.toml` |
 | LU.b, wide-metal spacing and load path | 0 violations | `make rules` |
-| Rule script cases, LVS test | 17 and 2 passed | `pytest tests/test_rules.py tests/test_lvs.py` |
-| Supply rejection at 100 kHz, heavy, 10 mA, extracted core | 37.8 dB at ss_1v08_m40 (49.1 dB best, at ff_1v32_m40), against at least 24 dB | `signoff run signoff/wr_core.toml`, row core_psrr_100k |
+| Rule script cases, LVS test | 17 and 4 passed | `pytest tests/test_rules.py tests/test_lvs.py` |
+| Supply rejection at 100 kHz, heavy, 10 mA, extracted core | 37.8 dB at ss_1v08_m40 (49.0 dB best, at ff_1v32_m40), against at least 24 dB | `signoff run signoff/wr_core.toml`, row core_psrr_100k |
 | Planted layout fault core_pair_gate_swap | caught by lvs | `signoff run signoff/wr_core.toml`, faults check |
 | Sign-off of the core | SIGNOFF PASS | `signoff run signoff/wr_core.toml` |
