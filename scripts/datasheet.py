@@ -612,7 +612,7 @@ def main():
                   ["Total", fmt(blocks["total"])]]
     text.append(table(["Block", "Ground current (uA)"], block_rows,
         "The ground current row is read in the light range with no load at 600 mV. The table splits it by block, "
-        f"each block returning through a VSS lead of its own in the ds_blocks bench ({TYPICAL}, "
+        f"each block returning to ground through a 0 V source of its own in the ds_blocks bench ({TYPICAL}, "
         f"{views['ds_blocks']}). The divider draws about twice the 20 uA of the specification's block "
         "description, because it is drawn 7 um wide (14.3 kohm) so that its current is the light range's "
         "minimum load, which holds the light pass stage's gain down near 100 uA and keeps the phase margin over "

@@ -43,24 +43,22 @@ def test_drawn_core_matches(tmp_path):
     assert "lvs: match" in result.stdout
 
 
-def test_size_slip_fails(tmp_path):
-    copy_sources(tmp_path)
-    apply_patch(tmp_path, SLIP)
-    result = make_lvs(tmp_path)
+def assert_property_failure(folder, patch):
+    copy_sources(folder)
+    apply_patch(folder, patch)
+    result = make_lvs(folder)
     assert result.returncode != 0
     assert "lvs: no match" in result.stdout
-    with open(tmp_path / "build" / "lvs" / "lvs.report") as report:
+    with open(folder / "build" / "lvs" / "lvs.report") as report:
         assert "Property errors were found" in report.read()
+
+
+def test_size_slip_fails(tmp_path):
+    assert_property_failure(tmp_path, SLIP)
 
 
 def test_finger_slip_fails(tmp_path):
-    copy_sources(tmp_path)
-    apply_patch(tmp_path, FINGERS)
-    result = make_lvs(tmp_path)
-    assert result.returncode != 0
-    assert "lvs: no match" in result.stdout
-    with open(tmp_path / "build" / "lvs" / "lvs.report") as report:
-        assert "Property errors were found" in report.read()
+    assert_property_failure(tmp_path, FINGERS)
 
 
 # The slip keeps every device's total width, so the kit's setup alone, which

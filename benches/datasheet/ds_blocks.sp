@@ -1,6 +1,6 @@
 * wavrail ds_blocks: ground current of each block for the datasheet
 * ------------------------------------------------------------------------------
-* ds_blocks.sp -- light range, no load, 600 mV, a VSS lead a block
+* ds_blocks.sp -- light range, no load, 600 mV, VSS by block
 * ------------------------------------------------------------------------------
 
 .include ../lib/wr_parts.spice
@@ -14,7 +14,7 @@ VSRC  src  0   {vdd + 0.2*idrop}
 XSUP  src  vdd 0 wr_supply
 XPINS vdd 0 en rng l0 l1 l2 vref ibias wr_pins vdd={vdd} heavy={heavy} level={level}
 
-* The blocks of spice/wavrail.spice, each returning through its own 0 V lead
+* The blocks of spice/wavrail.spice, each returning through its own 0 V source
 XCTRL vdd gctrl en rng l0 l1 l2 on onb hv hvb sel0 sel1 sel2 sel3 sel4
 +     selb0 selb1 selb2 selb3 selb4 wr_ctrl
 XBIAS vdd gbias ibias tlref thref on onb hv hvb wr_bias
