@@ -99,22 +99,32 @@ The table gives the worst figure of each row over the crossings and where it fal
      - Limit
      - Status
    * - load_regulation
-     - 0.131 mV
+     - 0.129 mV
      - ss_1v08_85_rwcb
      - at most 8 mV
      - met
    * - accuracy
-     - 0.644 %
+     - 0.267 %
      - ff_1v08_85_rwcb
      - at most 3 %
      - met
+   * - offset_light
+     - 0.370 mV
+     - ff_1v08_85_rbcw
+     - at most 0.5 mV
+     - met
+   * - offset_heavy
+     - 0.324 mV
+     - ff_1v08_85_rbcw
+     - at most 0.5 mV
+     - met
    * - psrr_dc
-     - 60.2 dB
+     - 63.6 dB
      - ss_1v08_m40_bcs
      - at least 45 dB
      - met
    * - psrr_100k
-     - 35.4 dB
+     - 35.3 dB
      - ss_1v08_85_rbcw
      - at least 24 dB
      - met
@@ -139,27 +149,27 @@ The table gives the worst figure of each row over the crossings and where it fal
      - at least 45 deg
      - met
    * - pm_heavy_min
-     - 64.5 deg
+     - 64.4 deg
      - ss_1v08_m40_bcs
      - at least 45 deg
      - met
    * - pm_heavy_full
-     - 61.3 deg
+     - 60.9 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
      - met
    * - pm_light_sweep
-     - 57.6 deg
+     - 56.8 deg
      - ff_1v32_m40
      - at least 45 deg
      - met
    * - pm_heavy_sweep
-     - 61.3 deg
+     - 60.9 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
      - met
    * - startup
-     - 112 us
+     - 115 us
      - ss_1v08_85_rbcw
      - at most 2000 us
      - met
@@ -168,7 +178,7 @@ The table gives the worst figure of each row over the crossings and where it fal
 3 Phase margin at each crossing
 ===============================
 
-The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 300 uA, 1 mA and 2.5 mA, heavy 2.5, 5, 10 and 20 mA) at 400 and 600 mV. The table gives the lowest margin of each range's sweep at each crossing, beside two of the rows.
+The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 170 uA, 300 uA, 1 mA and 2.5 mA, heavy 2.5, 5, 10 and 20 mA) at 400 and 600 mV. The table gives the lowest margin of each range's sweep at each crossing, beside two of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -179,70 +189,70 @@ The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 30
      - Light, no load (deg)
      - Heavy, 20 mA (deg)
    * - ss_1v08_85
-     - 73.4
-     - 75.2
+     - 73.3
+     - 75.0
      - 83.0
-     - 76.1
+     - 75.9
    * - ss_1v32_m40
-     - 68.3
-     - 68.4
+     - 67.9
+     - 68.1
      - 78.6
-     - 68.4
+     - 68.1
    * - ff_1v08_85
-     - 69.1
-     - 73.5
-     - 81.4
-     - 73.5
+     - 69.2
+     - 73.3
+     - 81.5
+     - 73.3
    * - ff_1v32_m40
-     - 57.6
-     - 64.2
+     - 56.8
+     - 63.9
      - 72.5
-     - 64.2
+     - 63.9
    * - ss_1v08_m40_bcs
-     - 72.4
-     - 64.5
+     - 72.1
+     - 64.4
      - 79.9
-     - 72.0
+     - 71.7
    * - ff_1v32_85_wcs
-     - 66.0
-     - 73.9
-     - 80.8
-     - 73.9
-   * - ss_1v08_85_rwcb
-     - 71.5
-     - 72.5
-     - 82.2
+     - 66.1
      - 73.6
+     - 80.8
+     - 73.6
+   * - ss_1v08_85_rwcb
+     - 71.4
+     - 72.3
+     - 82.2
+     - 73.3
    * - ss_1v08_85_rbcw
      - 75.1
-     - 76.9
-     - 83.6
-     - 77.5
+     - 76.7
+     - 83.7
+     - 77.3
    * - ss_1v32_m40_rwcb
-     - 65.9
-     - 61.3
+     - 65.4
+     - 60.9
      - 77.4
-     - 61.3
+     - 60.9
    * - ss_1v32_m40_rbcw
-     - 70.4
-     - 74.0
-     - 79.8
-     - 74.0
+     - 70.3
+     - 73.7
+     - 79.7
+     - 73.7
    * - ff_1v08_85_rwcb
      - 66.7
-     - 70.3
-     - 80.5
-     - 70.3
+     - 70.0
+     - 80.6
+     - 70.0
    * - ff_1v08_85_rbcw
-     - 71.2
-     - 75.4
-     - 82.2
-     - 75.4
+     - 71.3
+     - 75.2
+     - 82.3
+     - 75.2
    * - ff_1v32_m40_rbcw
-     - 60.4
-     - 70.8
+     - 60.1
+     - 70.5
      - 74.3
-     - 70.8
+     - 70.5
 
 
 4 Amplifier and divider
@@ -261,94 +271,94 @@ The amplifier's block bench gives its DC gain and its input-referred supply sens
      - Worst tap error (%)
      - Divider current (uA)
    * - ss_1v08_85
-     - 71.6
-     - -79.1
+     - 71.3
+     - -60.3
      - 63.0
-     - -72.7
+     - -85.3
      - 0.0058
      - 41.5
    * - ss_1v32_m40
-     - 73.9
-     - -74.3
+     - 73.8
+     - -72.2
      - 65.2
-     - -79.7
+     - -79.5
      - 0.0064
      - 42.3
    * - ff_1v08_85
-     - 71.6
-     - -101
-     - 63.3
-     - -68.1
+     - 71.3
+     - -62.5
+     - 64.4
+     - -67.3
      - 0.0054
      - 41.5
    * - ff_1v32_m40
-     - 74.1
-     - -77.9
+     - 73.8
+     - -73.1
      - 69.5
-     - -97.8
+     - -89.7
      - 0.0068
      - 42.3
    * - ss_1v08_m40_bcs
-     - 71.8
-     - -69.3
+     - 71.5
+     - -62.8
      - 65.2
-     - -75.1
+     - -75.0
      - 0.0167
      - 46.9
    * - ff_1v32_85_wcs
-     - 73.5
-     - -125
-     - 63.9
-     - -66.6
+     - 73.3
+     - -68.2
+     - 64.6
+     - -71.2
      - 0.0123
      - 37.8
    * - ss_1v08_85_rwcb
-     - 71.6
-     - -79.1
-     - 63.8
-     - -72.7
+     - 71.3
+     - -60.3
+     - 63.9
+     - -85.3
      - 0.0132
      - 37.8
    * - ss_1v08_85_rbcw
-     - 71.6
-     - -79.1
-     - 62.2
-     - -72.7
+     - 71.3
+     - -60.3
+     - 62.3
+     - -85.3
      - 0.0033
      - 46.1
    * - ss_1v32_m40_rwcb
-     - 73.9
-     - -74.3
+     - 73.8
+     - -72.2
      - 66.1
-     - -79.7
+     - -79.5
      - 0.0024
      - 38.5
    * - ss_1v32_m40_rbcw
-     - 73.9
-     - -74.3
+     - 73.8
+     - -72.2
      - 64.4
-     - -79.7
+     - -79.5
      - 0.0167
      - 46.9
    * - ff_1v08_85_rwcb
-     - 71.6
-     - -101
-     - 63.8
-     - -68.1
+     - 71.3
+     - -62.5
+     - 65.0
+     - -67.3
      - 0.0129
      - 37.8
    * - ff_1v08_85_rbcw
-     - 71.6
-     - -101
-     - 62.9
-     - -68.1
+     - 71.3
+     - -62.5
+     - 63.8
+     - -67.3
      - 0.0036
      - 46.1
    * - ff_1v32_m40_rbcw
-     - 74.1
-     - -77.9
+     - 73.8
+     - -73.1
      - 68.8
-     - -97.8
+     - -89.7
      - 0.0172
      - 46.9
 
@@ -376,19 +386,19 @@ The table gives the wall time of each run in seconds, from the writing of its de
      - ff_1v08_85_rbcw
      - ff_1v32_m40_rbcw
    * - ota
-     - 11
-     - 12
-     - 10
+     - 8
+     - 8
+     - 5
      - 9
-     - 10
-     - 10
-     - 10
+     - 8
+     - 8
+     - 86
+     - 8
      - 9
-     - 10
-     - 11
-     - 8
-     - 8
-     - 8
+     - 9
+     - 6
+     - 7
+     - 9
    * - divider
      - 0
      - 0
@@ -404,86 +414,100 @@ The table gives the wall time of each run in seconds, from the writing of its de
      - 0
      - 0
    * - loadreg
-     - 6
+     - 4
+     - 5
+     - 4
+     - 5
+     - 5
+     - 4
+     - 4
+     - 4
      - 5
      - 5
      - 5
-     - 6
      - 5
      - 5
-     - 5
-     - 6
-     - 5
-     - 5
-     - 5
-     - 7
    * - accuracy
-     - 47
-     - 56
-     - 45
-     - 52
-     - 63
-     - 43
-     - 40
-     - 46
-     - 56
-     - 60
-     - 48
-     - 51
-     - 63
-   * - psrr
-     - 8
-     - 7
-     - 11
-     - 7
-     - 8
-     - 6
-     - 6
-     - 7
-     - 7
-     - 8
-     - 9
-     - 8
-     - 7
-   * - heavyiq
-     - 6
-     - 6
-     - 6
-     - 6
-     - 6
-     - 5
-     - 6
-     - 5
-     - 7
-     - 6
-     - 5
-     - 6
-     - 6
-   * - stability
-     - 136
-     - 182
-     - 123
-     - 159
-     - 184
-     - 152
-     - 137
-     - 146
-     - 191
-     - 193
-     - 174
-     - 147
-     - 178
-   * - startup
+     - 32
+     - 41
      - 33
      - 36
+     - 42
      - 30
-     - 34
-     - 34
-     - 26
+     - 33
      - 30
-     - 28
+     - 42
+     - 41
      - 38
-     - 35
-     - 30
-     - 31
      - 34
+     - 38
+   * - offset
+     - 10
+     - 11
+     - 11
+     - 10
+     - 11
+     - 10
+     - 11
+     - 9
+     - 11
+     - 11
+     - 9
+     - 10
+     - 11
+   * - psrr
+     - 6
+     - 6
+     - 6
+     - 6
+     - 6
+     - 5
+     - 5
+     - 6
+     - 6
+     - 7
+     - 5
+     - 6
+     - 6
+   * - heavyiq
+     - 5
+     - 5
+     - 5
+     - 5
+     - 6
+     - 4
+     - 6
+     - 5
+     - 6
+     - 5
+     - 5
+     - 5
+     - 5
+   * - stability
+     - 110
+     - 139
+     - 158
+     - 131
+     - 130
+     - 103
+     - 108
+     - 121
+     - 145
+     - 137
+     - 118
+     - 123
+     - 128
+   * - startup
+     - 23
+     - 25
+     - 23
+     - 25
+     - 30
+     - 24
+     - 26
+     - 25
+     - 28
+     - 28
+     - 23
+     - 23
+     - 25

@@ -109,7 +109,7 @@ After the first transistor cut, a second reading of the plan found the range-cha
 3 Crossings
 ===========
 
-Each block's shortest bench ran once at the thirteen crossings of the specification's ranges with the extracted core (``make crossings`` at commit 360893d, wavrail corner crossings, section 1): the four crossings of supply and temperature at typical passives, two with both passives at one end, and seven that pair resistors against capacitors (wcs against bcs, both ways) at the crossings of supply and temperature. The table gives the worst figure of each row and where it falls, and wavrail corner crossings, section 3, gives the lowest margin of each range's load sweep at every crossing. The 91 runs that have an operating point converged without ngspice's transient fallback, and the 13 start-up runs begin with uic and have none.
+Each block's shortest bench ran once at the thirteen crossings of the specification's ranges with the extracted core (``make crossings`` on the build of the CI run at commit 78493d8, wavrail corner crossings, section 1): the four crossings of supply and temperature at typical passives, two with both passives at one end, and seven that pair resistors against capacitors (wcs against bcs, both ways) at the crossings of supply and temperature. The table gives the worst figure of each row and where it falls, and wavrail corner crossings, section 3, gives the lowest margin of each range's load sweep at every crossing. The 104 runs that have an operating point converged without ngspice's transient fallback, and the 13 start-up runs begin with uic and have none. The nominal error of the accuracy row at the crossings fell from 0.64 % before the offset repair to 0.267 %.
 
 .. list-table::
    :header-rows: 1
@@ -119,19 +119,27 @@ Each block's shortest bench ran once at the thirteen crossings of the specificat
      - Crossing
      - Limit
    * - load_regulation
-     - 0.131 mV
+     - 0.129 mV
      - ss_1v08_85_rwcb
      - at most 8 mV
    * - accuracy, no mismatch
-     - 0.64 %
+     - 0.267 %
      - ff_1v08_85_rwcb
      - at most 3 %
+   * - offset_light (own row)
+     - 0.370 mV
+     - ff_1v08_85_rbcw
+     - at most 0.5 mV
+   * - offset_heavy (own row)
+     - 0.324 mV
+     - ff_1v08_85_rbcw
+     - at most 0.5 mV
    * - psrr_dc
-     - 60.2 dB
+     - 63.6 dB
      - ss_1v08_m40_bcs
      - at least 45 dB
    * - psrr_100k
-     - 35.4 dB
+     - 35.3 dB
      - ss_1v08_85_rbcw
      - at least 24 dB
    * - psrr_1m, stretch
@@ -151,23 +159,23 @@ Each block's shortest bench ran once at the thirteen crossings of the specificat
      - ff_1v32_m40
      - at least 45 deg
    * - pm_heavy_min
-     - 64.5 deg
+     - 64.4 deg
      - ss_1v08_m40_bcs
      - at least 45 deg
    * - pm_heavy_full
-     - 61.3 deg
+     - 60.9 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
    * - pm_light_sweep (own row)
-     - 57.6 deg
+     - 56.8 deg
      - ff_1v32_m40
      - at least 45 deg
    * - pm_heavy_sweep (own row)
-     - 61.3 deg
+     - 60.9 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
    * - startup
-     - 112.5 us
+     - 115 us
      - ss_1v08_85_rbcw
      - at most 2000 us
 
@@ -180,44 +188,44 @@ The lowest phase margin of each range's load sweep at each crossing, from the sa
      - Light sweep minimum
      - Heavy sweep minimum
    * - ss_1v08_85
-     - 73.4 deg
-     - 75.2 deg
+     - 73.3 deg
+     - 75.0 deg
    * - ss_1v32_m40
-     - 68.3 deg
-     - 68.4 deg
+     - 67.9 deg
+     - 68.1 deg
    * - ff_1v08_85
-     - 69.1 deg
-     - 73.5 deg
+     - 69.2 deg
+     - 73.3 deg
    * - ff_1v32_m40
-     - 57.6 deg
-     - 64.2 deg
+     - 56.8 deg
+     - 63.9 deg
    * - ss_1v08_m40_bcs
-     - 72.4 deg
-     - 64.5 deg
+     - 72.1 deg
+     - 64.4 deg
    * - ff_1v32_85_wcs
-     - 66 deg
-     - 73.9 deg
+     - 66.1 deg
+     - 73.6 deg
    * - ss_1v08_85_rwcb
-     - 71.5 deg
-     - 72.5 deg
+     - 71.4 deg
+     - 72.3 deg
    * - ss_1v08_85_rbcw
      - 75.1 deg
-     - 76.9 deg
+     - 76.7 deg
    * - ss_1v32_m40_rwcb
-     - 65.9 deg
-     - 61.3 deg
+     - 65.4 deg
+     - 60.9 deg
    * - ss_1v32_m40_rbcw
-     - 70.4 deg
-     - 74 deg
+     - 70.3 deg
+     - 73.7 deg
    * - ff_1v08_85_rwcb
      - 66.7 deg
-     - 70.3 deg
+     - 70.0 deg
    * - ff_1v08_85_rbcw
-     - 71.2 deg
-     - 75.4 deg
+     - 71.3 deg
+     - 75.2 deg
    * - ff_1v32_m40_rbcw
-     - 60.4 deg
-     - 70.8 deg
+     - 60.1 deg
+     - 70.5 deg
 
 4 Bench time
 ============

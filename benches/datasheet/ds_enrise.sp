@@ -26,7 +26,8 @@ XLOAD vout 0 wr_sink iload={iload}
 set num_threads=1
 set lost = 0
 
-* Light at no load, then heavy at 20 mA
+* Light at no load, then heavy at 20 mA. The light range takes about 200 us
+* to settle from the EN edge at tt_1v20_27, so each run lasts 500 us.
 compose rng_set  values 0 1
 compose load_set values 0 20e-3
 foreach k 0 1
@@ -36,7 +37,7 @@ foreach k 0 1
   alterparam iload = $&il
   reset
   save v(vout) v(en)
-  tran 50n 200u
+  tran 50n 500u
   let band = abs(v(vout) - 0.6) - 0.018
   let tset = 0
   let vpeak = 0
