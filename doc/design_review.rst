@@ -549,3 +549,5 @@ The light crossover of the schematic as drawn and of the extracted core, from th
      - 63.08 kHz
 
 The devices added to the amplifier shift the order of the mismatch draws, so a sample number does not name the same draw as in earlier runs: at ff_1v32_85 sample 7 read 1.88 % before and 0.63 % now in the heavy range, and sample 11 0.45 % before and 2.24 % now (``signoff sim signoff/wavrail.toml accuracy --corner ff_1v32_85`` on both trees). The heavy range's spread is about the same within the samples run (sigma 0.95 % over 12 samples on the old tree, 0.77 % over 30 now). Its mean minus 3 sigma, about -2.7 %, lies beyond the -2 % end of the sub-taps that wavrail architecture, section 10, plans, so the tap trim's span is sized on the spread above.
+
+The cut of D1 slowed the light range's rise from an EN edge at tt_1v20_27 and 600 mV from 142 to 199 us on the extracted core (ds_enrise bench, Design failures, entry 19). That stays under the 256 us that the tap trim waits after EN rises in the light range (wavrail architecture, section 10), with little margin.

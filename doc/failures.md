@@ -153,3 +153,5 @@ The kept cut puts the switches in the sources. XN6S (gate HV) opens XN6H's sourc
 | Heavy, after | 0.141 mV | 0.073 mV | 0.317 mV | 0.024 mV |
 
 The current that the off section's outputs put into X, referred to the input by the shift of FB for 1 nA injected at X, is 0.061 mV at worst in the light range (ss_1v08_85, a crossing) and 0.002 mV for the light section's outputs in the heavy range, at the four corners and the thirteen crossings (schematic operating points with the drains on 0 V sources, drain junctions included). The light offset that remains, 0.34 mV at ff_1v32_85, is the light section's own.
+
+The light range's rise from an EN edge with the supply settled is slew-limited and moves by tens of microseconds with small changes of the first stage. At tt_1v20_27 and 600 mV it settles to 3 % in 199 us on the extracted core, against 142 us before the cut, and in 176 us on the schematic as drawn, where the schematic before the cut took more than 200 us (ds_enrise bench on both trees). The bench now runs 500 us, because its 200 us no longer held the extracted light case. The startup row, from a supply ramp with EN high, is unchanged (72.0 us at ss_1v08_m40).
