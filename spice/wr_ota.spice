@@ -75,7 +75,7 @@ XP8Hb X    D5H   S8H  VDD sg13_lv_pmos w=4u  l=2u  ng=1 ad=1.36p as=1.36p pd=8.6
 XN6S S6H   HV    VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; full gate drive, under 1 mV at 2.5 uA
 XN3S S3H   VDD   VSS  VSS sg13_lv_nmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; copy of XN6S, always on
 XN6C S6H   HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; S6H to VDD in the light range
-XP8S S8H   HVB   VDD  VDD sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; full gate drive, under 1 mV at 2.5 uA
+XP8S S8H   HVB   VDD  VDD sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; full gate drive, under 2.5 mV at 2.5 uA
 XP7S S7H   VSS   VDD  VDD sg13_lv_pmos w=2u  l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; copy of XP8S, always on
 XP8C S8H   HVB   VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; S8H to VSS in the light range
 

@@ -143,7 +143,7 @@ At ff_1v32_85 in the light range with no load, X sits at 1.08 V and the heavy se
 | PMOS switch in the NMOS output's drain and NMOS switch in the PMOS output's, each gated beyond off | 0.01 nA each | FB 70 to 125 mV below VREF, out of regulation | the switches carry 0.3 to 1 uA of the 2.5 uA in the heavy range, against their body effect |
 | drain switches with the middle node clamped to the far rail in the light range, 4 um | 0.02 nA each | 0.47 to 0.54 mV at ss_1v08_m40 | the switch's drop took 50 mV from XN6H's V_DS |
 
-The kept cut puts the switches in the sources. XN6S (gate HV) opens XN6H's source in the light range and XN6C pulls it to VDD, so XN6H conducts the wrong way with its gate more than 1 V below the terminal at X. XP8S and XP8C do the same to XP8H from the other rail. With 1.08 V of gate drive the switches drop under 1 mV in the heavy range, and the always-on copies XN3S and XP7S in the diodes' sources keep the mirrors matched (without them the heavy offset read 1.3 to 1.4 mV). X gains no device and no junction. The table gives the offset bench on the extracted core (`signoff sim signoff/wavrail.toml offset --samples 0`), before and after.
+The kept cut puts the switches in the sources. XN6S (gate HV) opens the sources of XN6Ha and XN6Hb in the light range and XN6C pulls them to VDD, so the halves conduct the wrong way with their gate more than 1 V below the terminal at X. XP8S and XP8C do the same to XP8Ha and XP8Hb from the other rail. With 1.08 V or more of gate drive the switches drop 0.7 to 0.9 mV (NMOS) and 1.7 to 2.5 mV (PMOS) in the heavy range at 20 mA (schematic operating points at the four corners), and the always-on copies XN3S and XP7S in the diodes' sources keep the mirrors matched (without them the heavy offset read 1.3 to 1.4 mV). X gains no device and no junction. The table gives the offset bench on the extracted core (`signoff sim signoff/wavrail.toml offset --samples 0`), before and after.
 
 | Offset | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 | ff_1v32_m40 |
 |---|---|---|---|---|
