@@ -109,21 +109,21 @@ The table below gives every row of the specification, and the rows that the proj
    * - accuracy
      - worst \|VOUT - setting\| / setting before trim: five levels, light range at 0 and 2.5 mA, heavy range at 2.5 and 20 mA
      - at most 3 %
-     - 1.92 %
-     - ff_1v32_85 sample 7
+     - 2.28 %
+     - ff_1v32_85 sample 11
      - extracted core
      - met
    * - load_regulation
      - \|VOUT(20 mA) - VOUT(2.5 mA)\|, heavy range, 500 mV setting, DC sink load
      - at most 8 mV
-     - 0.101 mV
-     - ss_1v08_m40
+     - 0.0996 mV
+     - ff_1v32_85
      - extracted core
      - met
    * - psrr_dc
      - supply rejection at DC, heavy range, 10 mA, worst of the 400 mV and 600 mV settings
      - at least 45 dB
-     - 60.1 dB
+     - 63.5 dB
      - ss_1v08_m40
      - extracted core
      - met
@@ -151,14 +151,14 @@ The table below gives every row of the specification, and the rows that the proj
    * - pm_heavy_min
      - loop phase margin, heavy range, 2.5 mA, worst of the 400 mV and 600 mV settings
      - at least 45 deg
-     - 68.9 deg
+     - 68.8 deg
      - ss_1v08_m40
      - extracted core
      - met
    * - pm_heavy_full
      - loop phase margin, heavy range, 20 mA, worst of the 400 mV and 600 mV settings
      - at least 45 deg
-     - 56.4 deg
+     - 56.0 deg
      - ff_1v32_m40
      - extracted core
      - met
@@ -172,7 +172,7 @@ The table below gives every row of the specification, and the rows that the proj
    * - psrr_1m
      - supply rejection at 1 MHz, heavy range, 10 mA, worst of the 400 mV and 600 mV settings
      - at least 15 dB
-     - 18.3 dB
+     - 18.2 dB
      - ss_1v08_m40
      - extracted core
      - met (stretch)
@@ -186,28 +186,28 @@ The table below gives every row of the specification, and the rows that the proj
    * - function_typical
      - worst VOUT deviation from the 400 mV setting while it powers the current-mode driver at 500 Mb/s under clocked-logic supply ripple, light range
      - at most 3 %
-     - 1.28 %
+     - 1.35 %
      - tt_1v20_27
      - extracted core
      - met
    * - function
      - worst VOUT deviation from the 400 mV setting while it powers the current-mode driver at 500 Mb/s under clocked-logic supply ripple, light range
      - at most 3 %
-     - 1.63 %
+     - 1.67 %
      - ff_1v32_m40
      - extracted core
      - met
    * - startup
      - from the start of a 10 us ramp of the VDD source to VOUT within 3% of setting for good; worst of light range at no load and heavy range at 20 mA, 600 mV setting
      - at most 2000 us
-     - 71.9 us
+     - 72.0 us
      - ss_1v08_m40
      - extracted core
      - met
    * - model_agreement
      - \|model PSRR - transistor PSRR\| at 100 kHz, heavy range, 10 mA, model fitted from block simulations at the same corner
      - at most 3 dB
-     - 0.0073 dB
+     - 0.0095 dB
      - ss_1v08_m40
      - model against extracted core
      - met
@@ -247,17 +247,31 @@ The table below gives every row of the specification, and the rows that the proj
      - routed netlist
      - met
    * - pm_light_sweep
-     - lowest loop phase margin over the light range's load sweep (0, 10 uA, 30 uA, 100 uA, 300 uA, 1 mA, 2.5 mA) at 400 and 600 mV
+     - lowest loop phase margin over the light range's load sweep (0, 10 uA, 30 uA, 100 uA, 170 uA, 300 uA, 1 mA, 2.5 mA) at 400 and 600 mV
      - at least 45 deg
-     - 54.3 deg
+     - 53.4 deg
      - ff_1v32_m40
      - extracted core
      - met
    * - pm_heavy_sweep
      - lowest loop phase margin over the heavy range's load sweep (2.5, 5, 10, 20 mA) at 400 and 600 mV
      - at least 45 deg
-     - 56.4 deg
+     - 56.0 deg
      - ff_1v32_m40
+     - extracted core
+     - met
+   * - offset_light
+     - systematic input offset of the amplifier, light range, no load, 400 and 600 mV
+     - at most 0.5 mV
+     - 0.343 mV
+     - ff_1v32_85
+     - extracted core
+     - met
+   * - offset_heavy
+     - systematic input offset of the amplifier, heavy range, 10 mA, 400 and 600 mV
+     - at most 0.5 mV
+     - 0.317 mV
+     - ff_1v32_85
      - extracted core
      - met
    * - heavy_current
@@ -308,6 +322,8 @@ The specification's ranges also allow slow and fast transistors at the other end
    * - Crossing
      - Load regulation (mV)
      - Accuracy (%)
+     - Offset, light (mV)
+     - Offset, heavy (mV)
      - PSRR DC (dB)
      - PSRR 100 kHz (dB)
      - PSRR 1 MHz (dB)
@@ -316,135 +332,161 @@ The specification's ranges also allow slow and fast transistors at the other end
      - Heavy margin, sweep (deg)
      - Start-up (us)
    * - ss_1v08_85
-     - 0.130
-     - 0.135
-     - 70.8
+     - 0.128
+     - 0.133
+     - 0.142
+     - 0.232
+     - 90.2
      - 36.7
      - 17.4
      - 3.12
-     - 73.4
-     - 75.2
-     - 94.7
+     - 73.3
+     - 75.0
+     - 96.9
    * - ss_1v32_m40
-     - 0.0745
-     - 0.0384
-     - 65.2
+     - 0.0740
+     - 0.0376
+     - 0.0660
+     - 0.0298
+     - 67.9
      - 45.7
-     - 25.9
+     - 25.8
      - 3.25
-     - 68.3
-     - 68.4
-     - 62.4
+     - 67.9
+     - 68.1
+     - 62.7
    * - ff_1v08_85
-     - 0.128
-     - 0.636
-     - 81.8
-     - 38.0
-     - 18.6
+     - 0.127
+     - 0.261
+     - 0.368
+     - 0.324
+     - 82.6
+     - 37.9
+     - 18.5
      - 3.13
-     - 69.1
-     - 73.5
-     - 61.8
+     - 69.2
+     - 73.3
+     - 67.2
    * - ff_1v32_m40
-     - 0.0782
-     - 0.0437
-     - 67.7
-     - 46.7
-     - 26.9
+     - 0.0768
+     - 0.0332
+     - 0.0187
+     - 0.0247
+     - 71.0
+     - 46.6
+     - 26.8
      - 3.24
-     - 57.6
-     - 64.2
-     - 34.2
+     - 56.8
+     - 63.9
+     - 34.6
    * - ss_1v08_m40_bcs
-     - 0.0976
-     - 0.0623
-     - 60.2
+     - 0.0965
+     - 0.0618
+     - 0.0982
+     - 0.0722
+     - 63.6
      - 40.8
      - 20.5
      - 3.52
-     - 72.4
-     - 64.5
+     - 72.1
+     - 64.4
      - 74.2
    * - ff_1v32_85_wcs
-     - 0.105
-     - 0.549
-     - 84.2
-     - 43.6
-     - 23.9
+     - 0.103
+     - 0.245
+     - 0.339
+     - 0.316
+     - 87.5
+     - 43.5
+     - 23.8
      - 2.90
-     - 66.0
-     - 73.9
-     - 53.7
+     - 66.1
+     - 73.6
+     - 58.4
    * - ss_1v08_85_rwcb
-     - 0.131
-     - 0.140
-     - 70.7
-     - 38.4
+     - 0.129
+     - 0.139
+     - 0.141
+     - 0.232
+     - 89.8
+     - 38.3
      - 18.7
      - 2.87
-     - 71.5
-     - 72.5
-     - 79.3
+     - 71.4
+     - 72.3
+     - 81.4
    * - ss_1v08_85_rbcw
-     - 0.128
-     - 0.132
-     - 71.0
-     - 35.4
+     - 0.126
+     - 0.130
+     - 0.143
+     - 0.233
+     - 90.7
+     - 35.3
      - 16.4
      - 3.42
      - 75.1
-     - 76.9
-     - 112
+     - 76.7
+     - 115
    * - ss_1v32_m40_rwcb
-     - 0.0757
-     - 0.0360
-     - 65.2
-     - 48.1
-     - 28.1
+     - 0.0742
+     - 0.0352
+     - 0.0661
+     - 0.0301
+     - 67.9
+     - 48.0
+     - 28.0
      - 2.98
-     - 65.9
-     - 61.3
-     - 52.7
+     - 65.4
+     - 60.9
+     - 52.9
    * - ss_1v32_m40_rbcw
-     - 0.0738
-     - 0.0465
-     - 65.2
+     - 0.0723
+     - 0.0457
+     - 0.0657
+     - 0.0295
+     - 68.0
      - 43.9
-     - 24.2
+     - 24.1
      - 3.57
-     - 70.4
-     - 74.0
-     - 74.1
+     - 70.3
+     - 73.7
+     - 74.4
    * - ff_1v08_85_rwcb
-     - 0.130
-     - 0.644
-     - 81.5
-     - 39.7
-     - 20.1
+     - 0.128
+     - 0.267
+     - 0.365
+     - 0.323
+     - 83.0
+     - 39.6
+     - 20.0
      - 2.87
      - 66.7
-     - 70.3
-     - 51.1
+     - 70.0
+     - 55.8
    * - ff_1v08_85_rbcw
-     - 0.126
-     - 0.627
+     - 0.124
+     - 0.258
+     - 0.370
+     - 0.324
      - 82.2
      - 36.5
      - 17.4
      - 3.44
-     - 71.2
-     - 75.4
-     - 74.2
+     - 71.3
+     - 75.2
+     - 80.3
    * - ff_1v32_m40_rbcw
-     - 0.0764
-     - 0.0542
-     - 67.8
-     - 44.8
-     - 25.1
+     - 0.0760
+     - 0.0435
+     - 0.0193
+     - 0.0252
+     - 71.0
+     - 44.7
+     - 25.0
      - 3.57
-     - 60.4
-     - 70.8
-     - 40.6
+     - 60.1
+     - 70.5
+     - 41.0
 
 
 5 Supply and ground current
@@ -473,8 +515,28 @@ The ground current is the current returned through VSS, which excludes the load.
      - 5.17
    * - heavy
      - 20
-     - 2675
+     - 2676
      - 22.6
+
+The ground current row is read in the light range with no load at 600 mV. The table splits it by block, each block returning to ground through a 0 V source of its own in the ds_blocks bench (tt_1v20_27, extracted core). The divider draws about twice the 20 uA of the specification's block description, because it is drawn 7 um wide (14.3 kohm) so that its current is the light range's minimum load, which holds the light pass stage's gain down near 100 uA and keeps the phase margin over the light load sweep (Design failures, entry 16). The bias block carries the 10 uA bench current in its reference diode, and the core the amplifier's 8 uA sink and its light tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ground current (uA)
+   * - wr_divider
+     - 41.9
+   * - wr_bias, with the 10 uA bench current
+     - 10.1
+   * - wr_core
+     - 8.38
+   * - wr_ctrl
+     - 0.0017
+   * - wr_cout
+     - 0
+   * - Total
+     - 60.4
 
 With EN low the regulator draws the currents below from VDD with no load, from operating points of the enlow bench at each corner (extracted core). The pass gates are read on the drawn core's labelled nets.
 
@@ -490,22 +552,22 @@ With EN low the regulator draws the currents below from VDD with no load, from o
      - 0.0288
      - 0.0288
      - 0.170
-     - 0.190
+     - 0.174
    * - ss_1v08_m40
-     - 0.0021
-     - 0.0020
+     - 0.0018
+     - 0.0019
      - 0.0404
-     - 0.0806
+     - 0.0840
    * - ff_1v32_85
      - 1.14
      - 1.14
      - 9.95
-     - 2.45
+     - 1.12
    * - ff_1v32_m40
-     - 0.0106
-     - 0.0106
+     - 0.0111
+     - 0.0111
      - 0.0603
-     - 0.254
+     - 0.255
 
 The current efficiency of the heavy range, the load current over the supply current, is given below from operating points of the ds_efficiency bench (tt_1v20_27, extracted core). With no load the heavy range draws 2.15 mA at 400 mV and 3.18 mA at 600 mV, most of it in the bleed leg.
 
@@ -548,20 +610,20 @@ The table gives the time from the start of the supply ramp, or from the EN edge,
      - Overshoot (%)
    * - supply ramp of 10 us
      - light, 0 mA
-     - 60.5
-     - -0.0176
+     - 61.3
+     - -0.0538
    * - supply ramp of 10 us
      - heavy, 20 mA
-     - 8.01
-     - 15.1
+     - 8.00
+     - 14.6
    * - EN rise, supply settled
      - light, 0 mA
-     - 142
-     - -0.0722
+     - 199
+     - -0.0538
    * - EN rise, supply settled
      - heavy, 20 mA
-     - 1.37
-     - -0.0846
+     - 1.52
+     - -0.0744
 
 
 7 Curves
@@ -569,11 +631,11 @@ The table gives the time from the start of the supply ramp, or from the EN edge,
 
 Every curve below is a transistor simulation at tt_1v20_27, at the 500 mV setting unless the caption says otherwise. Each caption names its bench and its view.
 
-Supply rejection against frequency is given below (ds_psrr bench, extracted core). At 100 kHz it is 52.5, 46.2 and 42.9 dB in the heavy range at 2.5, 10 and 20 mA, and 26.8 and 4.35 dB in the light range at 0 and 2.5 mA.
+Supply rejection against frequency is given below (ds_psrr bench, extracted core). At 100 kHz it is 52.5, 46.1 and 42.9 dB in the heavy range at 2.5, 10 and 20 mA, and 27.6 and 4.51 dB in the light range at 0 and 2.5 mA.
 
 .. image:: plots/psrr.png
 
-The loop gain at the four loads of the stability rows is given below (ds_loop bench, extracted core, double injection at FB). The crossovers and phase margins are, in the order light 0 mA, light 2.5 mA, heavy 2.5 mA and heavy 20 mA: 10.1 kHz and 80.3 deg, 21.3 kHz and 78.6 deg, 2061 kHz and 81.9 deg, 3123 kHz and 78.4 deg.
+The loop gain at the four loads of the stability rows is given below (ds_loop bench, extracted core, double injection at FB). The crossovers and phase margins are, in the order light 0 mA, light 2.5 mA, heavy 2.5 mA and heavy 20 mA: 10.1 kHz and 80.2 deg, 21.3 kHz and 78.5 deg, 2058 kHz and 81.8 deg, 3120 kHz and 78.2 deg.
 
 .. image:: plots/loop.png
 
@@ -591,26 +653,26 @@ The least margin over each range's sweep and both settings is given below (pm_li
      - Least margin, heavy sweep (deg)
    * - tt_1v20_27
      - 67.2
-     - 73.0
+     - 72.7
    * - ss_1v08_m40
-     - 72.0
-     - 68.9
+     - 71.9
+     - 68.8
    * - ff_1v32_85
-     - 65.9
-     - 66.6
+     - 66.0
+     - 66.3
    * - ff_1v32_m40
-     - 54.3
-     - 56.4
+     - 53.4
+     - 56.0
 
-The load step in the light range, 0 to 2.5 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 161 mV with 3.0 ms edges, 47.3 mV with 10 ms edges, 17.0 mV with 30 ms edges, 5.44 mV with 100 ms edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 100 ms.
+The load step in the light range, 0 to 2.5 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 161 mV with 3.0 ms edges, 47.5 mV with 10 ms edges, 17.2 mV with 30 ms edges, 5.62 mV with 100 ms edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 100 ms.
 
 .. image:: plots/loadstep_light.png
 
-The load step in the heavy range, 2.5 to 20 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 211 mV with 1.0 us edges, 69.2 mV with 3.0 us edges, 21.8 mV with 10 us edges, 7.75 mV with 30 us edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 30 us.
+The load step in the heavy range, 2.5 to 20 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 211 mV with 1.0 us edges, 69.4 mV with 3.0 us edges, 21.8 mV with 10 us edges, 7.71 mV with 30 us edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 30 us.
 
 .. image:: plots/loadstep_heavy.png
 
-A supply step of 0.12 V up, 0.24 V down and back, each edge 1 us long, is given below (ds_supply bench, extracted core). The largest deviation from 500 mV is 2.97 mV in the heavy range at 10 mA and 118 mV in the light range at 2.5 mA.
+A supply step of 0.12 V up, 0.24 V down and back, each edge 1 us long, is given below (ds_supply bench, extracted core). The largest deviation from 500 mV is 2.95 mV in the heavy range at 10 mA and 116 mV in the light range at 2.5 mA.
 
 .. image:: plots/supply.png
 
@@ -626,7 +688,7 @@ A range change at 2.5 mA, heavy to light at 5 us and back at 65 us, is given bel
 
 .. image:: plots/range.png
 
-The output noise density is given below (ds_noise bench, extracted core). It is an estimate from ngspice's .noise about the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient, and it includes the noise of the transistor load sink. Integrated from 10 Hz to 100 MHz it is 467 uV rms in the heavy range at 10 mA and 577 uV rms in the light range at 2.5 mA.
+The output noise density is given below (ds_noise bench, extracted core). It is an estimate from ngspice's .noise about the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient, and it includes the noise of the transistor load sink. Integrated from 10 Hz to 100 MHz it is 468 uV rms in the heavy range at 10 mA and 576 uV rms in the light range at 2.5 mA.
 
 .. image:: plots/noise.png
 
@@ -640,17 +702,17 @@ The model's prediction of the output ripple from the clocked-logic aggressor, be
     transistor PSRR is the whole regulator's AC run in the ripple bench.
     
     figure                                          unit       model  transistor
-    VDD ripple, peak to peak                        mV         24.88       25.64
-    VOUT ripple from the aggressor, light, 2 mA     uV        1489.3            
-    VOUT ripple from the aggressor, heavy, 10 mA    uV        4640.2            
+    VDD ripple, peak to peak                        mV         24.88       25.46
+    VOUT ripple from the aggressor, light, 2 mA     uV        1501.5            
+    VOUT ripple from the aggressor, heavy, 10 mA    uV        4696.0            
     VOUT ripple from the driver, light              mV         0.355            
-    VOUT ripple, aggressor and driver, light        mV         1.683       5.387
-    PSRR at 1 MHz, light, 2 mA                      dB           9.7         9.8
-    PSRR at 25 MHz, light, 2 mA                     dB          15.1        15.1
-    PSRR at 100 MHz, light, 2 mA                    dB          23.6        23.6
-    PSRR at 1 MHz, heavy, 10 mA                     dB          29.7        29.7
-    PSRR at 25 MHz, heavy, 10 mA                    dB          14.6        14.7
-    PSRR at 100 MHz, heavy, 10 mA                   dB          13.9        14.0
+    VOUT ripple, aggressor and driver, light        mV         1.693       5.521
+    PSRR at 1 MHz, light, 2 mA                      dB           9.9         9.9
+    PSRR at 25 MHz, light, 2 mA                     dB          14.9        15.0
+    PSRR at 100 MHz, light, 2 mA                    dB          23.5        23.6
+    PSRR at 1 MHz, heavy, 10 mA                     dB          29.6        29.6
+    PSRR at 25 MHz, heavy, 10 mA                    dB          14.4        14.4
+    PSRR at 100 MHz, heavy, 10 mA                   dB          13.8        13.9
     
 
 .. image:: plots/ripple.png
@@ -674,44 +736,44 @@ The Python model in model/ is fitted at each corner from block simulations (extr
      - ff_1v32_85
      - ff_1v32_m40
    * - PSRR at 100 kHz, 400 mV, model (dB)
-     - 50.4
+     - 50.3
      - 45.8
-     - 59.0
+     - 58.7
      - 57.8
    * - PSRR at 100 kHz, 400 mV, transistors (dB)
-     - 50.4
+     - 50.3
      - 45.8
-     - 59.0
+     - 58.7
      - 57.8
    * - PSRR at 100 kHz, 600 mV, model (dB)
-     - 42.1
+     - 42.0
      - 37.8
-     - 48.2
-     - 49.1
+     - 48.0
+     - 49.0
    * - PSRR at 100 kHz, 600 mV, transistors (dB)
-     - 42.1
+     - 42.0
      - 37.8
-     - 48.2
-     - 49.1
+     - 48.0
+     - 49.0
    * - Model error, worse setting (dB)
-     - 0.0038
-     - 0.0073
-     - 0.0062
-     - 0.0059
+     - 0.0058
+     - 0.0095
+     - 0.0064
+     - 0.0083
    * - Heavy loop crossover, 10 mA, 600 mV (MHz)
      - 2.27
      - 2.54
-     - 2.17
+     - 2.16
      - 4.52
    * - Heavy phase margin, 10 mA, 600 mV (deg)
-     - 81.9
-     - 88.7
-     - 76.0
-     - 77.8
+     - 81.7
+     - 88.4
+     - 75.9
+     - 77.5
    * - Light loop crossover, no load, 400 mV (kHz)
      - 10.6
-     - 9.77
-     - 10.3
+     - 9.76
+     - 10.2
      - 23.0
    * - Light output pole, no load, 400 mV (kHz)
      - 117
@@ -721,24 +783,24 @@ The Python model in model/ is fitted at each corner from block simulations (extr
    * - Light phase margin, no load, 400 mV (deg)
      - 79.7
      - 79.8
-     - 80.9
+     - 81.0
      - 70.9
    * - Output noise estimate, heavy, 10 mA, 10 Hz to 10 MHz (uV rms)
-     - 330
-     - 277
-     - 371
-     - 275
+     - 331
+     - 278
+     - 372
+     - 276
    * - Output noise estimate, light, 2 mA, 10 Hz to 10 MHz (uV rms)
      - 520
      - 426
-     - 648
+     - 604
      - 511
 
 
 9 Limits of use
 ===============
 
-The light range closes its loop at a few tens of kilohertz, so above its crossover it passes supply ripple to the output with little rejection (4.35 dB at 100 kHz and 2.5 mA, ds_psrr bench). The heavy range is the one for a noisy rail.
+The light range closes its loop at a few tens of kilohertz, so above its crossover it passes supply ripple to the output with little rejection (4.51 dB at 100 kHz and 2.5 mA, ds_psrr bench). The heavy range is the one for a noisy rail.
 
 The output capacitor carries a load change until the loop answers, so loads must change no faster than 100 ms for a full step in the light range and 30 us in the heavy range to stay within 3 % (ds_loadstep bench, section 7).
 
