@@ -230,7 +230,7 @@ The lowest phase margin of each range's load sweep at each crossing, from the sa
 4 Bench time
 ============
 
-Each bench ran within the clean-clone CI run at commit 78493d8 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once and no other load). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 22.6 minutes of wall time and 128.5 minutes of CPU time (127.5 minutes user and 1.0 minute system, from bash's time over .ci/run), under the 130 minutes set before the tap trim and the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1155 s and its faults check 96 s, and signoff/wr_core.toml about 1 minute. The run at commit a19f550 took 160.4 minutes of CPU time, part of it beside two datasheet benches, so the difference between the two runs is not all saving. The same machine is not equally fast at every hour: ``signoff run signoff/wavrail.toml`` repeated alone on the build of that CI run about an hour later took 25.7 minutes of wall time and 152.4 minutes of CPU time (151.6 user and 0.8 system), and every bench took about a fifth longer on the same time points (accuracy 4904 s, system 2661 s, stability 623 s in all), with the same figures. The 130 minutes therefore holds on the faster run only, and the whole run stays under the 3 hours on either.
+Each bench ran within the clean-clone CI run at commit 78493d8 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once and no other load). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 22.6 minutes of wall time and 128.5 minutes of CPU time (127.5 minutes user and 1.0 minute system, from bash's time over .ci/run), under the 130 minutes set before the tap trim and the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1155 s and its faults check 96 s, and signoff/wr_core.toml about 1 minute. The run at commit a19f550 took 160.4 minutes of CPU time, part of it beside two datasheet benches, so the difference between the two runs is not all saving. The same machine is not equally fast at every hour: ``signoff run signoff/wavrail.toml`` repeated alone on the build of that CI run about an hour later took 25.7 minutes of wall time and 152.4 minutes of CPU time (151.6 user and 0.8 system), and every bench took about a fifth longer on the same time points (accuracy 4904 s, system 2661 s, stability 623 s in all), with the same figures. A clean-clone CI run of commit 3883a0e, whose changes after 78493d8 touch documents, comments, the LVS test and the datasheet's benches only, passed with the same figures in 30.0 minutes of wall time and 172.9 minutes of CPU time (171.6 user and 1.3 system). The 130 minutes therefore holds on the fastest run only, and the whole run stays under the 3 hours on all three, with 7 minutes to spare on the slowest.
 
 Two changes took the time out, each checked in side runs against the old deck on the same circuit.
 

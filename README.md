@@ -52,7 +52,7 @@ The table below gives the worst figure of every row of the specification and of 
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 18.2 dB | extracted core | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.2 mV | extracted core | ss_1v08_m40 | rangestep |
 
-That run took 22.6 minutes on 8 cores and 128.5 minutes of CPU time, under the 130 minutes set before the tap trim and the 3 hours that keep CI within its 120 minutes on a 2-core machine. A repeat of `signoff run signoff/wavrail.toml` alone on the same build an hour later took 151.6 minutes of CPU time with every bench about a fifth slower on the same time points, so the 130 minutes holds only on the faster of the two runs; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+That run took 22.6 minutes on 8 cores and 128.5 minutes of CPU time, under the 130 minutes set before the tap trim and the 3 hours that keep CI within its 120 minutes on a 2-core machine. A repeat of `signoff run signoff/wavrail.toml` alone on the same build an hour later took 151.6 minutes of CPU time with every bench about a fifth slower on the same time points, and a clean-clone CI run of the head of these changes, commit 3883a0e, passed the same way in 30.0 minutes and 172.9 minutes of CPU time, so the 130 minutes holds only on the fastest run and the 3 hours on all three; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
