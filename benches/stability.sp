@@ -5,8 +5,8 @@
 
 * The loop is broken between the divider tap and the amplifier input, so the
 * blocks are placed here as spice/wavrail.spice places them. The probe source
-* and the injection source carry no DC and are the only ideal elements inside
-* the loop.
+* and the injection source carry no DC. The load is the DC sink, which adds no
+* conductance or capacitance at VOUT.
 
 .include lib/wr_parts.spice
 

@@ -22,7 +22,7 @@ set size [dict create \
     pass_w         6      pass_l         0.3    pass_fingers   20 \
     rz_w           1      rz_l           12 \
     miller_side    57.7   miller_heavy   3      miller_light   3 \
-    bleed_rw       10     bleed_rl       7 \
+    bleed_rw       10     bleed_rl       6.65 \
     bleed_w        10     bleed_l        0.13   bleed_fingers  8 \
 ]
 

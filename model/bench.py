@@ -85,6 +85,19 @@ def run_cout(corner):
     return Banded(fitted, Table(freq, admittance), FIT_TOP_HEAVY)
 
 
+def read_bands(folder, stem):
+    """One core run's bands joined into the whole grid, each edge once."""
+    freq, traces = read_raw(folder / f"{stem}_0.raw", CORE_TRACES)
+    for band in range(1, len(decks.CORE_BANDS)):
+        more_freq, more = read_raw(folder / f"{stem}_{band}.raw", CORE_TRACES)
+        if not np.isclose(more_freq[0], freq[-1], rtol=1e-9):
+            raise MeasureError(f"{stem}: band {band} starts at {more_freq[0]:.6g} Hz, "
+                               f"not at the {freq[-1]:.6g} Hz where band {band - 1} ends")
+        freq = np.concatenate([freq, more_freq[1:]])
+        traces = {name: np.concatenate([traces[name], more[name][1:]]) for name in CORE_TRACES}
+    return freq, traces
+
+
 def run_core(corner, point, divider, noise):
     ratio = divider[point.level]["ratio"]
     current = divider[point.level]["current"]
@@ -96,9 +109,9 @@ def run_core(corner, point, divider, noise):
             raise MeasureError(f"core {point.name}: {key} was not printed")
 
     folder = corner.folder
-    freq, out = read_raw(folder / f"{point.name}_out.raw", CORE_TRACES)
-    _, sup = read_raw(folder / f"{point.name}_sup.raw", CORE_TRACES)
-    _, fb = read_raw(folder / f"{point.name}_fb.raw", CORE_TRACES)
+    freq, out = read_bands(folder, f"{point.name}_out")
+    _, sup = read_bands(folder, f"{point.name}_sup")
+    _, fb = read_bands(folder, f"{point.name}_fb")
 
     # Sign conventions: i(vhold) is the current that the node sends into the
     # held source, i(vfb) the current that FB sends into its source.

@@ -37,6 +37,10 @@ POINTS = (HEAVY_400, HEAVY_600, LIGHT_NOLOAD, LIGHT_DRIVER)
 # Frequency grid of every AC run, ten points a decade
 AC_GRID = "dec 10 0.1 1g"
 
+# The same grid in three bands for the core runs, each with the hold and
+# drive capacitance that stays between 63 S and 0.63 MS across it
+CORE_BANDS = (("0.1", "1k", "100"), ("1k", "10meg", "10m"), ("10meg", "1g", "1u"))
+
 
 def _head(title, header, netlist, extra=()):
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
@@ -82,11 +86,14 @@ def core_deck(point, divider, header, netlist, folder, noise=False):
 
     At DC the loop is closed through an exact divider ratio and a 1 GH choke,
     so the operating point is the regulator's own, and a current source draws
-    the divider's current. In AC the choke is open, 100 F brings VFB onto FB
-    and 100 F ties VOUT to VHOLD down to 0.1 Hz, so every AC run sees the
-    amplifier open from FB and the output held. Three AC runs drive VOUT, VDD
-    and FB in turn. VOUT and FB start the operating point's Newton search at
-    the setting (.nodeset), which only the first iterations use: without it
+    the divider's current. In AC the choke is open, CIN brings VFB onto FB
+    and CHOLD ties VOUT to VHOLD, so every AC run sees the amplifier open
+    from FB and the output held. Three AC runs drive VOUT, VDD and FB in
+    turn, each in the bands of CORE_BANDS, where both capacitors hold from
+    63 S up. One 100 F hold across the whole grid left VG's answer to FB as
+    rounding noise above 100 MHz. VOUT and FB start the operating point's
+    Newton search at the setting (.nodeset), which only the first iterations
+    use: without it
     a light point with a mis-sized tail leg failed gmin and source stepping
     at ss_1v08_m40, and the transient fallback ended with VOUT near zero.
     """
@@ -97,6 +104,16 @@ noise v(xcore.vg) VFB dec 10 10 10meg
 setplot previous
 write {folder}/{tag}_noise.raw inoise_spectrum onoise_spectrum
 """ if noise else ""
+    sweeps = []
+    for drive, trace in (("VHOLD", "out"), ("VDD", "sup"), ("VFB", "fb")):
+        sweeps.append(f"alter {drive} ac = 1")
+        for band, (start, stop, farad) in enumerate(CORE_BANDS):
+            sweeps += [f"alter CHOLD = {farad}", f"alter CIN = {farad}",
+                       f"ac dec 10 {start} {stop}",
+                       f"write {folder}/{tag}_{trace}_{band}.raw v(xcore.vg) i(vhold) i(vfb)"]
+        sweeps.append(f"alter {drive} ac = 0")
+    sweeps += ["alter CHOLD = 100", "alter CIN = 100"]
+    sweep_lines = "\n".join(sweeps)
     body = f"""
 op
 let op_fb = v(fb)
@@ -105,20 +122,7 @@ let op_vg = v(xcore.vg)
 let op_vout = v(vout)
 print op_fb op_vref op_vg op_vout
 
-alter VHOLD ac = 1
-ac {AC_GRID}
-write {folder}/{tag}_out.raw v(xcore.vg) i(vhold) i(vfb)
-alter VHOLD ac = 0
-
-alter VDD ac = 1
-ac {AC_GRID}
-write {folder}/{tag}_sup.raw v(xcore.vg) i(vhold) i(vfb)
-alter VDD ac = 0
-
-alter VFB ac = 1
-ac {AC_GRID}
-write {folder}/{tag}_fb.raw v(xcore.vg) i(vhold) i(vfb)
-alter VFB ac = 0
+{sweep_lines}
 {noise_run}"""
     return (
         _head(f"wavrail model: drawn core at {tag}", header, netlist,

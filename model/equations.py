@@ -19,7 +19,7 @@ class Loop:
 
     Every response is a function of frequency in Hz. The output node sees
     Z = 1/(Y_out + G_div + Y_cout), where Y_out is the drawn core's own output
-    admittance with the load sink. The amplifier drives the pass gate with
+    admittance (the DC load sink adds none). The amplifier drives the pass gate with
     A = v_g/v_fb and the pass array turns v_sg into current with gm. With the
     divider's tap impedance Z_tap and the amplifier's input admittance Y_in,
     FB keeps k = 1/(1 + Z_tap*Y_in) of the divided output.
@@ -91,7 +91,7 @@ class Loop:
         """Output noise density from the amplifier and divider densities at FB.
 
         Both sources sit at FB, so each reaches VOUT with (1/beta)*T/(1 + T).
-        The pass array, bleed and load sink are left out.
+        The pass array and bleed are left out, and the DC load sink is silent.
         """
         loop = self.loop_gain(freq)
         closed = np.abs(loop / (1 + loop)) / self.beta

@@ -44,7 +44,7 @@ XP8Lb X    D5L   VDD  VDD sg13_lv_pmos w=1u  l=20u ng=1 ad=0.34p as=0.34p pd=2.6
 
 * Tail
 XTHD THREF THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; 1:1 tail mirror
-XTH  TAILH THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; heavy tail, about 4.2 uA at tt
+XTH  TAILH THREF VDD  VDD sg13_lv_pmos w=8u  l=2u  ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u   ; heavy tail, about 3.4 uA at tt
 XTHO THREF HV    VDD  VDD sg13_lv_pmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off in the light range
 XTHG TAILH HVB   VSS  VSS sg13_lv_nmos w=1u  l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pair held off, no leakage into X
 

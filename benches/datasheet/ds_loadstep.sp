@@ -3,7 +3,7 @@
 * ds_loadstep.sp -- load step up and down in each range, 500 mV
 * ------------------------------------------------------------------------------
 
-* The DC part of the load is the transistor sink. The step is a current source
+* The base load is the DC sink. The step is a current source
 * with a linear edge of length tr, a stimulus at the output pin and nothing
 * between blocks. Light steps 0 to 2.5 mA, heavy 2.5 to 20 mA.
 

@@ -3,8 +3,8 @@
 * ds_noise.sp -- noise at VOUT, heavy 10 mA and light 2.5 mA, 500 mV
 * ------------------------------------------------------------------------------
 
-* A small-signal estimate from .noise about the operating point. The load
-* sink's own noise is part of it, as the driver's would be.
+* A small-signal estimate from .noise about the operating point. The DC load
+* sink is noiseless, so the figure is the regulator's own.
 
 .param heavy = 1
 .param level = 2

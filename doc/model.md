@@ -26,7 +26,7 @@ The bench writes its own ngspice decks into the run folder, each including the c
 | divider | wr_divider with its top held, select lines on VDD, at 400 and 600 mV | beta, current, Z_tap, v_div, noise at FB |
 | divider samples | the same at 0.5 V, 30 runs on the kit's mismatch sections of its MOS and resistor models, seeds 1 to 30 | sigma of beta |
 | output capacitor | wr_cout from an AC source | Y_cout |
-| core, four points | wr_bias and wr_core with the DC load sink, the loop closed at DC only through an exact divider ratio and a 1 GH choke, VOUT held in AC by 100 F and FB driven in AC through 100 F; AC runs from VOUT, VDD and FB in turn, and .noise at VG | A, eps, gm, y_dd, Y_out, Y_in, i_fd, systematic offset, amplifier noise |
+| core, four points | wr_bias and wr_core with the DC load sink, the loop closed at DC only through an exact divider ratio and a 1 GH choke, VOUT held in AC and FB driven in AC through capacitors that step from 100 F to 1 uF in three frequency bands, so that their admittance stays between 63 S and 0.63 MS; AC runs from VOUT, VDD and FB in turn, and .noise at VG | A, eps, gm, y_dd, Y_out, Y_in, i_fd, systematic offset, amplifier noise |
 | transistor rejection | the psrr bench's case on the whole regulator: heavy range, 10 mA, 400 and 600 mV | PSRR at 100 kHz |
 
 The four core points are heavy range at 10 mA and 400 mV and 600 mV, light range at no load and light range at 2 mA, both at 400 mV. A, gm, y_dd and Y_out are fitted with rational functions from 0.1 Hz to 30 MHz in the heavy range and to 500 kHz in the light range, and a fit that misses its data by more than 0.5 dB or 5 degrees anywhere in that band stops the bench. The light band ends at 500 kHz because the light amplifier's gain from FB to VG has fallen near −80 dB by 1 MHz at ff_1v32_85, where the ratio that gives gm is no longer a pass-array property. Each response tries a short list of orders and keeps the first that fits. The supply paths eps, i_fd, v_div and Y_in, and every response above the fit band, are used as simulated, interpolated in log frequency. The bench exits non-zero when a deck fails, when ngspice reports an error or a transient fallback, when a raw file is short or unreadable, when a figure is not printed or when a fit misses. The crossover measurement also refuses a loop gain whose phase starts more than 90° from 0, such as a loop with its sign reversed, which would otherwise give a crossover and a margin near 232° for the known two-pole loop of the measurement tests.
@@ -47,7 +47,7 @@ The tables of sections 3 to 6 were made on the circuit before the loop repair (D
 | Pass array r_o | 405 Ω | 300 Ω | 511 Ω |
 | Capacitance VDD to VOUT in y_dd | 17.2 pF | 23.2 pF | 9.0 pF |
 | Pass gate pole | 186 MHz | 149 MHz | 356 MHz |
-| Core and load sink output capacitance | 91.1 pF | 88.8 pF | 90.7 pF |
+| Core and transistor load sink output capacitance | 91.1 pF | 88.8 pF | 90.7 pF |
 | Z at 10 Hz | 72.8 Ω | 71.8 Ω | 71.0 Ω |
 | Output capacitor | 100.0 pF | 110.0 pF | 90.0 pF |
 | Systematic input offset | −0.35 mV | −0.18 mV | −0.52 mV |
@@ -56,7 +56,7 @@ The tables of sections 3 to 6 were made on the circuit before the loop repair (D
 | Loop gain at 100 kHz | 25.6 dB | 26.4 dB | 24.9 dB |
 | Open-loop supply gain at 100 kHz | −19.9 dB | −15.0 dB | −26.8 dB |
 
-The capacitance from VDD to VOUT is read from y_dd at 100 kHz. It holds the pass devices' drain-well junctions and whatever reaches the slice gates from VDD without passing VG, such as the coupling through the gate switches, whose gates sit on the supply in the heavy range. The two were not separated. The core's output capacitance is mostly the pass devices' gate-drain capacitance multiplied by their own gm, because VG answers a swing of VOUT through it and the pass array turns that into current. The load sink itself adds 9.9 pF at 10 mA (an AC run of wr_sink alone at tt_1v20_27, not kept). The second table gives the light range at no load and 400 mV.
+The capacitance from VDD to VOUT is read from y_dd at 100 kHz. It holds the pass devices' drain-well junctions and whatever reaches the slice gates from VDD without passing VG, such as the coupling through the gate switches, whose gates sit on the supply in the heavy range. The two were not separated. The core's output capacitance is mostly the pass devices' gate-drain capacitance multiplied by their own gm, because VG answers a swing of VOUT through it and the pass array turns that into current. These tables were made with the transistor load sink of that time, which added 9.9 pF at 10 mA (an AC run of that sink alone at tt_1v20_27, not kept); the DC sink of the benches now adds none. The second table gives the light range at no load and 400 mV.
 
 | Parameter, light, no load, 400 mV | tt_1v20_27 | ss_1v08_m40 | ff_1v32_85 |
 |---|---|---|---|
