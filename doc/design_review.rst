@@ -21,7 +21,7 @@ The plan was reviewed before any design work, and each serious finding was fixed
      - A DC sink adds no conductance, so at heavy 2.5 mA the output saw only the pass r_o. The output pole fell near 1.5 MHz and no single compensation met both pm_heavy_min and psrr_100k. The heavy range with no external load had about 10 degrees of margin.
      - serious
      - A bleed of two 190 ohm rppd legs, switched by hv, joins VOUT in the heavy range.
-     - stability and psrr benches with transistor sinks at every corner (CI). The stability bench also runs the heavy range with no external load, recorded beside the rows.
+     - stability and psrr benches with DC sinks at every corner (CI). The stability bench also runs the heavy range with no external load, recorded beside the rows.
      - pm_heavy_min 59.3 deg (ss_1v08_m40), pm_heavy_full 47.6 deg (ff_1v32_85), psrr_100k 41.5 dB (ss_1v08_m40), heavy with no load 57.6 deg (ss_1v08_m40)
    * - R2
      - At DC the OTA's own supply paths reach VOUT multiplied by 1/beta, and psrr_dc came to 44 to 45 dB with a 50 dB amplifier.
@@ -438,7 +438,7 @@ The signed-off regulator was read as at a design review, with runs of the extrac
 7 Findings of the design review of the loop repair
 ==================================================
 
-The regulator after the loop repair of section 6 was read again as at a design review, with runs of the extracted core on scratch copies (findings D1 to D6), and one reviewer read the plan's answers (findings B1 to B5). The table gives each finding with the test or run that covers it and the figure it gave. Figures marked CI come from the clean-clone CI run at commit 78493d8 (``.ci/run``, wr_core drawn and extracted), those marked crossings from ``make crossings`` on the same circuit, and those marked schematic from operating points of the schematic in scratch decks at the corners named. B1, B2 and D4 belong to the load steps of wavrail architecture, section 12, whose bench (loadstep) and boost are not built yet.
+The regulator after the loop repair of section 6 was read again as at a design review, with runs of the extracted core on scratch copies (findings D1 to D6, and D7 from a later run), and one reviewer read the plan's answers (findings B1 to B5). The table gives each finding with the test or run that covers it and the figure it gave. Figures marked CI come from the clean-clone CI run at commit 78493d8 (``.ci/run``, wr_core drawn and extracted), those marked crossings from ``make crossings`` on the same circuit, and those marked schematic from operating points of the schematic in scratch decks at the corners named. B1, B2 and D4 belong to the load steps of wavrail architecture, section 12, whose bench (loadstep) and boost are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -516,6 +516,12 @@ The regulator after the loop repair of section 6 was read again as at a design r
      - The bound is 0.2 mV at the input for the net current into X, about 0.07 nA, for every device on X.
      - schematic operating points with each off output's drain on a 0 V source, referred to the input by the shift of FB for 1 nA injected at X, at the four corners and thirteen crossings; offset bench (CI)
      - 0.061 mV at worst in the light range (ss_1v08_85) and 0.002 mV for the light section's outputs in the heavy range
+   * - D7
+     - Heavy, 20 mA, 400 mV, ff_1v32_m40: 43.2 deg with a DC sink, hidden by the transistor sink's conductance.
+     - serious
+     - DC sink in every bench; heavy tail 3.4 uA, bleed 180 ohm (Design failures, entry 20).
+     - stability bench (CI)
+     - 49.9 deg
 
 The light crossover of the schematic as drawn and of the extracted core, from the stability bench at 400 mV (``signoff sim signoff/wavrail.toml stability --samples 0 --schematic`` on the tree before the 170 uA point was added, and the CI run):
 

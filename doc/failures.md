@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17 and 19 say for each figure whether it comes from the schematic or from the drawn core as extracted, and entry 18 comes from the model against the extracted core. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
+Each entry is a failure met while the design was built, with its cause and the fix that is now in the sources. Entries 1 to 14 give schematic figures. Entries 15 to 17, 19 and 20 say for each figure whether it comes from the schematic or from the drawn core as extracted, and entry 18 comes from the model against the extracted core. Entries 1 and 2 come from an operating point of the whole regulator at tt_1v20_27, 400 mV and 10 mA in the heavy range, run with ideal control levels before the decoder was synthesised and not kept. The typ bench now makes the same point with the decoder (`make typ LEVEL=0 RANGE=heavy ILOAD=10m`, 400.23 mV). The other entries name their bench or run.
 
 ## 1 Heavy tail held off in the heavy range
 
@@ -155,3 +155,38 @@ The kept cut puts the switches in the sources. XN6S (gate HV) opens the sources 
 The current that the off section's outputs put into X, referred to the input by the shift of FB for 1 nA injected at X, is 0.061 mV at worst in the light range (ss_1v08_85, a crossing) and 0.002 mV for the light section's outputs in the heavy range, at the four corners and the thirteen crossings (schematic operating points with the drains on 0 V sources, drain junctions included). The light offset that remains, 0.34 mV at ff_1v32_85, is the light section's own.
 
 The light range's rise from an EN edge with the supply settled is slew-limited and moves by tens of microseconds with small changes of the first stage. At tt_1v20_27 and 600 mV it settles to 3 % in 199 us on the extracted core, against 142 us before the cut, and in 176 us on the schematic as drawn, where the schematic before the cut took more than 200 us (ds_enrise bench on both trees). The bench now runs 500 us, because its 200 us no longer held the extracted light case. The startup row, from a supply ramp with EN high, is unchanged (72.0 us at ss_1v08_m40).
+
+## 20 Heavy margin at 20 mA with a DC sink
+
+The benches loaded VOUT with a transistor sink, a mirror whose output resistance is about 10 V over its current (480 ohm at 20 mA) and whose gate stack put about 0.9 pF per mA on VOUT. The rows' load is a DC sink, which adds neither. The sink's conductance lowered the heavy loop's gain and damped the output, so pm_heavy_full read 56.0 deg at ff_1v32_m40 where a sink whose current does not depend on VOUT gives 43.2 deg (heavy, 20 mA, 400 mV, stability bench, extracted core). The benches and the model's block runs now load VOUT with such a sink (benches/lib/wr_sink.spice), whose current falls to zero only below about 0.1 V.
+
+At 400 mV the divider's feedback factor is 0.5, and fast cold transistors at 1.32 V with the least capacitance put the heavy crossover at 9.5 MHz, next to the output pole near 10 MHz, where the heavy first stage's mirror poles near 30 MHz take about 25 deg. Each lever was tried on a copy of the extracted netlist, at ff_1v32_m40 for the margin and at ss_1v08_m40 and 600 mV, the worst case of the stretch row psrr_1m, for the rejection at 1 MHz. Every change that lowers the loop gain near 10 MHz also lowers it at 1 MHz at ss_1v08_m40, by about 0.3 dB a degree, except a lower bleed resistance, whose smaller Z also lowers the pass array's own supply gain.
+
+| Change | Margin, ff_1v32_m40 | psrr_1m, ss_1v08_m40 | Result |
+|---|---|---|---|
+| none, DC sink | 43.2 deg | 18.1 dB | |
+| Rz 12 to 10 um long | 46.7 deg | 17.7 dB | light sweep 44.97 deg at 300 uA, ff_1v32_m40 |
+| heavy Cc 15 to 20 pF (one light unit moved) | 50.8 deg | 15.4 dB | 1 MHz row near its limit, and under it at the crossing ss_1v08_85_rbcw |
+| heavy mirrors at a quarter of their area, same W/L | 55.3 deg | | heavy offset rms over 19 samples at tt_1v20_27 1.70 to 2.60 mV |
+| heavy sink current doubled | 40.4 deg | 16.7 dB | |
+| heavy tail 1.5 times, Rz 8 um | 41.4 deg | | |
+| heavy tail 0.8 times | 48.2 deg | 16.9 dB | |
+| heavy tail 0.8 times, bleed 6.3 um | 51.1 deg | 17.1 dB | heavy_current_typical 3.505 mA against 3.5 mA (sign-off run) |
+| heavy tail 0.8 times, bleed 6.65 um | 49.6 deg | 17.0 dB | kept |
+
+The heavy tail leg of wr_bias went from 1.8 to 1.44 um, so the heavy tail carries 3.4 uA at tt_1v20_27 (3.0 to 3.6 uA over the four corners, from operating points of the psrr bench's netlists), and the bleed from 7 to 6.65 um, 180 ohm against 189 ohm at tt_1v20_27. The table gives the figures that moved (`signoff run signoff/wavrail.toml`, extracted core, DC sink in both columns). psrr_1m at the crossing ss_1v08_85_rbcw reads 15.25 dB on the edited netlist (16.09 dB before).
+
+| Figure | DC sink, before | After |
+|---|---|---|
+| pm_heavy_full, ff_1v32_m40 | 43.2 deg at 9.5 MHz | 49.9 deg at 8.0 MHz |
+| psrr_100k, ss_1v08_m40 | 37.8 dB | 36.3 dB |
+| psrr_1m, ss_1v08_m40 | 18.1 dB | 16.9 dB |
+| heavy_current, ff_1v32_85 | 3.47 mA | 3.63 mA |
+| heavy_current_typical | 3.19 mA | 3.34 mA |
+
+Over eight mismatch samples at ff_1v32_m40 (`signoff sim signoff/wavrail.toml stability --corner ff_1v32_m40 --samples 8`, extracted core) pm_heavy_full lies between 49.4 and 50.8 deg. The same run puts the light sweep's minimum between 44.2 and 47.0 deg, at 300 uA and 400 mV, and two samples (2 and 7) read 44.5 and 44.2 deg, under the 45 deg of the project's own row pm_light_sweep, which is judged without mismatch. The light range was not changed here, and that spread is open.
+
+Without mismatch pm_light_sweep reads 45.4 deg at ff_1v32_m40 and 300 uA, where the transistor sink gave 53.4 deg.
+
+The model's core runs first held VOUT and drove FB through 100 F across the whole grid. At 1 GHz that is 0.6 TS beside the node's millisiemens, and VG's answer to FB above 100 MHz was rounding noise in steps of 1 mV. With the DC sink one such point read exactly zero at tt_1v20_27 and the model bench stopped. The runs now step the two capacitors from 100 F to 1 uF in three frequency bands, so that their admittance stays between 63 S and 0.63 MS, and the response above 100 MHz is smooth (model bench).
+

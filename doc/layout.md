@@ -14,7 +14,7 @@ The pass row lies below the amplifier: sixteen instances of one slice cell in a 
 
 A continuous substrate ring (0.6 um of p+ diffusion with a row of contacts and Metal1) surrounds the pass row and its control buses, and is tied to VSS where the row's VSS feed crosses it. An N-well ring (0.6 um of n+ tap in 2 um of N-well) surrounds it 2.5 um further out, tied to VDD where the row's VDD feed crosses it. The supply, control and VG wires cross both rings on Metal4 and above.
 
-The bleed, one rppd leg of 10 um by 7 um above its switch (8 fingers of 10 um by 0.13 um), sits in a cell of its own at the left end of the pass row, beyond the amplifier's risers. Its resistor takes VOUT from the TopMetal2 strap, which is extended over the risers to it. Its switch returns to VSS on its own Metal2 strap, 4.5 um wide, which joins the amplifier's VSS riser only at the riser's foot, and that joint is the VSS pin. Its gate hangs on the HV bus. The amplifier's ground therefore carries no bleed current.
+The bleed, one rppd leg of 10 um by 6.65 um above its switch (8 fingers of 10 um by 0.13 um), sits in a cell of its own at the left end of the pass row, beyond the amplifier's risers. Its resistor takes VOUT from the TopMetal2 strap, which is extended over the risers to it. Its switch returns to VSS on its own Metal2 strap, 4.5 um wide, which joins the amplifier's VSS riser only at the riser's foot, and that joint is the VSS pin. Its gate hangs on the HV bus. The amplifier's ground therefore carries no bleed current.
 
 The Miller units (57.7 um by 57.7 um, cap_cmim drawn with `wmax 75 lmax 75`) form one array of two rows beside the amplifier and the pass row. The light units (CL) fill the bottom row and the heavy units (ZC) the top row, three each. Their bottom plates are bridged on Metal5 into the node X, and all three nets leave on the array's left edge.
 
