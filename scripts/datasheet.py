@@ -534,10 +534,11 @@ def main():
         ["Temperature", "-40", "27", "85", "C"],
         ["Reference VREF", "", "200", "", "mV"],
         ["Bias current IBIAS", "", "10", "", "uA"],
-        ["Load, light range", "0", "", "2.5", "mA"],
-        ["Load, heavy range", "2.5", "", "20", "mA"],
+        ["Load, light range, DC sink", "0", "", "2.5", "mA"],
+        ["Load, heavy range, DC sink", "2.5", "", "20", "mA"],
         ["Output setting", "400", "", "600", "mV"],
-    ], "The figures hold over the conditions below. The sign-off corners are tt_1v20_27, ss_1v08_m40 "
+    ], "The figures hold over the conditions below, with the load drawn by a DC sink whose current does not "
+       "depend on VOUT, the load of the specification's rows. The sign-off corners are tt_1v20_27, ss_1v08_m40 "
        "(slow transistors, 1.08 V, -40 C), ff_1v32_85 (fast transistors, 1.32 V, 85 C) and ff_1v32_m40 (fast "
        "transistors, 1.32 V, -40 C, with the most resistance and the least capacitance)."))
 
@@ -603,7 +604,7 @@ def main():
     text.append(table(["Range", "Load (mA)", "Ground current (uA)", "Supply current (mA)"], current_rows,
         "The ground current is the current returned through VSS, which excludes the load. The table gives it "
         f"at 500 mV from operating points of the ds_ground bench ({TYPICAL}, {views['ds_ground']}). The heavy "
-        "range includes its one bleed leg of about 190 ohm, which carries about 2.6 mA at 500 mV."))
+        "range includes its one bleed leg of about 180 ohm, which carries about 2.7 mA at 500 mV."))
     block_rows = [["wr_divider", fmt(blocks["divider"])],
                   ["wr_bias, with the 10 uA bench current", fmt(blocks["bias"])],
                   ["wr_core", fmt(blocks["core"])],
@@ -731,7 +732,7 @@ def main():
     text.append(
         f"The output noise density is given below (ds_noise bench, {views['ds_noise']}). It is an estimate from ngspice's .noise "
         f"about the operating point, because ngspice has no periodic noise analysis and its devices are silent "
-        f"in transient, and it includes the noise of the transistor load sink. Integrated from 10 Hz to 100 MHz "
+        f"in transient, and the DC load sink adds no noise. Integrated from 10 Hz to 100 MHz "
         f"it is {fmt(noise[0]['total'])} uV rms in the heavy range at 10 mA and {fmt(noise[1]['total'])} uV rms "
         f"in the light range at 2.5 mA.\n\n.. image:: {noise_png}\n\n")
     (PLOTS / "ripple.png").write_bytes(ripple_png.read_bytes())
@@ -790,12 +791,14 @@ def main():
         + (f"{edge_text(heavy_edge)} in the heavy range" if heavy_edge else "the slowest edge tried in the heavy range")
         + " to stay within 3 % (ds_loadstep bench, section 7).\n\n"
         f"A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads "
-        f"{fmt(range_worst)} mV (sign-off run, {row_view('rangestep.step_mv', spec_dir)}). Going light, the two slices left on carry a "
+        f"{fmt(range_worst)} mV (sign-off run, {row_view('rangestep.step_mv', spec_dir)}) on the way to light, in the "
+        f"rangestep bench's order (heavy, light for 60 us, heavy), and going heavy from a settled light range, VOUT "
+        f"rises toward VDD. Going light, the two slices left on carry a "
         f"sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while "
         f"the light loop needs tens of microseconds. Going heavy, fourteen slices join at the light gate voltage. "
         f"Three paced handovers were tried on the schematic, and the best reached 168.5 mV at tt_1v20_27 and "
         f"237.8 mV at ff_1v32_85, held back by the charge that the amplifier's own range change puts on VG. "
-        f"RANGE should therefore change only with the load at its least.\n")
+        f"RANGE is a static pin, and VOUT leaves its setting whenever it changes, with no load too.\n")
 
     document = "".join(text)
     check_rst(document)
