@@ -99,7 +99,7 @@ The table gives the worst figure of each row over the crossings and where it fal
      - Limit
      - Status
    * - load_regulation
-     - 0.129 mV
+     - 0.131 mV
      - ss_1v08_85_rwcb
      - at most 8 mV
      - met
@@ -114,27 +114,27 @@ The table gives the worst figure of each row over the crossings and where it fal
      - at most 0.5 mV
      - met
    * - offset_heavy
-     - 0.324 mV
-     - ff_1v08_85_rbcw
+     - 0.229 mV
+     - ss_1v08_m40_bcs
      - at most 0.5 mV
      - met
    * - psrr_dc
-     - 63.6 dB
+     - 60.0 dB
      - ss_1v08_m40_bcs
      - at least 45 dB
      - met
    * - psrr_100k
-     - 35.3 dB
+     - 33.8 dB
      - ss_1v08_85_rbcw
      - at least 24 dB
      - met
    * - psrr_1m
-     - 16.4 dB
+     - 15.2 dB
      - ss_1v08_85_rbcw
      - at least 15 dB
      - met (stretch)
    * - heavy_current
-     - 3.57 mA
+     - 3.74 mA
      - ss_1v32_m40_rbcw
      - at most 4 mA
      - met
@@ -144,27 +144,27 @@ The table gives the worst figure of each row over the crossings and where it fal
      - at least 45 deg
      - met
    * - pm_light_full
-     - 69.9 deg
+     - 56.4 deg
      - ff_1v32_m40
      - at least 45 deg
      - met
    * - pm_heavy_min
-     - 64.4 deg
+     - 66.9 deg
      - ss_1v08_m40_bcs
      - at least 45 deg
      - met
    * - pm_heavy_full
-     - 60.9 deg
+     - 55.0 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
      - met
    * - pm_light_sweep
-     - 56.8 deg
+     - 48.9 deg
      - ff_1v32_m40
      - at least 45 deg
      - met
    * - pm_heavy_sweep
-     - 60.9 deg
+     - 55.0 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
      - met
@@ -189,70 +189,70 @@ The stability bench sweeps each range's loads (light 0, 10 uA, 30 uA, 100 uA, 17
      - Light, no load (deg)
      - Heavy, 20 mA (deg)
    * - ss_1v08_85
-     - 73.3
-     - 75.0
+     - 67.8
+     - 71.5
      - 83.0
-     - 75.9
+     - 71.5
    * - ss_1v32_m40
-     - 67.9
-     - 68.1
+     - 62.0
+     - 62.6
      - 78.6
-     - 68.1
+     - 62.6
    * - ff_1v08_85
-     - 69.2
-     - 73.3
+     - 62.2
+     - 68.5
      - 81.5
-     - 73.3
+     - 68.5
    * - ff_1v32_m40
-     - 56.8
-     - 63.9
+     - 48.9
+     - 58.2
      - 72.5
-     - 63.9
+     - 58.2
    * - ss_1v08_m40_bcs
-     - 72.1
-     - 64.4
+     - 68.2
+     - 66.9
      - 79.9
-     - 71.7
+     - 67.8
    * - ff_1v32_85_wcs
-     - 66.1
-     - 73.6
-     - 80.8
-     - 73.6
-   * - ss_1v08_85_rwcb
-     - 71.4
-     - 72.3
-     - 82.2
-     - 73.3
-   * - ss_1v08_85_rbcw
-     - 75.1
-     - 76.7
-     - 83.7
-     - 77.3
-   * - ss_1v32_m40_rwcb
-     - 65.4
-     - 60.9
-     - 77.4
-     - 60.9
-   * - ss_1v32_m40_rbcw
-     - 70.3
-     - 73.7
-     - 79.7
-     - 73.7
-   * - ff_1v08_85_rwcb
+     - 57.0
      - 66.7
-     - 70.0
+     - 80.8
+     - 66.7
+   * - ss_1v08_85_rwcb
+     - 65.2
+     - 68.0
+     - 82.2
+     - 68.0
+   * - ss_1v08_85_rbcw
+     - 70.4
+     - 73.8
+     - 83.7
+     - 73.8
+   * - ss_1v32_m40_rwcb
+     - 59.1
+     - 55.0
+     - 77.4
+     - 55.0
+   * - ss_1v32_m40_rbcw
+     - 64.9
+     - 68.9
+     - 79.7
+     - 68.9
+   * - ff_1v08_85_rwcb
+     - 59.1
+     - 64.3
      - 80.6
-     - 70.0
+     - 64.3
    * - ff_1v08_85_rbcw
+     - 65.2
      - 71.3
-     - 75.2
      - 82.3
-     - 75.2
+     - 71.3
    * - ff_1v32_m40_rbcw
-     - 60.1
-     - 70.5
+     - 52.5
+     - 65.5
      - 74.3
-     - 70.5
+     - 65.5
 
 
 4 Amplifier and divider
@@ -272,91 +272,91 @@ The amplifier's block bench gives its DC gain and its input-referred supply sens
      - Divider current (uA)
    * - ss_1v08_85
      - 71.3
-     - -60.3
+     - -64.2
      - 63.0
      - -85.3
      - 0.0058
      - 41.5
    * - ss_1v32_m40
      - 73.8
-     - -72.2
+     - -80.6
      - 65.2
      - -79.5
      - 0.0064
      - 42.3
    * - ff_1v08_85
-     - 71.3
-     - -62.5
+     - 71.4
+     - -65.8
      - 64.4
      - -67.3
      - 0.0054
      - 41.5
    * - ff_1v32_m40
-     - 73.8
-     - -73.1
+     - 74.0
+     - -79.2
      - 69.5
      - -89.7
      - 0.0068
      - 42.3
    * - ss_1v08_m40_bcs
-     - 71.5
-     - -62.8
+     - 71.6
+     - -67.6
      - 65.2
      - -75.0
      - 0.0167
      - 46.9
    * - ff_1v32_85_wcs
-     - 73.3
-     - -68.2
+     - 73.5
+     - -71.9
      - 64.6
      - -71.2
      - 0.0123
      - 37.8
    * - ss_1v08_85_rwcb
      - 71.3
-     - -60.3
+     - -64.2
      - 63.9
      - -85.3
      - 0.0132
      - 37.8
    * - ss_1v08_85_rbcw
      - 71.3
-     - -60.3
+     - -64.2
      - 62.3
      - -85.3
      - 0.0033
      - 46.1
    * - ss_1v32_m40_rwcb
      - 73.8
-     - -72.2
+     - -80.6
      - 66.1
      - -79.5
      - 0.0024
      - 38.5
    * - ss_1v32_m40_rbcw
      - 73.8
-     - -72.2
+     - -80.6
      - 64.4
      - -79.5
      - 0.0167
      - 46.9
    * - ff_1v08_85_rwcb
-     - 71.3
-     - -62.5
+     - 71.4
+     - -65.8
      - 65.0
      - -67.3
      - 0.0129
      - 37.8
    * - ff_1v08_85_rbcw
-     - 71.3
-     - -62.5
+     - 71.4
+     - -65.8
      - 63.8
      - -67.3
      - 0.0036
      - 46.1
    * - ff_1v32_m40_rbcw
-     - 73.8
-     - -73.1
+     - 74.0
+     - -79.2
      - 68.8
      - -89.7
      - 0.0172
@@ -386,19 +386,19 @@ The table gives the wall time of each run in seconds, from the writing of its de
      - ff_1v08_85_rbcw
      - ff_1v32_m40_rbcw
    * - ota
-     - 8
-     - 8
-     - 5
-     - 9
-     - 8
-     - 8
-     - 86
-     - 8
-     - 9
-     - 9
-     - 6
-     - 7
-     - 9
+     - 21
+     - 26
+     - 25
+     - 29
+     - 28
+     - 12
+     - 21
+     - 28
+     - 27
+     - 27
+     - 24
+     - 22
+     - 33
    * - divider
      - 0
      - 0
@@ -414,100 +414,100 @@ The table gives the wall time of each run in seconds, from the writing of its de
      - 0
      - 0
    * - loadreg
-     - 4
-     - 5
-     - 4
-     - 5
-     - 5
-     - 4
-     - 4
-     - 4
-     - 5
-     - 5
-     - 5
-     - 5
-     - 5
-   * - accuracy
-     - 32
-     - 41
-     - 33
-     - 36
-     - 42
-     - 30
-     - 33
-     - 30
-     - 42
-     - 41
-     - 38
-     - 34
-     - 38
-   * - offset
-     - 10
-     - 11
-     - 11
-     - 10
-     - 11
-     - 10
-     - 11
-     - 9
-     - 11
-     - 11
-     - 9
-     - 10
-     - 11
-   * - psrr
-     - 6
-     - 6
-     - 6
-     - 6
-     - 6
-     - 5
-     - 5
-     - 6
-     - 6
-     - 7
-     - 5
-     - 6
-     - 6
-   * - heavyiq
-     - 5
-     - 5
-     - 5
-     - 5
-     - 6
-     - 4
-     - 6
-     - 5
-     - 6
-     - 5
-     - 5
-     - 5
-     - 5
-   * - stability
-     - 110
-     - 139
-     - 158
-     - 131
-     - 130
-     - 103
-     - 108
-     - 121
-     - 145
-     - 137
-     - 118
-     - 123
-     - 128
-   * - startup
+     - 22
+     - 21
+     - 22
      - 23
-     - 25
-     - 23
-     - 25
-     - 30
+     - 22
      - 24
+     - 30
+     - 23
+     - 30
+     - 28
+     - 22
      - 26
-     - 25
-     - 28
-     - 28
+     - 18
+   * - accuracy
+     - 115
+     - 129
+     - 72
+     - 80
+     - 92
+     - 62
+     - 63
+     - 69
+     - 86
+     - 84
+     - 76
+     - 56
+     - 70
+   * - offset
+     - 32
+     - 21
+     - 21
+     - 29
+     - 19
+     - 17
+     - 32
+     - 16
+     - 22
+     - 21
      - 23
+     - 26
+     - 17
+   * - psrr
+     - 19
+     - 17
+     - 12
+     - 10
+     - 12
+     - 13
+     - 9
+     - 11
+     - 15
+     - 13
+     - 17
+     - 10
+     - 11
+   * - heavyiq
+     - 9
+     - 12
+     - 6
+     - 8
+     - 13
+     - 7
+     - 14
+     - 8
+     - 9
+     - 12
+     - 9
+     - 8
+     - 10
+   * - stability
+     - 212
+     - 206
+     - 123
+     - 162
+     - 152
+     - 131
+     - 143
+     - 140
+     - 162
+     - 162
+     - 153
+     - 161
+     - 161
+   * - startup
+     - 28
+     - 29
      - 23
+     - 26
+     - 26
+     - 22
+     - 26
+     - 23
+     - 27
+     - 27
+     - 24
      - 25
+     - 29

@@ -44,7 +44,7 @@ The regulator has the pins below. Control pins are static CMOS levels on VDD.
 2 Operating conditions
 ======================
 
-The figures hold over the conditions below. The sign-off corners are tt_1v20_27, ss_1v08_m40 (slow transistors, 1.08 V, -40 C), ff_1v32_85 (fast transistors, 1.32 V, 85 C) and ff_1v32_m40 (fast transistors, 1.32 V, -40 C, with the most resistance and the least capacitance).
+The figures hold over the conditions below, with the load drawn by a DC sink whose current does not depend on VOUT, the load of the specification's rows. The sign-off corners are tt_1v20_27, ss_1v08_m40 (slow transistors, 1.08 V, -40 C), ff_1v32_85 (fast transistors, 1.32 V, 85 C) and ff_1v32_m40 (fast transistors, 1.32 V, -40 C, with the most resistance and the least capacitance).
 
 .. list-table::
    :header-rows: 1
@@ -74,12 +74,12 @@ The figures hold over the conditions below. The sign-off corners are tt_1v20_27,
      - 10
      -
      - uA
-   * - Load, light range
+   * - Load, light range, DC sink
      - 0
      -
      - 2.5
      - mA
-   * - Load, heavy range
+   * - Load, heavy range, DC sink
      - 2.5
      -
      - 20
@@ -109,28 +109,28 @@ The table below gives every row of the specification, and the rows that the proj
    * - accuracy
      - worst \|VOUT - setting\| / setting before trim: five levels, light range at 0 and 2.5 mA, heavy range at 2.5 and 20 mA
      - at most 3 %
-     - 2.28 %
-     - ff_1v32_85 sample 11
+     - 2.07 %
+     - ss_1v08_m40 sample 6
      - extracted core
      - met
    * - load_regulation
      - \|VOUT(20 mA) - VOUT(2.5 mA)\|, heavy range, 500 mV setting, DC sink load
      - at most 8 mV
-     - 0.0996 mV
-     - ff_1v32_85
+     - 0.0992 mV
+     - ss_1v08_m40
      - extracted core
      - met
    * - psrr_dc
      - supply rejection at DC, heavy range, 10 mA, worst of the 400 mV and 600 mV settings
      - at least 45 dB
-     - 63.5 dB
+     - 59.9 dB
      - ss_1v08_m40
      - extracted core
      - met
    * - psrr_100k
      - supply rejection at 100 kHz, heavy range, 10 mA, worst of the 400 mV and 600 mV settings
      - at least 24 dB
-     - 37.8 dB
+     - 36.3 dB
      - ss_1v08_m40
      - extracted core
      - met
@@ -144,21 +144,21 @@ The table below gives every row of the specification, and the rows that the proj
    * - pm_light_full
      - loop phase margin, light range, 2.5 mA, worst of the 400 mV and 600 mV settings
      - at least 45 deg
-     - 68.4 deg
+     - 54.4 deg
      - ff_1v32_m40
      - extracted core
      - met
    * - pm_heavy_min
      - loop phase margin, heavy range, 2.5 mA, worst of the 400 mV and 600 mV settings
      - at least 45 deg
-     - 68.8 deg
+     - 70.9 deg
      - ss_1v08_m40
      - extracted core
      - met
    * - pm_heavy_full
      - loop phase margin, heavy range, 20 mA, worst of the 400 mV and 600 mV settings
      - at least 45 deg
-     - 56.0 deg
+     - 49.9 deg
      - ff_1v32_m40
      - extracted core
      - met
@@ -172,7 +172,7 @@ The table below gives every row of the specification, and the rows that the proj
    * - psrr_1m
      - supply rejection at 1 MHz, heavy range, 10 mA, worst of the 400 mV and 600 mV settings
      - at least 15 dB
-     - 18.2 dB
+     - 16.9 dB
      - ss_1v08_m40
      - extracted core
      - met (stretch)
@@ -207,7 +207,7 @@ The table below gives every row of the specification, and the rows that the proj
    * - model_agreement
      - \|model PSRR - transistor PSRR\| at 100 kHz, heavy range, 10 mA, model fitted from block simulations at the same corner
      - at most 3 dB
-     - 0.0095 dB
+     - 0.0082 dB
      - ss_1v08_m40
      - model against extracted core
      - met
@@ -249,14 +249,14 @@ The table below gives every row of the specification, and the rows that the proj
    * - pm_light_sweep
      - lowest loop phase margin over the light range's load sweep (0, 10 uA, 30 uA, 100 uA, 170 uA, 300 uA, 1 mA, 2.5 mA) at 400 and 600 mV
      - at least 45 deg
-     - 53.4 deg
+     - 45.4 deg
      - ff_1v32_m40
      - extracted core
      - met
    * - pm_heavy_sweep
      - lowest loop phase margin over the heavy range's load sweep (2.5, 5, 10, 20 mA) at 400 and 600 mV
      - at least 45 deg
-     - 56.0 deg
+     - 49.9 deg
      - ff_1v32_m40
      - extracted core
      - met
@@ -270,21 +270,21 @@ The table below gives every row of the specification, and the rows that the proj
    * - offset_heavy
      - systematic input offset of the amplifier, heavy range, 10 mA, 400 and 600 mV
      - at most 0.5 mV
-     - 0.317 mV
-     - ff_1v32_85
+     - 0.230 mV
+     - ss_1v08_m40
      - extracted core
      - met
    * - heavy_current
      - current returned through VSS in the heavy range with no external load, 600 mV setting
      - at most 4 mA
-     - 3.47 mA
+     - 3.63 mA
      - ff_1v32_85
      - extracted core
      - met
    * - heavy_current_typical
      - current returned through VSS in the heavy range with no external load, 600 mV setting, typical corner
      - at most 3.5 mA
-     - 3.19 mA
+     - 3.34 mA
      - tt_1v20_27
      - extracted core
      - met
@@ -332,167 +332,167 @@ The specification's ranges also allow slow and fast transistors at the other end
      - Heavy margin, sweep (deg)
      - Start-up (us)
    * - ss_1v08_85
-     - 0.128
-     - 0.133
+     - 0.129
+     - 0.105
      - 0.142
-     - 0.232
-     - 90.2
-     - 36.7
-     - 17.4
-     - 3.12
-     - 73.3
-     - 75.0
+     - 0.0157
+     - 66.1
+     - 35.2
+     - 16.0
+     - 3.26
+     - 67.8
+     - 71.5
      - 96.9
    * - ss_1v32_m40
      - 0.0740
-     - 0.0376
+     - 0.0936
      - 0.0660
-     - 0.0298
-     - 67.9
-     - 45.7
-     - 25.8
-     - 3.25
-     - 67.9
-     - 68.1
+     - 0.164
+     - 64.0
+     - 44.3
+     - 24.5
+     - 3.40
+     - 62.0
+     - 62.6
      - 62.7
    * - ff_1v08_85
-     - 0.127
+     - 0.125
      - 0.261
      - 0.368
-     - 0.324
-     - 82.6
-     - 37.9
-     - 18.5
-     - 3.13
-     - 69.2
-     - 73.3
+     - 0.121
+     - 71.4
+     - 36.6
+     - 17.3
+     - 3.27
+     - 62.2
+     - 68.5
      - 67.2
    * - ff_1v32_m40
-     - 0.0768
-     - 0.0332
+     - 0.0756
+     - 0.0635
      - 0.0187
-     - 0.0247
-     - 71.0
-     - 46.6
-     - 26.8
-     - 3.24
-     - 56.8
-     - 63.9
+     - 0.104
+     - 66.9
+     - 45.5
+     - 25.7
+     - 3.39
+     - 48.9
+     - 58.2
      - 34.6
    * - ss_1v08_m40_bcs
-     - 0.0965
-     - 0.0618
+     - 0.0969
+     - 0.136
      - 0.0982
-     - 0.0722
-     - 63.6
-     - 40.8
-     - 20.5
-     - 3.52
-     - 72.1
-     - 64.4
+     - 0.229
+     - 60.0
+     - 39.4
+     - 19.1
+     - 3.68
+     - 68.2
+     - 66.9
      - 74.2
    * - ff_1v32_85_wcs
-     - 0.103
+     - 0.101
      - 0.245
      - 0.339
-     - 0.316
-     - 87.5
-     - 43.5
-     - 23.8
-     - 2.90
-     - 66.1
-     - 73.6
+     - 0.135
+     - 74.5
+     - 42.2
+     - 22.6
+     - 3.03
+     - 57.0
+     - 66.7
      - 58.4
    * - ss_1v08_85_rwcb
-     - 0.129
-     - 0.139
+     - 0.131
+     - 0.111
      - 0.141
-     - 0.232
-     - 89.8
-     - 38.3
-     - 18.7
-     - 2.87
-     - 71.4
-     - 72.3
+     - 0.0150
+     - 66.1
+     - 36.8
+     - 17.3
+     - 3.00
+     - 65.2
+     - 68.0
      - 81.4
    * - ss_1v08_85_rbcw
-     - 0.126
-     - 0.130
+     - 0.128
+     - 0.103
      - 0.143
-     - 0.233
-     - 90.7
-     - 35.3
-     - 16.4
-     - 3.42
-     - 75.1
-     - 76.7
+     - 0.0166
+     - 66.2
+     - 33.8
+     - 15.2
+     - 3.58
+     - 70.4
+     - 73.8
      - 115
    * - ss_1v32_m40_rwcb
-     - 0.0742
-     - 0.0352
-     - 0.0661
-     - 0.0301
-     - 67.9
-     - 48.0
-     - 28.0
-     - 2.98
-     - 65.4
-     - 60.9
-     - 52.9
+     - 0.0743
+     - 0.0923
+     - 0.0662
+     - 0.164
+     - 64.0
+     - 46.7
+     - 26.8
+     - 3.12
+     - 59.1
+     - 55.0
+     - 53.0
    * - ss_1v32_m40_rbcw
-     - 0.0723
-     - 0.0457
-     - 0.0657
-     - 0.0295
-     - 68.0
-     - 43.9
-     - 24.1
-     - 3.57
-     - 70.3
-     - 73.7
+     - 0.0724
+     - 0.101
+     - 0.0658
+     - 0.164
+     - 64.1
+     - 42.5
+     - 22.9
+     - 3.74
+     - 64.9
+     - 68.9
      - 74.4
    * - ff_1v08_85_rwcb
-     - 0.128
+     - 0.126
      - 0.267
      - 0.365
-     - 0.323
-     - 83.0
-     - 39.6
-     - 20.0
-     - 2.87
-     - 66.7
-     - 70.0
+     - 0.120
+     - 71.3
+     - 38.3
+     - 18.8
+     - 3.01
+     - 59.1
+     - 64.3
      - 55.8
    * - ff_1v08_85_rbcw
-     - 0.124
+     - 0.123
      - 0.258
      - 0.370
-     - 0.324
-     - 82.2
-     - 36.5
-     - 17.4
-     - 3.44
+     - 0.121
+     - 71.5
+     - 35.1
+     - 16.3
+     - 3.59
+     - 65.2
      - 71.3
-     - 75.2
      - 80.3
    * - ff_1v32_m40_rbcw
-     - 0.0760
-     - 0.0435
-     - 0.0193
-     - 0.0252
-     - 71.0
-     - 44.7
-     - 25.0
-     - 3.57
-     - 60.1
-     - 70.5
+     - 0.0748
+     - 0.0714
+     - 0.0192
+     - 0.104
+     - 66.9
+     - 43.6
+     - 23.9
+     - 3.73
+     - 52.5
+     - 65.5
      - 41.0
 
 
 5 Supply and ground current
 ===========================
 
-The ground current is the current returned through VSS, which excludes the load. The table gives it at 500 mV from operating points of the ds_ground bench (tt_1v20_27, extracted core). The heavy range includes its one bleed leg of about 190 ohm, which carries about 2.6 mA at 500 mV.
+The ground current is the current returned through VSS, which excludes the load. The table gives it at 500 mV from operating points of the ds_ground bench (tt_1v20_27, extracted core). The heavy range includes its one bleed leg of about 180 ohm, which carries about 2.7 mA at 500 mV.
 
 .. list-table::
    :header-rows: 1
@@ -511,12 +511,12 @@ The ground current is the current returned through VSS, which excludes the load.
      - 2.54
    * - heavy
      - 2.5
-     - 2678
-     - 5.17
+     - 2801
+     - 5.29
    * - heavy
      - 20
-     - 2676
-     - 22.6
+     - 2799
+     - 22.8
 
 The ground current row is read in the light range with no load at 600 mV. The table splits it by block, each block returning to ground through a 0 V source of its own in the ds_blocks bench (tt_1v20_27, extracted core). The divider draws about twice the 20 uA of the specification's block description, because it is drawn 7 um wide (14.3 kohm) so that its current is the light range's minimum load, which holds the light pass stage's gain down near 100 uA and keeps the phase margin over the light load sweep (Design failures, entry 16). The bias block carries the 10 uA bench current in its reference diode, and the core the amplifier's 8 uA sink and its light tail.
 
@@ -554,14 +554,14 @@ With EN low the regulator draws the currents below from VDD with no load, from o
      - 0.170
      - 0.174
    * - ss_1v08_m40
-     - 0.0018
      - 0.0019
+     - 0.0018
      - 0.0404
-     - 0.0840
+     - 0.0841
    * - ff_1v32_85
      - 1.14
      - 1.14
-     - 9.95
+     - 9.98
      - 1.12
    * - ff_1v32_m40
      - 0.0111
@@ -569,7 +569,7 @@ With EN low the regulator draws the currents below from VDD with no load, from o
      - 0.0603
      - 0.255
 
-The current efficiency of the heavy range, the load current over the supply current, is given below from operating points of the ds_efficiency bench (tt_1v20_27, extracted core). With no load the heavy range draws 2.15 mA at 400 mV and 3.18 mA at 600 mV, most of it in the bleed leg.
+The current efficiency of the heavy range, the load current over the supply current, is given below from operating points of the ds_efficiency bench (tt_1v20_27, extracted core). With no load the heavy range draws 2.25 mA at 400 mV and 3.33 mA at 600 mV, most of it in the bleed leg.
 
 .. list-table::
    :header-rows: 1
@@ -580,18 +580,18 @@ The current efficiency of the heavy range, the load current over the supply curr
      - Supply, 600 mV (mA)
      - Efficiency, 600 mV (%)
    * - 2.5
-     - 4.63
-     - 54.0
-     - 5.70
-     - 43.8
+     - 4.75
+     - 52.6
+     - 5.83
+     - 42.9
    * - 10
-     - 12.0
-     - 83.0
+     - 12.2
+     - 81.6
      - 13.3
-     - 75.4
+     - 75.0
    * - 20
-     - 21.9
-     - 91.2
+     - 22.2
+     - 89.9
      - 23.3
      - 85.7
 
@@ -614,16 +614,16 @@ The table gives the time from the start of the supply ramp, or from the EN edge,
      - -0.0538
    * - supply ramp of 10 us
      - heavy, 20 mA
-     - 8.00
-     - 14.6
+     - 8.06
+     - 13.9
    * - EN rise, supply settled
      - light, 0 mA
      - 199
      - -0.0538
    * - EN rise, supply settled
      - heavy, 20 mA
-     - 1.52
-     - -0.0744
+     - 1.80
+     - 0.0131
 
 
 7 Curves
@@ -631,11 +631,11 @@ The table gives the time from the start of the supply ramp, or from the EN edge,
 
 Every curve below is a transistor simulation at tt_1v20_27, at the 500 mV setting unless the caption says otherwise. Each caption names its bench and its view.
 
-Supply rejection against frequency is given below (ds_psrr bench, extracted core). At 100 kHz it is 52.5, 46.1 and 42.9 dB in the heavy range at 2.5, 10 and 20 mA, and 27.6 and 4.51 dB in the light range at 0 and 2.5 mA.
+Supply rejection against frequency is given below (ds_psrr bench, extracted core). At 100 kHz it is 51.1, 44.7 and 41.5 dB in the heavy range at 2.5, 10 and 20 mA, and 27.6 and 0.232 dB in the light range at 0 and 2.5 mA.
 
 .. image:: plots/psrr.png
 
-The loop gain at the four loads of the stability rows is given below (ds_loop bench, extracted core, double injection at FB). The crossovers and phase margins are, in the order light 0 mA, light 2.5 mA, heavy 2.5 mA and heavy 20 mA: 10.1 kHz and 80.2 deg, 21.3 kHz and 78.5 deg, 2058 kHz and 81.8 deg, 3120 kHz and 78.2 deg.
+The loop gain at the four loads of the stability rows is given below (ds_loop bench, extracted core, double injection at FB). The crossovers and phase margins are, in the order light 0 mA, light 2.5 mA, heavy 2.5 mA and heavy 20 mA: 10.1 kHz and 80.2 deg, 31.9 kHz and 72.0 deg, 1742 kHz and 82.4 deg, 3079 kHz and 75.0 deg.
 
 .. image:: plots/loop.png
 
@@ -652,27 +652,27 @@ The least margin over each range's sweep and both settings is given below (pm_li
      - Least margin, light sweep (deg)
      - Least margin, heavy sweep (deg)
    * - tt_1v20_27
-     - 67.2
-     - 72.7
+     - 60.2
+     - 67.4
    * - ss_1v08_m40
-     - 71.9
-     - 68.8
+     - 68.3
+     - 70.6
    * - ff_1v32_85
-     - 66.0
-     - 66.3
+     - 56.5
+     - 61.2
    * - ff_1v32_m40
-     - 53.4
-     - 56.0
+     - 45.4
+     - 49.9
 
 The load step in the light range, 0 to 2.5 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 161 mV with 3.0 ms edges, 47.5 mV with 10 ms edges, 17.2 mV with 30 ms edges, 5.62 mV with 100 ms edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 100 ms.
 
 .. image:: plots/loadstep_light.png
 
-The load step in the heavy range, 2.5 to 20 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 211 mV with 1.0 us edges, 69.4 mV with 3.0 us edges, 21.8 mV with 10 us edges, 7.71 mV with 30 us edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 30 us.
+The load step in the heavy range, 2.5 to 20 mA and back with linear edges, is given below (ds_loadstep bench, extracted core). The largest deviation from 500 mV is 270 mV with 1.0 us edges, 81.3 mV with 3.0 us edges, 25.4 mV with 10 us edges, 8.77 mV with 30 us edges. The fastest edge of these that keeps VOUT within 3 % (15 mV) is 30 us.
 
 .. image:: plots/loadstep_heavy.png
 
-A supply step of 0.12 V up, 0.24 V down and back, each edge 1 us long, is given below (ds_supply bench, extracted core). The largest deviation from 500 mV is 2.95 mV in the heavy range at 10 mA and 116 mV in the light range at 2.5 mA.
+A supply step of 0.12 V up, 0.24 V down and back, each edge 1 us long, is given below (ds_supply bench, extracted core). The largest deviation from 500 mV is 2.96 mV in the heavy range at 10 mA and 183 mV in the light range at 2.5 mA.
 
 .. image:: plots/supply.png
 
@@ -688,7 +688,7 @@ A range change at 2.5 mA, heavy to light at 5 us and back at 65 us, is given bel
 
 .. image:: plots/range.png
 
-The output noise density is given below (ds_noise bench, extracted core). It is an estimate from ngspice's .noise about the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient, and it includes the noise of the transistor load sink. Integrated from 10 Hz to 100 MHz it is 468 uV rms in the heavy range at 10 mA and 576 uV rms in the light range at 2.5 mA.
+The output noise density is given below (ds_noise bench, extracted core). It is an estimate from ngspice's .noise about the operating point, because ngspice has no periodic noise analysis and its devices are silent in transient, and the DC load sink adds no noise. Integrated from 10 Hz to 100 MHz it is 499 uV rms in the heavy range at 10 mA and 763 uV rms in the light range at 2.5 mA.
 
 .. image:: plots/noise.png
 
@@ -702,17 +702,17 @@ The model's prediction of the output ripple from the clocked-logic aggressor, be
     transistor PSRR is the whole regulator's AC run in the ripple bench.
     
     figure                                          unit       model  transistor
-    VDD ripple, peak to peak                        mV         24.88       25.46
-    VOUT ripple from the aggressor, light, 2 mA     uV        1501.5            
-    VOUT ripple from the aggressor, heavy, 10 mA    uV        4696.0            
-    VOUT ripple from the driver, light              mV         0.355            
-    VOUT ripple, aggressor and driver, light        mV         1.693       5.521
-    PSRR at 1 MHz, light, 2 mA                      dB           9.9         9.9
-    PSRR at 25 MHz, light, 2 mA                     dB          14.9        15.0
-    PSRR at 100 MHz, light, 2 mA                    dB          23.5        23.6
-    PSRR at 1 MHz, heavy, 10 mA                     dB          29.6        29.6
-    PSRR at 25 MHz, heavy, 10 mA                    dB          14.4        14.4
-    PSRR at 100 MHz, heavy, 10 mA                   dB          13.8        13.9
+    VDD ripple, peak to peak                        mV         24.88       25.44
+    VOUT ripple from the aggressor, light, 2 mA     uV        1510.1            
+    VOUT ripple from the aggressor, heavy, 10 mA    uV        4939.1            
+    VOUT ripple from the driver, light              mV         0.380            
+    VOUT ripple, aggressor and driver, light        mV         1.712       5.521
+    PSRR at 1 MHz, light, 2 mA                      dB           8.6         8.6
+    PSRR at 25 MHz, light, 2 mA                     dB          14.8        14.8
+    PSRR at 100 MHz, light, 2 mA                    dB          23.5        23.4
+    PSRR at 1 MHz, heavy, 10 mA                     dB          28.2        28.2
+    PSRR at 25 MHz, heavy, 10 mA                    dB          13.9        13.9
+    PSRR at 100 MHz, heavy, 10 mA                   dB          13.4        13.4
     
 
 .. image:: plots/ripple.png
@@ -736,72 +736,72 @@ The Python model in model/ is fitted at each corner from block simulations (extr
      - ff_1v32_85
      - ff_1v32_m40
    * - PSRR at 100 kHz, 400 mV, model (dB)
-     - 50.3
-     - 45.8
-     - 58.7
-     - 57.8
+     - 48.9
+     - 44.2
+     - 57.6
+     - 56.7
    * - PSRR at 100 kHz, 400 mV, transistors (dB)
-     - 50.3
-     - 45.8
-     - 58.7
-     - 57.8
+     - 48.9
+     - 44.2
+     - 57.6
+     - 56.7
    * - PSRR at 100 kHz, 600 mV, model (dB)
-     - 42.0
-     - 37.8
-     - 48.0
-     - 49.0
+     - 40.7
+     - 36.3
+     - 46.9
+     - 47.9
    * - PSRR at 100 kHz, 600 mV, transistors (dB)
-     - 42.0
-     - 37.8
-     - 48.0
-     - 49.0
+     - 40.7
+     - 36.3
+     - 46.9
+     - 47.9
    * - Model error, worse setting (dB)
-     - 0.0058
-     - 0.0095
-     - 0.0064
-     - 0.0083
+     - 0.0048
+     - 0.0082
+     - 0.0052
+     - 0.0073
    * - Heavy loop crossover, 10 mA, 600 mV (MHz)
-     - 2.27
-     - 2.54
-     - 2.16
-     - 4.52
+     - 2.04
+     - 2.21
+     - 1.96
+     - 4.04
    * - Heavy phase margin, 10 mA, 600 mV (deg)
-     - 81.7
-     - 88.4
-     - 75.9
-     - 77.5
+     - 81.0
+     - 87.8
+     - 75.6
+     - 77.4
    * - Light loop crossover, no load, 400 mV (kHz)
      - 10.6
      - 9.76
      - 10.2
      - 23.0
    * - Light output pole, no load, 400 mV (kHz)
-     - 117
-     - 99.7
-     - 141
-     - 121
+     - 116
+     - 98.8
+     - 140
+     - 119
    * - Light phase margin, no load, 400 mV (deg)
      - 79.7
-     - 79.8
+     - 79.7
      - 81.0
-     - 70.9
+     - 70.8
    * - Output noise estimate, heavy, 10 mA, 10 Hz to 10 MHz (uV rms)
-     - 331
-     - 278
-     - 372
-     - 276
+     - 371
+     - 314
+     - 415
+     - 313
    * - Output noise estimate, light, 2 mA, 10 Hz to 10 MHz (uV rms)
-     - 520
-     - 426
-     - 604
-     - 511
+     - 728
+     - 564
+     - 888
+     - 729
 
 
 9 Limits of use
 ===============
 
-The light range closes its loop at a few tens of kilohertz, so above its crossover it passes supply ripple to the output with little rejection (4.51 dB at 100 kHz and 2.5 mA, ds_psrr bench). The heavy range is the one for a noisy rail.
+The light range closes its loop at a few tens of kilohertz, so above its crossover it passes supply ripple to the output with little rejection (0.232 dB at 100 kHz and 2.5 mA, ds_psrr bench). The heavy range is the one for a noisy rail.
 
 The output capacitor carries a load change until the loop answers, so loads must change no faster than 100 ms for a full step in the light range and 30 us in the heavy range to stay within 3 % (ds_loadstep bench, section 7).
 
-A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads 500 mV (sign-off run, extracted core). Going light, the two slices left on carry a sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while the light loop needs tens of microseconds. Going heavy, fourteen slices join at the light gate voltage. Three paced handovers were tried on the schematic, and the best reached 168.5 mV at tt_1v20_27 and 237.8 mV at ff_1v32_85, held back by the charge that the amplifier's own range change puts on VG. RANGE should therefore change only with the load at its least.
+A change of RANGE under load is not paced. The stretch row range_step asks for at most 40 mV and reads 500 mV (sign-off run, extracted core) on the way to light, in the rangestep bench's order (heavy, light for 60 us, heavy), and going heavy from a settled light range, VOUT rises toward VDD. Going light, the two slices left on carry a sixteenth of the current at the old gate voltage and VOUT collapses within tens of nanoseconds, while the light loop needs tens of microseconds. Going heavy, fourteen slices join at the light gate voltage. Three paced handovers were tried on the schematic, and the best reached 168.5 mV at tt_1v20_27 and 237.8 mV at ff_1v32_85, held back by the charge that the amplifier's own range change puts on VG. RANGE is a static pin, and VOUT leaves its setting whenever it changes, with no load too.

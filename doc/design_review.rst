@@ -109,7 +109,7 @@ After the first transistor cut, a second reading of the plan found the range-cha
 3 Crossings
 ===========
 
-Each block's shortest bench ran once at the thirteen crossings of the specification's ranges with the extracted core (``make crossings`` on the build of the CI run at commit 78493d8, wavrail corner crossings, section 1): the four crossings of supply and temperature at typical passives, two with both passives at one end, and seven that pair resistors against capacitors (wcs against bcs, both ways) at the crossings of supply and temperature. The table gives the worst figure of each row and where it falls, and wavrail corner crossings, section 3, gives the lowest margin of each range's load sweep at every crossing. The 104 runs that have an operating point converged without ngspice's transient fallback, and the 13 start-up runs begin with uic and have none. The nominal error of the accuracy row at the crossings fell from 0.64 % before the offset repair to 0.267 %.
+Each block's shortest bench ran once at the thirteen crossings of the specification's ranges with the extracted core (``make crossings`` on commit 201a863, with the DC sink load and the heavy loop of Design failures, entry 20, wavrail corner crossings, section 1): the four crossings of supply and temperature at typical passives, two with both passives at one end, and seven that pair resistors against capacitors (wcs against bcs, both ways) at the crossings of supply and temperature. The table gives the worst figure of each row and where it falls, and wavrail corner crossings, section 3, gives the lowest margin of each range's load sweep at every crossing. The 104 runs that have an operating point converged without ngspice's transient fallback, and the 13 start-up runs begin with uic and have none. The nominal error of the accuracy row at the crossings fell from 0.64 % before the offset repair to 0.267 %.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ Each block's shortest bench ran once at the thirteen crossings of the specificat
      - Crossing
      - Limit
    * - load_regulation
-     - 0.129 mV
+     - 0.131 mV
      - ss_1v08_85_rwcb
      - at most 8 mV
    * - accuracy, no mismatch
@@ -131,23 +131,23 @@ Each block's shortest bench ran once at the thirteen crossings of the specificat
      - ff_1v08_85_rbcw
      - at most 0.5 mV
    * - offset_heavy (own row)
-     - 0.324 mV
-     - ff_1v08_85_rbcw
+     - 0.229 mV
+     - ss_1v08_m40_bcs
      - at most 0.5 mV
    * - psrr_dc
-     - 63.6 dB
+     - 60.0 dB
      - ss_1v08_m40_bcs
      - at least 45 dB
    * - psrr_100k
-     - 35.3 dB
+     - 33.8 dB
      - ss_1v08_85_rbcw
      - at least 24 dB
    * - psrr_1m, stretch
-     - 16.4 dB
+     - 15.2 dB
      - ss_1v08_85_rbcw
      - at least 15 dB
    * - heavy_current (own row)
-     - 3.57 mA
+     - 3.74 mA
      - ss_1v32_m40_rbcw
      - at most 4 mA
    * - pm_light_noload
@@ -155,23 +155,23 @@ Each block's shortest bench ran once at the thirteen crossings of the specificat
      - ff_1v32_m40
      - at least 45 deg
    * - pm_light_full
-     - 69.9 deg
+     - 56.4 deg
      - ff_1v32_m40
      - at least 45 deg
    * - pm_heavy_min
-     - 64.4 deg
+     - 66.9 deg
      - ss_1v08_m40_bcs
      - at least 45 deg
    * - pm_heavy_full
-     - 60.9 deg
+     - 55.0 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
    * - pm_light_sweep (own row)
-     - 56.8 deg
+     - 48.9 deg
      - ff_1v32_m40
      - at least 45 deg
    * - pm_heavy_sweep (own row)
-     - 60.9 deg
+     - 55.0 deg
      - ss_1v32_m40_rwcb
      - at least 45 deg
    * - startup
@@ -188,44 +188,44 @@ The lowest phase margin of each range's load sweep at each crossing, from the sa
      - Light sweep minimum
      - Heavy sweep minimum
    * - ss_1v08_85
-     - 73.3 deg
-     - 75.0 deg
+     - 67.8 deg
+     - 71.5 deg
    * - ss_1v32_m40
-     - 67.9 deg
-     - 68.1 deg
+     - 62.0 deg
+     - 62.6 deg
    * - ff_1v08_85
-     - 69.2 deg
-     - 73.3 deg
+     - 62.2 deg
+     - 68.5 deg
    * - ff_1v32_m40
-     - 56.8 deg
-     - 63.9 deg
+     - 48.9 deg
+     - 58.2 deg
    * - ss_1v08_m40_bcs
-     - 72.1 deg
-     - 64.4 deg
+     - 68.2 deg
+     - 66.9 deg
    * - ff_1v32_85_wcs
-     - 66.1 deg
-     - 73.6 deg
-   * - ss_1v08_85_rwcb
-     - 71.4 deg
-     - 72.3 deg
-   * - ss_1v08_85_rbcw
-     - 75.1 deg
-     - 76.7 deg
-   * - ss_1v32_m40_rwcb
-     - 65.4 deg
-     - 60.9 deg
-   * - ss_1v32_m40_rbcw
-     - 70.3 deg
-     - 73.7 deg
-   * - ff_1v08_85_rwcb
+     - 57.0 deg
      - 66.7 deg
-     - 70.0 deg
+   * - ss_1v08_85_rwcb
+     - 65.2 deg
+     - 68.0 deg
+   * - ss_1v08_85_rbcw
+     - 70.4 deg
+     - 73.8 deg
+   * - ss_1v32_m40_rwcb
+     - 59.1 deg
+     - 55.0 deg
+   * - ss_1v32_m40_rbcw
+     - 64.9 deg
+     - 68.9 deg
+   * - ff_1v08_85_rwcb
+     - 59.1 deg
+     - 64.3 deg
    * - ff_1v08_85_rbcw
+     - 65.2 deg
      - 71.3 deg
-     - 75.2 deg
    * - ff_1v32_m40_rbcw
-     - 60.1 deg
-     - 70.5 deg
+     - 52.5 deg
+     - 65.5 deg
 
 4 Bench time
 ============

@@ -2,7 +2,7 @@
 
 wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
 
-Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 32 kHz over its loads, below the output pole of the lightly loaded output. Source switches cut the heavy section's mirror outputs from the first stage's output in the light range, so that their leakage sets no offset there. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 190 ohm bleed leg joins the output, and the loop closes between about 1.3 and 4 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core, in the CI run named below.
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 45 kHz over its loads, below the output pole of the lightly loaded output. Source switches cut the heavy section's mirror outputs from the first stage's output in the light range, so that their leakage sets no offset there. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 180 ohm bleed leg joins the output, and the loop closes between about 1.5 and 4.1 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core and a DC sink load, in the run named below.
 
 ```
  VDD ──────────┬────────────────────────┬────────────────────────────┐
@@ -22,25 +22,25 @@ The table below gives the worst figure of every row of the specification and of 
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
-| Output error before trim, 30 mismatch samples | at most 3 % | 2.28 % | extracted core | ff_1v32_85 sample 11 | accuracy |
-| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.0996 mV | extracted core | ff_1v32_85 | loadreg |
-| PSRR at DC, heavy, 10 mA | at least 45 dB | 63.5 dB | extracted core | ss_1v08_m40 | psrr |
-| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 37.8 dB | extracted core | ss_1v08_m40 | psrr |
+| Output error before trim, 30 mismatch samples | at most 3 % | 2.07 % | extracted core | ss_1v08_m40 sample 6 | accuracy |
+| Load regulation, heavy, 2.5 to 20 mA, 500 mV | at most 8 mV | 0.0992 mV | extracted core | ss_1v08_m40 | loadreg |
+| PSRR at DC, heavy, 10 mA | at least 45 dB | 59.9 dB | extracted core | ss_1v08_m40 | psrr |
+| PSRR at 100 kHz, heavy, 10 mA | at least 24 dB | 36.3 dB | extracted core | ss_1v08_m40 | psrr |
 | Phase margin, light, no load | at least 45 deg | 70.7 deg | extracted core | ff_1v32_m40 | stability |
-| Phase margin, light, 2.5 mA | at least 45 deg | 68.4 deg | extracted core | ff_1v32_m40 | stability |
-| Phase margin, heavy, 2.5 mA | at least 45 deg | 68.8 deg | extracted core | ss_1v08_m40 | stability |
-| Phase margin, heavy, 20 mA | at least 45 deg | 56.0 deg | extracted core | ff_1v32_m40 | stability |
-| Lowest phase margin over the light load sweep, 0 to 2.5 mA (own row) | at least 45 deg | 53.4 deg | extracted core | ff_1v32_m40 | stability |
-| Lowest phase margin over the heavy load sweep, 2.5 to 20 mA (own row) | at least 45 deg | 56.0 deg | extracted core | ff_1v32_m40 | stability |
+| Phase margin, light, 2.5 mA | at least 45 deg | 54.4 deg | extracted core | ff_1v32_m40 | stability |
+| Phase margin, heavy, 2.5 mA | at least 45 deg | 70.9 deg | extracted core | ss_1v08_m40 | stability |
+| Phase margin, heavy, 20 mA | at least 45 deg | 49.9 deg | extracted core | ff_1v32_m40 | stability |
+| Lowest phase margin over the light load sweep, 0 to 2.5 mA (own row) | at least 45 deg | 45.4 deg | extracted core | ff_1v32_m40 | stability |
+| Lowest phase margin over the heavy load sweep, 2.5 to 20 mA (own row) | at least 45 deg | 49.9 deg | extracted core | ff_1v32_m40 | stability |
 | Ground current, light, no load, 600 mV | at most 70 uA | 60.4 uA | extracted core | tt_1v20_27 | iq |
 | Systematic offset of the amplifier, light, no load (own row) | at most 0.5 mV | 0.343 mV | extracted core | ff_1v32_85 | offset |
-| Systematic offset of the amplifier, heavy, 10 mA (own row) | at most 0.5 mV | 0.317 mV | extracted core | ff_1v32_85 | offset |
-| Heavy range's own current, no external load, 600 mV (own row) | at most 4 mA | 3.47 mA | extracted core | ff_1v32_85 | heavyiq |
-| Heavy range's own current at the typical corner (own row) | at most 3.5 mA | 3.19 mA | extracted core | tt_1v20_27 | heavyiq |
+| Systematic offset of the amplifier, heavy, 10 mA (own row) | at most 0.5 mV | 0.230 mV | extracted core | ss_1v08_m40 | offset |
+| Heavy range's own current, no external load, 600 mV (own row) | at most 4 mA | 3.63 mA | extracted core | ff_1v32_85 | heavyiq |
+| Heavy range's own current at the typical corner (own row) | at most 3.5 mA | 3.34 mA | extracted core | tt_1v20_27 | heavyiq |
 | Start-up from a 10 us supply ramp | at most 2000 us | 72.0 us | extracted core | ss_1v08_m40 | startup |
 | Deviation while powering the driver under clk100m ripple, typical corner | at most 3 % | 1.35 % | extracted core | tt_1v20_27 | system |
 | Deviation while powering the driver under clk100m ripple | at most 3 % | 1.67 % | extracted core | ff_1v32_m40 | system |
-| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.0095 dB | model against extracted core | ss_1v08_m40 | model |
+| Model against transistors, PSRR at 100 kHz | at most 3 dB | 0.0082 dB | model against extracted core | ss_1v08_m40 | model |
 | Light loop crossover of the model, no load (own row) | at most 40 kHz | 23.0 kHz | model against extracted core | ff_1v32_m40 | model |
 | Mismatches of the decoder's testbench | 0 | 0 | RTL and gate netlist | Icarus | logic |
 | Unknown outputs after reset | 0 | 0 | RTL and gate netlist | Icarus | logic |
@@ -49,8 +49,8 @@ The table below gives the worst figure of every row of the specification and of 
 | Detailed-route violations | 0 | 0 | routed netlist |  | flow |
 | Mismatches of the decoder's testbench on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
 | Unknown outputs after reset on the routed netlist (own row) | 0 | 0 | routed netlist | Icarus | flow |
-| PSRR at 1 MHz (stretch, met) | at least 15 dB | 18.2 dB | extracted core | ss_1v08_m40 | psrr |
-| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.2 mV | extracted core | ss_1v08_m40 | rangestep |
+| PSRR at 1 MHz (stretch, met) | at least 15 dB | 16.9 dB | extracted core | ss_1v08_m40 | psrr |
+| Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.1 mV | extracted core | ss_1v08_m40 | rangestep |
 
 That run took 22.6 minutes on 8 cores and 128.5 minutes of CPU time, under the 130 minutes set before the tap trim and the 3 hours that keep CI within its 120 minutes on a 2-core machine. A repeat of `signoff run signoff/wavrail.toml` alone on the same build an hour later took 151.6 minutes of CPU time with every bench about a fifth slower on the same time points, and a clean-clone CI run of the head of these changes, commit 3883a0e, passed the same way in 30.0 minutes and 172.9 minutes of CPU time, so the 130 minutes holds only on the fastest run and the 3 hours on all three; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 

@@ -145,7 +145,7 @@ The light loop must close well below the light output pole, so that the pass arr
 | Output pole | 117.0 kHz | 99.7 kHz | 140.5 kHz | 120.6 kHz |
 | Amplifier gain-bandwidth | 2.08 kHz | 1.52 kHz | 2.41 kHz | 3.69 kHz |
 
-After the offset repair (Design failures, entry 19) the clean-clone CI run at commit 78493d8 gave the light crossover as 10.6, 9.8, 10.2 and 23.0 kHz at the four corners, and model_agreement 0.0095 dB at worst (ss_1v08_m40).
+After the offset repair (Design failures, entry 19) the clean-clone CI run at commit 78493d8 gave the light crossover as 10.6, 9.8, 10.2 and 23.0 kHz at the four corners, and model_agreement 0.0095 dB at worst (ss_1v08_m40). With the DC sink load and the heavy loop of Design failures, entry 20, `signoff run signoff/wavrail.toml` on commit 201a863 gave the same light crossovers (10.6, 9.8, 10.2 and 23.0 kHz) and model_agreement 0.0082 dB at worst (ss_1v08_m40).
 
 tests/faults/bias_light_leg_short.patch is a deliberate test bug: the light tail leg of wr_bias is drawn 3.5 µm long instead of 35 µm. wr_bias stays a schematic, so the patch reaches every simulation. Its [[fault]] entry expects spec:model_light_crossover to fail. With the patch applied to a copy of the tree, the same command gave the figures below (model against the extracted core, after the core decks start their operating point at the setting; Design failures, entry 18). The row fails at all four corners.
 
