@@ -18,7 +18,7 @@ The diagram has no pacing between wr_ctrl and the pass array, because none is bu
 
 ## 1 Results
 
-The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit 78493d8, with wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The offset rows read FB against VREF with the loop closed and no mismatch. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
+The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` on commit 201a863, with a DC sink load, wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The offset rows read FB against VREF with the loop closed and no mismatch. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
