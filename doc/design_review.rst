@@ -230,14 +230,14 @@ The lowest phase margin of each range's load sweep at each crossing, from the sa
 4 Bench time
 ============
 
-Each bench ran within the clean-clone CI run at commit 78493d8 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once and no other load). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 22.6 minutes of wall time and 128.5 minutes of CPU time (127.5 minutes user and 1.0 minute system, from bash's time over .ci/run), under the 130 minutes set before the tap trim and the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1155 s and its faults check 96 s, and signoff/wr_core.toml about 1 minute. The run at commit a19f550 took 160.4 minutes of CPU time, part of it beside two datasheet benches, so the difference between the two runs is not all saving. The same machine is not equally fast at every hour: ``signoff run signoff/wavrail.toml`` repeated alone on the build of that CI run about an hour later took 25.7 minutes of wall time and 152.4 minutes of CPU time (151.6 user and 0.8 system), and every bench took about a fifth longer on the same time points (accuracy 4904 s, system 2661 s, stability 623 s in all), with the same figures. A clean-clone CI run of commit 3883a0e, whose changes after 78493d8 touch documents, comments, the LVS test and the datasheet's benches only, passed with the same figures in 30.0 minutes of wall time and 172.9 minutes of CPU time (171.6 user and 1.3 system). The 130 minutes therefore holds on the fastest run only, and the whole run stays under the 3 hours on all three, with 7 minutes to spare on the slowest.
+Each bench ran within the clean-clone CI run at commit 6781711 (``.ci/run`` with an empty HOME, on 8 cores with up to eight ngspice runs at once and no other load). wr_core was drawn and extracted. The seconds are the wall time of each ngspice run or command, from the writing of its deck to the last line of its log, and the time points are the data rows of its transient analyses. The last column adds a bench's runs over every corner and sample. The whole run took 30.8 minutes of wall time and 171.6 minutes of CPU time (170.3 minutes user and 1.3 minutes system, from bash's time over .ci/run), under the 3 hours that keep CI within 120 minutes on a 2-core machine. The spec check of signoff/wavrail.toml took 1506 s and its faults check 234 s, and signoff/wr_core.toml about 1 minute. The same machine is not equally fast at every hour: before the DC sink load, clean-clone CI runs took 128.5 minutes of CPU time at commit 78493d8 and 172.9 minutes at commit 3883a0e on identical time points, so the margin to the 3 hours can be as small as about 8 minutes. The model bench's core runs now sweep in three frequency bands, which took its four corners from about 170 to 349 s.
 
 Two changes took the time out, each checked in side runs against the old deck on the same circuit.
 
 - The system bench integrates with the trapezoidal rule in place of Gear, and needs about a quarter fewer time points after the aggressor's edges (800 to 513 s at ss_1v08_m40, 748 to 557 s at ff_1v32_85 and 770 to 592 s at ff_1v32_m40, pairs run side by side). Its figure moved by 0.009 to 0.026 percentage points. A run with Gear and four times tighter step control (trtol 1.75) serves as the reference: at ss_1v08_m40, ff_1v32_85 and ff_1v32_m40 it read 1.4548, 1.3024 and 1.6686 %, Gear 1.4736, 1.3130 and 1.6940 %, and trapezoidal 1.4620, 1.3036 and 1.6683 %, so the new deck lies within 0.007 points of the reference where the old one lay 0.011 to 0.025 points above it.
 - The accuracy bench runs its first range end on the deck as loaded, which spares one of its five netlist reads (58 to 53 s a sample at ss_1v08_m40, every printed error unchanged over samples 1 to 3 at tt_1v20_27 and ss_1v08_m40 and sample 7 at ff_1v32_85). The option noopiter that the deck set had never taken effect, because a reset drops options set in the control block, and its comment was removed.
 
-Three faster searches for the accuracy bench's operating points were tried and not kept, because each moved the figure or found another state. Source stepping in place of gmin stepping (about 80 against 520 iterations a point) failed at tt_1v20_27 and found the regulator switched off at ss_1v08_m40 (99.7 %). KLU with noopiter in the netlist found VOUT at 1 mV at one point of ss_1v08_m40 sample 1 and 7.6 % low at another. A .nodeset lets the direct Newton attempt converge in 74 to 93 iterations only when every top-level node, the decoder's outputs and the level pins among them, is set near its solution, and the level pins change in place within each range end. Each point therefore still runs the direct attempt and dynamic gmin stepping. One of the 1800 points, ss_1v08_m40 sample 24 at heavy 2.5 mA and 500 mV, converged only by ngspice's transient fallback after gmin and source stepping failed, and its error of 1.053 % lies between the 1.044 and 1.063 % of the levels beside it. The accuracy and system benches still take most of the time.
+Three faster searches for the accuracy bench's operating points were tried and not kept, because each moved the figure or found another state. Source stepping in place of gmin stepping (about 80 against 520 iterations a point) failed at tt_1v20_27 and found the regulator switched off at ss_1v08_m40 (99.7 %). KLU with noopiter in the netlist found VOUT at 1 mV at one point of ss_1v08_m40 sample 1 and 7.6 % low at another. A .nodeset lets the direct Newton attempt converge in 74 to 93 iterations only when every top-level node, the decoder's outputs and the level pins among them, is set near its solution, and the level pins change in place within each range end. Each point therefore still runs the direct attempt and dynamic gmin stepping. In the CI run at commit 78493d8 one of the 1800 points, ss_1v08_m40 sample 24 at heavy 2.5 mA and 500 mV, converged only by ngspice's transient fallback after gmin and source stepping failed, and its error of 1.053 % lay between the 1.044 and 1.063 % of the levels beside it. In the run at commit 6781711 no accuracy log holds a transient fallback. The accuracy and system benches still take most of the time.
 
 .. list-table::
    :header-rows: 1
@@ -250,58 +250,58 @@ Three faster searches for the accuracy bench's operating points were tried and n
    * - accuracy
      - 30 samples at three corners, 20 operating points each, the netlist read four times a sample
      - none
-     - 53 a sample (45 to 77)
-     - 4114 (90 samples)
+     - 61 a sample (50 to 78)
+     - 5190 (90 samples)
    * - offset
      - 1, four operating points
      - none
-     - 14
-     - 53
+     - 20
+     - 67
    * - loadreg
      - 1
      - none
-     - 7
-     - 24
+     - 8
+     - 39
    * - psrr
      - 1
      - none
-     - 8
-     - 29
+     - 10
+     - 36
    * - heavyiq
      - 1
      - none
-     - 7
-     - 24
+     - 8
+     - 30
    * - stability
      - 1, the load sweep: 13 loads at two settings, a loop-gain pair each
      - none
-     - 146
-     - 515
+     - 183
+     - 708
    * - iq
      - 1 at tt_1v20_27 only
      - 2,008
-     - 13 (tt_1v20_27)
-     - 13
+     - 19 (tt_1v20_27)
+     - 19
    * - rangestep
      - 1
-     - 6,720
-     - 41
-     - 165
+     - 6,716
+     - 60
+     - 237
    * - startup
      - 1, two ramps, steps of at most 1 us
-     - 3,700
-     - 29
-     - 112
+     - 3,547
+     - 38
+     - 136
    * - system
      - 1, KLU solver, trapezoidal rule
-     - 34,479 (37,589 to 40,910 at the other corners)
-     - 489
-     - 2072
+     - 34,479 (37,594 to 40,914 at the other corners)
+     - 669
+     - 2824
    * - model
      - 1, its block runs and the psrr case
      - none
      - 39
-     - 170
+     - 349
    * - logic
      - once, no corner
      - none
@@ -310,8 +310,8 @@ Three faster searches for the accuracy bench's operating points were tried and n
    * - flow
      - once, no corner
      - none
-     - 43 (no corner)
-     - 43
+     - 53 (no corner)
+     - 53
 
 5 Findings of later work
 ========================

@@ -2,7 +2,7 @@
 
 wavrail is a programmable on-chip linear regulator for the serial output drivers of an image-sensor chip, built on IHP SG13G2 with sg13_lv devices only. It regulates the 1.2 V rail that the readout logic also uses (1.08 to 1.32 V, -40 to 85 C) down to 400 to 600 mV in 50 mV steps from a 200 mV bench reference. A PMOS pass array of sixteen slices is driven by a two-stage Miller amplifier, and a 100 pF MIM capacitor holds the output.
 
-Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 45 kHz over its loads, below the output pole of the lightly loaded output. Source switches cut the heavy section's mirror outputs from the first stage's output in the light range, so that their leakage sets no offset there. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 180 ohm bleed leg joins the output, and the loop closes between about 1.5 and 4.1 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core and a DC sink load, in the run named below.
+Range selection sets the design apart. In the light range (0 to 2.5 mA) two slices are driven and the amplifier runs on a low-current input section with extra compensation, so that the loop closes between about 10 and 45 kHz over its loads, below the output pole of the lightly loaded output. Source switches cut the heavy section's mirror outputs from the first stage's output in the light range, so that their leakage sets no offset there. In the heavy range (2.5 to 20 mA) all sixteen slices are driven, one 180 ohm bleed leg joins the output, and the loop closes between about 1.5 and 4.1 MHz for supply rejection at 100 kHz. Both crossover ranges are those of the stability bench's load sweep at tt_1v20_27 with the extracted core and a DC sink load, in the CI run named below.
 
 ```
  VDD ──────────┬────────────────────────┬────────────────────────────┐
@@ -18,7 +18,7 @@ The diagram has no pacing between wr_ctrl and the pass array, because none is bu
 
 ## 1 Results
 
-The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` on commit 201a863, with a DC sink load, wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The offset rows read FB against VREF with the loop closed and no mismatch. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
+The table below gives the worst figure of every row of the specification and of the rows that the project adds (marked own row). Every figure comes from `signoff run signoff/wavrail.toml` in the clean-clone CI run at commit 6781711, with a DC sink load, wr_core drawn and extracted by Magic (capacitance only) and the other blocks as schematics, each at the worst of the four sign-off corners (tt_1v20_27, ss_1v08_m40, ff_1v32_85 and ff_1v32_m40) unless the row names fewer. The accuracy row includes the 30-sample mismatch run at tt_1v20_27, ss_1v08_m40 and ff_1v32_85, the corners that its row names. The phase margin rows of the specification read each range at its ends, and the two sweep rows read the lowest margin over the loads between them at 400 and 600 mV. The offset rows read FB against VREF with the loop closed and no mismatch. The heavy range's own current is what its bleed, amplifier, bias and divider draw with no external load. Wavrail corner crossings gives the same benches at thirteen crossings of supply, temperature and passives, the design review gives the findings of the reviews with their runs, and the datasheet gives the curves.
 
 | Row | Limit | Result | View | Where | Bench |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The table below gives the worst figure of every row of the specification and of 
 | PSRR at 1 MHz (stretch, met) | at least 15 dB | 16.9 dB | extracted core | ss_1v08_m40 | psrr |
 | Output step on a range change at 2.5 mA (stretch, unmet) | at most 40 mV | 500.1 mV | extracted core | ss_1v08_m40 | rangestep |
 
-That run took 22.6 minutes on 8 cores and 128.5 minutes of CPU time, under the 130 minutes set before the tap trim and the 3 hours that keep CI within its 120 minutes on a 2-core machine. A repeat of `signoff run signoff/wavrail.toml` alone on the same build an hour later took 151.6 minutes of CPU time with every bench about a fifth slower on the same time points, and a clean-clone CI run of the head of these changes, commit 3883a0e, passed the same way in 30.0 minutes and 172.9 minutes of CPU time, so the 130 minutes holds only on the fastest run and the 3 hours on all three; the design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 37.8 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+That run took 30.8 minutes on 8 cores and 171.6 minutes of CPU time, under the 3 hours that keep CI within its 120 minutes on a 2-core machine. The design review, section 4, gives each bench's time. The drawn core alone is judged by `signoff run signoff/wr_core.toml` (DRC, LVS, extraction, its 100 kHz rejection row, 36.3 dB at ss_1v08_m40 in the same run, and a planted layout fault). Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Layout
 
