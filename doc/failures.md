@@ -160,21 +160,21 @@ The light range's rise from an EN edge with the supply settled is slew-limited a
 
 The benches loaded VOUT with a transistor sink, a mirror whose output resistance is about 10 V over its current (480 ohm at 20 mA) and whose gate stack put about 0.9 pF per mA on VOUT. The rows' load is a DC sink, which adds neither. The sink's conductance lowered the heavy loop's gain and damped the output, so pm_heavy_full read 56.0 deg at ff_1v32_m40 where a sink whose current does not depend on VOUT gives 43.2 deg (heavy, 20 mA, 400 mV, stability bench, extracted core). The benches and the model's block runs now load VOUT with such a sink (benches/lib/wr_sink.spice), whose current falls to zero only below about 0.1 V.
 
-At 400 mV the divider's feedback factor is 0.5, and fast cold transistors at 1.32 V with the least capacitance put the heavy crossover at 9.5 MHz, next to the output pole near 10 MHz, where the heavy first stage's mirror poles near 30 MHz take about 25 deg. Each lever was tried on a copy of the extracted netlist, at ff_1v32_m40 for the margin and at ss_1v08_m40 and 600 mV, the worst case of the stretch row psrr_1m, for the rejection at 1 MHz. Every change that lowers the loop gain near 10 MHz also lowers it at 1 MHz at ss_1v08_m40, by about 0.3 dB a degree, except a lower bleed resistance, whose smaller Z also lowers the pass array's own supply gain.
+At 400 mV the divider's feedback factor is 0.5, and fast cold transistors at 1.32 V with the least capacitance put the heavy crossover at 9.5 MHz, next to the output pole near 10 MHz, where the heavy first stage's mirror poles near 30 MHz take about 25 deg (an estimate from their gm and gate capacitance at the operating point). Each lever was tried on a copy of the extracted netlist, at ff_1v32_m40 for the margin and at ss_1v08_m40 and 600 mV, the worst case of the stretch row psrr_1m, for the rejection at 1 MHz. Every change that lowers the loop gain near 10 MHz also lowers it at 1 MHz at ss_1v08_m40, by about 0.3 dB a degree, except a lower bleed resistance, whose smaller Z also lowers the pass array's own supply gain.
 
 | Change | Margin, ff_1v32_m40 | psrr_1m, ss_1v08_m40 | Result |
 |---|---|---|---|
 | none, DC sink | 43.2 deg | 18.1 dB | |
-| Rz 12 to 10 um long | 46.7 deg | 17.7 dB | light sweep 44.97 deg at 300 uA, ff_1v32_m40 |
-| heavy Cc 15 to 20 pF (one light unit moved) | 50.8 deg | 15.4 dB | 1 MHz row near its limit, and under it at the crossing ss_1v08_85_rbcw |
-| heavy mirrors at a quarter of their area, same W/L | 55.3 deg | | heavy offset rms over 19 samples at tt_1v20_27 1.70 to 2.60 mV |
+| Rz 12 to 10 um long | 46.7 deg | 17.7 dB | light sweep 44.97 deg at 300 uA, ff_1v32_m40, with the 20 pF below beside it (45.37 deg with 20 pF alone) |
+| heavy Cc 15 to 20 pF (one light unit moved) | 50.8 deg | 15.4 dB | 1 MHz row 0.4 dB over its limit |
+| heavy mirrors at a quarter of their area, same W/L | 55.3 deg | | heavy offset rms at tt_1v20_27 1.70 mV over 20 samples, 2.60 mV over the 19 of them that ran |
 | heavy sink current doubled | 40.4 deg | 16.7 dB | |
 | heavy tail 1.5 times, Rz 8 um | 41.4 deg | | |
 | heavy tail 0.8 times | 48.2 deg | 16.9 dB | |
 | heavy tail 0.8 times, bleed 6.3 um | 51.1 deg | 17.1 dB | heavy_current_typical 3.505 mA against 3.5 mA (sign-off run) |
 | heavy tail 0.8 times, bleed 6.65 um | 49.6 deg | 17.0 dB | kept |
 
-The heavy tail leg of wr_bias went from 1.8 to 1.44 um, so the heavy tail carries 3.4 uA at tt_1v20_27 (3.0 to 3.6 uA over the four corners, from operating points of the psrr bench's netlists), and the bleed from 7 to 6.65 um, 180 ohm against 189 ohm at tt_1v20_27. The table gives the figures that moved (`signoff run signoff/wavrail.toml`, extracted core, DC sink in both columns). psrr_1m at the crossing ss_1v08_85_rbcw reads 15.25 dB on the edited netlist (16.09 dB before).
+The heavy tail leg of wr_bias went from 1.8 to 1.44 um, so the heavy tail carries 3.4 uA at tt_1v20_27 (3.0 to 3.6 uA over the four corners, from operating points of the psrr bench's netlists), and the bleed from 7 to 6.65 um, 180 ohm against 189 ohm at tt_1v20_27. The table gives the figures that moved, on the extracted core. The column before holds `signoff sim` of the stability and psrr benches with the DC sink on the earlier circuit, and the heavy currents of the clean-clone CI run at commit 78493d8, whose bench has no external load. The column after holds the clean-clone CI run at commit 6781711. psrr_1m at the crossing ss_1v08_85_rbcw reads 15.2 dB (`make crossings`), against 16.1 dB with the DC sink on the earlier circuit.
 
 | Figure | DC sink, before | After |
 |---|---|---|
