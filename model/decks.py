@@ -93,9 +93,9 @@ def core_deck(point, divider, header, netlist, folder, noise=False):
     63 S up. One 100 F hold across the whole grid left VG's answer to FB as
     rounding noise above 100 MHz. VOUT and FB start the operating point's
     Newton search at the setting (.nodeset), which only the first iterations
-    use: without it
-    a light point with a mis-sized tail leg failed gmin and source stepping
-    at ss_1v08_m40, and the transient fallback ended with VOUT near zero.
+    use: without it a light point with a mis-sized tail leg failed gmin and
+    source stepping at ss_1v08_m40, and the transient fallback ended with
+    VOUT near zero.
     """
     tag = point.name
     ratio, current = divider

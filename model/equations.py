@@ -19,10 +19,10 @@ class Loop:
 
     Every response is a function of frequency in Hz. The output node sees
     Z = 1/(Y_out + G_div + Y_cout), where Y_out is the drawn core's own output
-    admittance (the DC load sink adds none). The amplifier drives the pass gate with
-    A = v_g/v_fb and the pass array turns v_sg into current with gm. With the
-    divider's tap impedance Z_tap and the amplifier's input admittance Y_in,
-    FB keeps k = 1/(1 + Z_tap*Y_in) of the divided output.
+    admittance (the DC load sink adds none). The amplifier drives the pass
+    gate with A = v_g/v_fb and the pass array turns v_sg into current with gm.
+    With the divider's tap impedance Z_tap and the amplifier's input
+    admittance Y_in, FB keeps k = 1/(1 + Z_tap*Y_in) of the divided output.
 
         T     = beta * k * A * gm * Z
         A_dd  = Z * (y_dd + gm*eps - gm*A*(Z_fb*i_fd + k*v_div))

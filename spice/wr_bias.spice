@@ -15,7 +15,7 @@ XML  TLREF IBIAS SL    VSS sg13_lv_nmos w=0.3u l=35u   ng=1 ad=0.102p as=0.102p 
 XMLS SL    HVB  VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg off in the heavy range
 
 * Heavy tail leg
-XMH  THREF IBIAS SH    VSS sg13_lv_nmos w=1.44u l=4u   ng=1 ad=0.49p  as=0.49p  pd=3.36u ps=3.36u  ; about 3.4 uA, heavy crossover near 8 MHz at 20 mA fast cold
+XMH  THREF IBIAS SH    VSS sg13_lv_nmos w=1.44u l=4u   ng=1 ad=0.49p  as=0.49p  pd=3.36u ps=3.36u  ; about 3.4 uA, crossover 8 MHz at 20 mA fast cold for 50 deg; more costs margin, less psrr_1m slow cold
 XMHS SH    HV   VSS  VSS sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  ; leg on in the heavy range only
 
 .ends wr_bias

@@ -25,7 +25,7 @@ X14 VDD VSS VG VOUT HV HVB wr_slice
 X15 VDD VSS VG VOUT HV HVB wr_slice
 
 * Bleed
-XRB  VOUT BLEED  VSS rppd w=10u l=6.65u b=0                                               ; one 180 ohm leg, 3.3 mA at 600 mV, holds Z as the slices' r_o rises
+XRB  VOUT BLEED  VSS rppd w=10u l=6.65u b=0                                               ; one 180 ohm leg, 3.3 mA at 600 mV, holds Z as the slices' r_o rises; 6.3 um passed 3.5 mA typical
 XMB  BLEED  HV VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 ad=15.2p as=18.2p pd=83u ps=104u  ; about 8 ohm on
 
 .ends wr_pass
